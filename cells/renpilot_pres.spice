@@ -1,0 +1,16 @@
+* back-to-back pseudo-resistor between the bias and a quasi-floating gate
+.subckt renpilot_pres a b vpr init vss
+* pass devices, minimum size keeps the hot leakage low
+XMa a p m m sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMb b p m m sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* middle node and gates carry half the swing
+* Equal caps to both ends hold the shared n-well at the midpoint, and the
+* gates follow it, so the I-V stays odd at 1 MHz and the swing is not rectified.
+XCa m a cap_cmim w=2u l=2u
+XCb m b cap_cmim w=2u l=2u
+XCp p m cap_cmim w=2u l=2u
+
+* gate bias, set during INIT and held by the switch leakage
+XMr p init vpr vss sg13_lv_nmos w=0.15u l=2u ng=1
+.ends renpilot_pres
