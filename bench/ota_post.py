@@ -1,0 +1,48 @@
+"""Figures of the ota deck: Gm, DC gain, third-order term and excess phase."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+# OTA2's input peak at 150 mVpp in, and the output's share of the OTA's HD3 at Q = 2
+PEAK = 0.15
+OUTPUT_SHARE = 0.37
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        transfer = measure.read_table(folder / "ota_dc.txt", 2)
+        output = measure.read_table(folder / "ota_out.txt", 2)
+        ac = measure.read_table(folder / "ota_ac.txt", 3)
+        linear, cubic = measure.odd_terms(transfer[:, 0], transfer[:, 1])
+        conductance = abs(measure.slope(output[:, 0], output[:, 1]))
+        if conductance == 0:
+            raise measure.MeasureError("no output conductance")
+        phase = np.unwrap(np.radians(ac[:, 2]))
+        excess = np.degrees(phase[0] - phase)
+        excess_1mhz = float(np.interp(6.0, np.log10(ac[:, 0]), excess))
+        excess_10mhz = float(np.interp(7.0, np.log10(ac[:, 0]), excess))
+        if not 0 < excess_10mhz < 90:
+            raise measure.MeasureError(f"excess phase {excess_10mhz:.1f} deg at 10 MHz")
+    except (KeyError, measure.MeasureError) as error:
+        print(f"ota post failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    hd3 = measure.hd3_db(linear, cubic, PEAK)
+    print(f"gm_us = {abs(linear) * 1e6:.6g}")
+    print(f"dc_gain = {abs(linear) / conductance:.6g}")
+    print(f"a3_over_a1 = {cubic / linear:.6g}")
+    print(f"ota_hd3_db = {hd3:.6g}")
+    print(f"output_hd3_estimate_db = {hd3 + 20 * math.log10(OUTPUT_SHARE):.6g}")
+    print(f"excess_phase_1mhz_deg = {excess_1mhz:.6g}")
+    print(f"pole_mhz = {10 / math.tan(math.radians(excess_10mhz)):.6g}")
+
+
+if __name__ == "__main__":
+    main()

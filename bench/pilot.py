@@ -1,0 +1,63 @@
+"""Whole circuit from a supply ramp: pilot gain, interferer rejection and supply power."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import bench  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+PILOT = 1e6
+INTERFERER = 125e3
+AMPLITUDE = 0.05
+RAMP = 5e-6
+INIT_END = 15e-6
+TONES_ON = 16e-6
+START = 24e-6
+STOP = 40e-6
+STEP = 5e-9
+
+
+def main():
+    try:
+        env = spice.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        code = bench.trim_search(env, folder / "search")[0]
+
+        # INIT is high from power-up until 10 us after the ramp, a logic high from VDD
+        supply = f"pwl(0 0 {RAMP} {{vdd}})"
+        init = f"pwl(0 0 {RAMP} {{vdd}} {INIT_END} {{vdd}} {INIT_END + 1e-9} 0)"
+        stimulus = (f"Vsrc base 0 dc 0.6\n"
+                    f"Vpilot src tone dc 0 sin(0 {AMPLITUDE} {PILOT} {TONES_ON})\n"
+                    f"Vinterferer tone base dc 0 sin(0 {AMPLITUDE} {INTERFERER} {TONES_ON})")
+        body = bench.harness(code, 0, supply=supply, init=init, stimulus=stimulus)
+        body += f"""
+.control
+save v(vout) i(Vdd) v(vdd)
+tran {STEP} {STOP} 0 {STEP}
+let power = -v(vdd) * i(Vdd)
+meas tran supply_w avg power from={START} to={STOP}
+let supply_uw = supply_w * 1e6
+print supply_uw
+linearize v(vout)
+wrdata wave.txt v(vout)
+.endc
+"""
+        figures = spice.run("pilot", spice.deck("pilot recovery from power-up", body, env), folder / "pilot")
+        if "supply_uw" not in figures:
+            raise spice.SpiceError("pilot: no supply power printed")
+        wave = measure.read_table(folder / "pilot" / "wave.txt", 2)
+        window = wave[wave[:, 0] >= START - STEP / 2]
+        pilot, interferer = measure.tones(window[:, 0], window[:, 1], [PILOT, INTERFERER])
+    except (spice.SpiceError, measure.MeasureError, OSError) as error:
+        spice.fail(str(error))
+    gain = measure.db(pilot / AMPLITUDE)
+    print(f"gain_db = {gain:.6g}")
+    print(f"rejection_db = {measure.db(interferer / AMPLITUDE) - gain:.6g}")
+    print(f"supply_uw = {figures['supply_uw']:.6g}")
+    print(f"trim_code = {code}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+"""Trim search, then centre frequency and Q of both ranges at the corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import bench  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+EXTRACTED = "renpilot_core.ext"
+
+
+def response(env, folder, code, rng, rs):
+    body = bench.harness(code, rng, rs=rs) + f"""
+.control
+{bench.AC_SWEEP}
+let response = mag(v(vout))
+wrdata response.txt response
+.endc
+"""
+    name = f"ac_{rng}_{rs}"
+    spice.run(name, spice.deck(f"filter response, range {rng}, source {rs}", body, env), folder / name)
+    table = measure.read_table(folder / name / "response.txt", 2)
+    f0, _ = measure.peak(table[:, 0], table[:, 1])
+    return f0, measure.quality(table[:, 0], table[:, 1])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic", action="store_true",
+                        help="accept the schematic core (design runs, not sign-off)")
+    args = parser.parse_args()
+    try:
+        env = spice.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        extracted = EXTRACTED in Path(env["SIGNOFF_NETLIST"]).read_text()
+
+        code, _, _, _, _ = bench.trim_search(env, folder / "search")
+        f0_high, q_high = response(env, folder, code, 0, "1k")
+        f0_low, q_low = response(env, folder, code, 1, "1k")
+        figures = {
+            "trim_code": code,
+            "f0_high_error_pct": 100 * abs(f0_high / 1e6 - 1),
+            "f0_low_error_pct": 100 * abs(f0_low / 250e3 - 1),
+            "q_high": q_high,
+            "q_low": q_low,
+            "f0_high_khz": f0_high / 1e3,
+            "f0_low_khz": f0_low / 1e3,
+            "range_ratio_error_pct": 100 * abs(f0_high / (4 * f0_low) - 1),
+        }
+        if env["SIGNOFF_CORNER"] == "tt":
+            _, figures["q_high_rs0"] = response(env, folder, code, 0, "1m")
+    except (spice.SpiceError, measure.MeasureError, OSError) as error:
+        spice.fail(str(error))
+
+    if not extracted and not args.schematic:
+        for name, value in figures.items():
+            print(f"schematic core: {name} {value:.4g}", file=sys.stderr)
+        spice.fail("the netlist holds no extracted renpilot_core; f0 and supply rejection are "
+                   "judged on the drawn core only")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,224 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def bandpass(freq, f0, q, gain=1.0):
+    s = 2j * math.pi * freq
+    w0 = 2 * math.pi * f0
+    return np.abs(gain * s * w0 / q / (s * s + s * w0 / q + w0 * w0))
+
+
+FREQ = np.logspace(4, 7, 301)
+
+
+# CENTRE FREQUENCY AND Q
+
+@pytest.mark.parametrize("f0, q", [(1e6, 2.0), (250e3, 2.0), (1.1e6, 1.6), (900e3, 4.0)])
+def test_peak_and_q_of_known_bandpass(f0, q):
+    mag = bandpass(FREQ, f0, q, gain=0.8)
+    found, top = measure.peak(FREQ, mag)
+    assert found == pytest.approx(f0, rel=2e-3)
+    assert top == pytest.approx(0.8, rel=2e-3)
+    assert measure.quality(FREQ, mag) == pytest.approx(q, rel=1e-2)
+
+
+def test_q_tells_two_from_four():
+    assert measure.quality(FREQ, bandpass(FREQ, 1e6, 4.0)) > 3.9
+    assert measure.quality(FREQ, bandpass(FREQ, 1e6, 2.0)) < 2.1
+
+
+def test_peak_at_edge_fails():
+    with pytest.raises(MeasureError):
+        measure.peak(FREQ, bandpass(FREQ, 20e6, 2.0))
+
+
+def test_no_band_edge_fails():
+    freq = np.logspace(5.9, 6.1, 21)
+    with pytest.raises(MeasureError):
+        measure.quality(freq, bandpass(freq, 1e6, 2.0))
+
+
+def test_garbled_sweep_fails():
+    mag = bandpass(FREQ, 1e6, 2.0)
+    mag[50] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.peak(FREQ, mag)
+    with pytest.raises(MeasureError):
+        measure.peak(FREQ[::-1], bandpass(FREQ, 1e6, 2.0)[::-1])
+
+
+# BAND LIMITS
+
+def test_worst_db_finds_either_end():
+    freq = np.logspace(4, 7, 31)
+    rising = 1e-3 * freq / 1e4
+    assert measure.worst_db(freq, rising, 1e4, 2e6) == pytest.approx(20 * math.log10(0.2), abs=0.05)
+    falling = rising[::-1].copy()
+    top = falling[(freq >= 1e4) & (freq <= 2e6)].max()
+    assert measure.worst_db(freq, falling, 1e4, 2e6) == pytest.approx(20 * math.log10(top))
+
+
+def test_worst_db_needs_the_band():
+    freq = np.logspace(5, 7, 31)
+    with pytest.raises(MeasureError):
+        measure.worst_db(freq, np.ones_like(freq), 1e4, 2e6)
+
+
+def test_at_db_interpolates():
+    freq = np.logspace(4, 7, 31)
+    assert measure.at_db(freq, freq / 1e6, 1e6) == pytest.approx(0.0, abs=1e-6)
+    assert measure.at_db(freq, freq / 1e6, 2e5) == pytest.approx(20 * math.log10(0.2), abs=0.01)
+
+
+# TRIM CHOICE
+
+def test_trim_picks_the_smaller_worse_error():
+    # code 1 is better in the high range, code 2 in the low range; code 2 has the smaller worse error
+    high = [0.8e6, 0.98e6, 1.06e6, 1.2e6]
+    low = [0.2e6, 0.23e6, 0.255e6, 0.3e6]
+    assert measure.trim_code(high, low)[0] == 2
+    # same errors with the ranges swapped
+    assert measure.trim_code([f * 4 for f in low], [f / 4 for f in high])[0] == 2
+
+
+def test_trim_reports_signless_errors():
+    code, high_error, low_error = measure.trim_code([1.05e6], [0.24e6])
+    assert (code, high_error, low_error) == (0, pytest.approx(5.0), pytest.approx(4.0))
+
+
+def test_trim_tie_takes_lower_code():
+    assert measure.trim_code([1.25e6, 0.75e6], [0.25e6, 0.25e6])[0] == 0
+
+
+def test_trim_missing_input_fails():
+    with pytest.raises(MeasureError):
+        measure.trim_code([], [])
+    with pytest.raises(MeasureError):
+        measure.trim_code([1e6, 1e6], [0.25e6])
+    with pytest.raises(MeasureError):
+        measure.trim_code([1e6, 0.0], [0.25e6, 0.25e6])
+
+
+# TONES AND THD
+
+def test_tones_of_known_mixture():
+    time = np.linspace(0, 16e-6, 4001)
+    value = 0.6 + 0.3 * np.sin(2 * math.pi * 1e6 * time + 0.4) - 0.1 * np.cos(2 * math.pi * 125e3 * time)
+    pilot, interferer = measure.tones(time, value, [1e6, 125e3])
+    assert pilot == pytest.approx(0.3, rel=1e-4)
+    assert interferer == pytest.approx(0.1, rel=1e-4)
+
+
+def test_tones_on_uneven_steps():
+    rng = np.random.default_rng(7)
+    time = np.sort(rng.uniform(0, 8e-6, 3000))
+    value = 0.05 * np.sin(2 * math.pi * 1e6 * time)
+    assert measure.tones(time, value, [1e6])[0] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_tones_window_too_short_fails():
+    time = np.linspace(0, 4e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.tones(time, np.sin(2 * math.pi * 125e3 * time), [125e3])
+
+
+def test_thd_of_known_harmonics():
+    time = np.linspace(0, 10e-6, 5001)
+    f0 = 1e6
+    value = (np.sin(2 * math.pi * f0 * time) + 0.0316 * np.sin(4 * math.pi * f0 * time)
+             + 0.01 * np.sin(6 * math.pi * f0 * time + 1.0))
+    expected = 20 * math.log10(math.hypot(0.0316, 0.01))
+    assert measure.thd_dbc(time, value, f0) == pytest.approx(expected, abs=0.05)
+    # half the fundamental: the real one is taken for a harmonic
+    assert measure.thd_dbc(time, value, f0 / 2) > 20
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 1.0e4 2.0e-1\n 2.0e4 3.0e-1\n")
+    assert measure.read_table(good, 2).shape == (2, 2)
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" 1.0e4 nan\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(bad, 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1.0e4 abc\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(garbled, 2)
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "missing.txt", 2)
+    with pytest.raises(MeasureError):
+        measure.read_table(good, 3)
+
+
+def test_db():
+    assert measure.db(10.0) == pytest.approx(20.0)
+    assert measure.db(0.5) == pytest.approx(-6.0206, abs=1e-4)
+    with pytest.raises(MeasureError):
+        measure.db(0.0)
+    with pytest.raises(MeasureError):
+        measure.db(-1.0)
+
+
+# QUASI-FLOATING GATE CORNER
+
+def test_phase_corner_of_one_pole():
+    freq = np.logspace(0, 6, 121)
+    for corner in (300.0, 1.5e3, 40e3):
+        phase = -np.degrees(np.arctan(freq / corner))
+        assert measure.phase_corner(freq, phase) == pytest.approx(corner, rel=0.01)
+
+
+def test_phase_corner_needs_a_crossing():
+    freq = np.logspace(0, 6, 121)
+    with pytest.raises(MeasureError):
+        measure.phase_corner(freq, -np.degrees(np.arctan(freq / 1e8)))
+    with pytest.raises(MeasureError):
+        measure.phase_corner(freq, np.degrees(np.arctan(freq / 1e3)))
+
+
+def test_worst_abs_either_sign_and_order():
+    assert measure.worst_abs([[0, 0.003, -0.007], [1, 0.001, 0.002]]) == pytest.approx(0.007)
+    assert measure.worst_abs([[0, -0.007, 0.003]]) == pytest.approx(0.007)
+    with pytest.raises(MeasureError):
+        measure.worst_abs([[0]])
+
+
+# TRANSFER CURVES
+
+def test_odd_terms_of_known_cubic():
+    x = np.linspace(-0.15, 0.15, 61)
+    linear, cubic = measure.odd_terms(x, 3e-6 + 12.6e-6 * x - 40e-6 * x ** 3 + 5e-6 * x ** 2)
+    assert linear == pytest.approx(12.6e-6, rel=1e-6)
+    assert cubic == pytest.approx(-40e-6, rel=1e-6)
+    # tanh of a pair: cubic over linear is -1/3 of the squared scale
+    linear, cubic = measure.odd_terms(x, np.tanh(x / 0.5))
+    assert cubic / linear == pytest.approx(-1 / 3 / 0.25, rel=0.02)
+
+
+def test_hd3_of_known_terms():
+    # a3/a1 = 1 per V^2 at 0.2 V gives 0.01, -40 dB
+    assert measure.hd3_db(1.0, -1.0, 0.2) == pytest.approx(-40.0)
+    assert measure.hd3_db(2.0, 1.0, 0.2) == pytest.approx(-40.0 - 6.0206, abs=1e-3)
+    with pytest.raises(MeasureError):
+        measure.hd3_db(0.0, 1.0, 0.2)
+
+
+def test_odd_terms_need_both_sides():
+    x = np.linspace(0.0, 0.15, 31)
+    with pytest.raises(MeasureError):
+        measure.odd_terms(x, x)
+
+
+def test_slope_sign():
+    x = np.linspace(-1, 1, 11)
+    assert measure.slope(x, -3 * x + 1) == pytest.approx(-3)
+    assert measure.slope(x, 2 * x) == pytest.approx(2)

@@ -1,0 +1,225 @@
+"""Measurements on ngspice results: f0, Q, band limits, tone amplitudes, THD and the trim choice."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path, columns):
+    """Read a wrdata file: one row a point, `columns` numbers a row."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    try:
+        data = np.array([[float(word) for word in line] for line in lines])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable line ({error})") from error
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise MeasureError(f"{path}: expected {columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: not a number in the table")
+    return data
+
+
+def _check_sweep(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 5:
+        raise MeasureError("sweep too short or ragged")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("not a number in the sweep")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("sweep not increasing")
+    return x, y
+
+
+# BANDPASS RESPONSE
+
+def peak(freq, mag):
+    """Centre frequency and peak gain of a bandpass magnitude response.
+
+    A parabola through the three samples around the largest one, in log
+    frequency and dB, refines both. A maximum on the first or last point
+    means the sweep missed the peak, which is an error.
+    """
+    freq, mag = _check_sweep(freq, mag)
+    if np.any(mag <= 0):
+        raise MeasureError("magnitude must be positive")
+    index = int(np.argmax(mag))
+    if index == 0 or index == len(mag) - 1:
+        raise MeasureError("peak at the edge of the sweep")
+    x = np.log10(freq[index - 1:index + 2])
+    y = 20 * np.log10(mag[index - 1:index + 2])
+    a, b, c = np.polyfit(x, y, 2)
+    if a >= 0:
+        return float(freq[index]), float(mag[index])
+    top = -b / (2 * a)
+    return float(10 ** top), float(10 ** (np.polyval([a, b, c], top) / 20))
+
+
+def _crossing(freq, level, start, stop, step):
+    """Frequency where the response falls through `level` (dB), walking from start."""
+    for index in range(start, stop, step):
+        nxt = index + step
+        if level[index] >= 0 > level[nxt] or level[index] > 0 >= level[nxt]:
+            x0, x1 = math.log10(freq[index]), math.log10(freq[nxt])
+            fraction = level[index] / (level[index] - level[nxt])
+            return 10 ** (x0 + fraction * (x1 - x0))
+    raise MeasureError("no -3 dB point inside the sweep")
+
+
+def quality(freq, mag):
+    """Q as f0 over the -3 dB bandwidth."""
+    freq, mag = _check_sweep(freq, mag)
+    f0, top = peak(freq, mag)
+    level = 20 * np.log10(mag / top) + 20 * math.log10(math.sqrt(2))
+    index = int(np.argmax(mag))
+    low = _crossing(freq, level, index, 0, -1)
+    high = _crossing(freq, level, index, len(freq) - 1, 1)
+    return f0 / (high - low)
+
+
+def worst_db(freq, mag, fmin, fmax):
+    """Largest gain in dB from fmin to fmax."""
+    freq, mag = _check_sweep(freq, mag)
+    band = (freq >= fmin * (1 - 1e-9)) & (freq <= fmax * (1 + 1e-9))
+    if band.sum() < 2 or freq[0] > fmin * 1.001 or freq[-1] < fmax * 0.999:
+        raise MeasureError("sweep does not cover the band")
+    if np.any(mag[band] <= 0):
+        raise MeasureError("magnitude must be positive")
+    return float(20 * np.log10(mag[band].max()))
+
+
+def at_db(freq, mag, target):
+    """Gain in dB at one frequency, interpolated in log frequency."""
+    freq, mag = _check_sweep(freq, mag)
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError("frequency outside the sweep")
+    if np.any(mag <= 0):
+        raise MeasureError("magnitude must be positive")
+    return float(np.interp(math.log10(target), np.log10(freq), 20 * np.log10(mag)))
+
+
+# TRIM CHOICE
+
+def trim_code(f0_high, f0_low, high_nominal=1e6, low_nominal=250e3):
+    """Code whose worse range lies closest to nominal, and both errors in %.
+
+    f0_high and f0_low list the centre frequency of each code. On a tie the
+    lower code wins, so the choice does not depend on dictionary order.
+    """
+    if len(f0_high) != len(f0_low) or not f0_high:
+        raise MeasureError("trim tables missing or of unequal length")
+    best = None
+    for code, (high, low) in enumerate(zip(f0_high, f0_low)):
+        if not (high > 0 and low > 0):
+            raise MeasureError(f"code {code}: no centre frequency")
+        high_error = 100 * abs(high / high_nominal - 1)
+        low_error = 100 * abs(low / low_nominal - 1)
+        worse = max(high_error, low_error)
+        if best is None or worse < best[1]:
+            best = (code, worse, high_error, low_error)
+    return best[0], best[2], best[3]
+
+
+# TRANSIENT TONES
+
+def tones(time, value, freqs):
+    """Amplitude of each tone in `freqs`, by a least-squares fit with a DC term.
+
+    The window should hold whole periods of every tone. Samples may be
+    uneven in time.
+    """
+    time, value = _check_sweep(time, value)
+    if not freqs or any(f <= 0 for f in freqs):
+        raise MeasureError("tone frequencies must be positive")
+    span = time[-1] - time[0]
+    if span * min(freqs) < 0.999:
+        raise MeasureError("window shorter than one period of the lowest tone")
+    if len(time) < 8 * len(freqs) + 1:
+        raise MeasureError("too few samples for the fit")
+    columns = [np.ones_like(time)]
+    for f in freqs:
+        columns += [np.sin(2 * math.pi * f * time), np.cos(2 * math.pi * f * time)]
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return [float(math.hypot(solution[1 + 2 * k], solution[2 + 2 * k])) for k in range(len(freqs))]
+
+
+def thd_dbc(time, value, f0, harmonics=5):
+    """THD in dBc from the fitted fundamental and harmonics 2 to `harmonics`."""
+    if harmonics < 2:
+        raise MeasureError("need at least the second harmonic")
+    amplitudes = tones(time, value, [f0 * k for k in range(1, harmonics + 1)])
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    distortion = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    if distortion == 0:
+        return -300.0
+    return 20 * math.log10(distortion / amplitudes[0])
+
+
+def db(ratio):
+    """Amplitude ratio in dB; a ratio that is not positive is an error."""
+    if not ratio > 0:
+        raise MeasureError("gain must be positive")
+    return 20 * math.log10(ratio)
+
+
+def phase_corner(freq, phase_deg, target=-45.0):
+    """First frequency where the phase falls through `target` degrees (a one-pole corner at -45)."""
+    freq, phase_deg = _check_sweep(freq, phase_deg)
+    above = phase_deg - target
+    for index in range(len(freq) - 1):
+        if above[index] >= 0 > above[index + 1]:
+            x0, x1 = math.log10(freq[index]), math.log10(freq[index + 1])
+            fraction = above[index] / (above[index] - above[index + 1])
+            return 10 ** (x0 + fraction * (x1 - x0))
+    raise MeasureError(f"phase never falls through {target} degrees")
+
+
+def worst_abs(rows):
+    """Largest magnitude over a table's value columns; the first column is the scale."""
+    rows = np.atleast_2d(np.asarray(rows, dtype=float))
+    if rows.shape[1] < 2 or rows.shape[0] < 1:
+        raise MeasureError("no values")
+    return float(np.abs(rows[:, 1:]).max())
+
+
+# TRANSFER CURVES
+
+def odd_terms(x, y):
+    """Linear and cubic coefficients of a transfer curve, from a fit up to fifth order."""
+    x, y = _check_sweep(x, y)
+    if len(x) < 7 or not (x[0] < 0 < x[-1]):
+        raise MeasureError("the sweep must straddle zero with seven points or more")
+    coefficients = np.polyfit(x, y, 5)[::-1]
+    if coefficients[1] == 0:
+        raise MeasureError("no linear term")
+    return float(coefficients[1]), float(coefficients[3])
+
+
+def hd3_db(linear, cubic, amplitude):
+    """Third harmonic of a memoryless cubic term relative to the fundamental, in dB."""
+    if linear == 0 or amplitude <= 0:
+        raise MeasureError("no linear term or amplitude")
+    ratio = abs(cubic / linear) * amplitude ** 2 / 4
+    if ratio == 0:
+        return -300.0
+    return 20 * math.log10(ratio)
+
+
+def slope(x, y):
+    """Least-squares slope."""
+    x, y = _check_sweep(x, y)
+    return float(np.polyfit(x, y, 1)[0])

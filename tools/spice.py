@@ -1,0 +1,94 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+OPTIONS = ".option method=gear reltol=1e-4"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no such vector")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def environment():
+    """The corner settings that signoff passes to a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def header(path, trim=False):
+    """The corner's model lines; for the trim search, 27 C and 1.2 V without mismatch."""
+    text = Path(path).read_text()
+    if not trim:
+        return text
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".lib"):
+            line = line.replace("_mismatch", "")
+        elif line.lower().startswith(".temp"):
+            line = ".temp 27"
+        elif line.lower().startswith(".param vdd"):
+            line = ".param vdd=1.2"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"] + [f"osdi {kit / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(title, body, env, trim=False):
+    """A whole deck: models, the listed cells, the unlisted top level, then the bench body."""
+    parts = [
+        f"* {title}",
+        header(env["SIGNOFF_HEADER"], trim),
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells' / 'renpilot_analog.spice'}",
+        OPTIONS,
+        body,
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def run(name, text, folder):
+    """Run one deck in `folder`; return the figures it printed. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if any(word in lowered for word in FAILURES) and "warning" not in lowered:
+            raise SpiceError(f"{name}: {line.strip()} (see {log})")
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exit {result.returncode} (see {log})")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def fail(message):
+    print(f"bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
