@@ -1,0 +1,47 @@
+* C1 bank, 2 Cu fixed and 6 Cu plus a fraction switched in by range
+.subckt renpilot_c1bank v1 vin range vss
+* FIXED PART
+* Bottom plates (minus, Metal5) face vin, which the source drives.
+XCf1 v1 vin cap_cmim w=18.26u l=18.26u ; Cu = 0.5 pF
+XCf2 v1 vin cap_cmim w=18.26u l=18.26u
+
+* SWITCHED PART
+* Bottom plates face sw, which the switch ties to vin in the 250 kHz range.
+XCs1 v1 sw cap_cmim w=18.26u l=18.26u
+XCs2 v1 sw cap_cmim w=18.26u l=18.26u
+XCs3 v1 sw cap_cmim w=18.26u l=18.26u
+XCs4 v1 sw cap_cmim w=18.26u l=18.26u
+XCs5 v1 sw cap_cmim w=18.26u l=18.26u
+XCs6 v1 sw cap_cmim w=18.26u l=18.26u
+* Fraction covers 3 Cp1 plus four times the floating plate load. The open
+* switched part still hangs its bottom plate on v1 through 3.6 pF, so that
+* load counts as v1 parasitic in the 1 MHz range.
+XCfr v1 sw cap_cmim w=20u l=20u
+
+* RANGE SWITCH
+* Source sits at vin near 0.6 V, so VGS is only 0.38 V when slow and cold.
+* L = 1 um avoids the halo Vth rise, W gives 3.8 kOhm there and 0.45 pF of gate.
+XMs sw gate vin vss sg13_lv_nmos w=44u l=1u ng=8
+* Slow the gate to about 20 ns to avoid a 0.2 V spike on vin at each range edge.
+XRg range gate vss rppd w=0.5u l=96u b=0 ; 50 kOhm
+
+* KEEPER
+* Back-to-back off pMOS give the open sw node a DC path to vin. The shared well
+* saturates the current both ways, so the 1 MHz swing on sw is not rectified.
+* Gate tunnelling of the open switch still pulls sw 0.25 V below vin at tt and
+* 0.4 V when slow and cold. A stronger keeper would load v1 when hot.
+XMk1 sw keep keep keep sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, about 7 nS hot
+XMk2 vin keep keep keep sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* PARASITIC ESTIMATES
+* Scaled by the kit's cap_cpara like extracted parasitics, so the range ratio
+* is not skewed by a MIM corner that the estimates would otherwise miss.
+Cbf vin vss {20e-15*cap_cpara} ; fixed bottom plates, 2%
+Cbs sw vss {72e-15*cap_cpara} ; switched bottom plates, 2%
+Cwv1 v1 vss {10e-15*cap_cpara} ; wires
+Cwin vin vss {10e-15*cap_cpara}
+Cwr range vss {10e-15*cap_cpara}
+Cwsw sw vss {2e-15*cap_cpara}
+Cwk keep vss {2e-15*cap_cpara}
+Cwg gate vss {2e-15*cap_cpara}
+.ends renpilot_c1bank
