@@ -1,4 +1,4 @@
-* transconductor: Gm, output conductance, third-order term and excess phase
+* transconductor: Gm above the QFG corner, output conductance, third-order term and excess phase
 .option method=gear reltol=1e-4
 
 * BIAS, TRIM CODE 3
@@ -15,7 +15,7 @@ Vi init 0 0
 
 * DIFFERENTIAL DRIVE ABOUT VCM, OUTPUT HELD AT VCM
 Evp inp 0 vcm 0 1
-Vd inpd inp dc 0 ac 1
+Vd inpd inp dc 0 ac 1 sin(0 0.15 1meg)
 Evn inn 0 vcm 0 1
 Eo outd 0 vcm 0 1
 Vo out outd dc 0
@@ -23,13 +23,14 @@ Xota vdd 0 inpd inn out vg vpr init icore vbcn vbcp renpilot_ota
 
 .control
 set wr_singlescale
-dc Vd -0.15 0.15 0.005
-wrdata ota_dc.txt i(Vo)
-alter Vd dc = 0
 dc Vo -0.05 0.05 0.005
 wrdata ota_out.txt i(Vo)
-alter Vo dc = 0
 ac dec 20 10k 100meg
 wrdata ota_ac.txt mag(i(Vo)) 180/pi*cph(i(Vo))
+
+* 150 mV peak at 1 MHz, OTA2's input at full scale; gates take it through their capacitors
+tran 2n 6u 0 2n
+linearize i(Vo)
+wrdata ota_tran.txt i(Vo)
 .endc
 .end

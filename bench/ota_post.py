@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import measure  # noqa: E402
 
-# OTA2's input peak at 150 mVpp in, and the output's share of the OTA's HD3 at Q = 2
+# OTA2's input peak at 150 mVpp in, and the output's share of the OTA's HD3 at Q = 2;
+# the cubic term is given in magnitude, from the third harmonic of a 1 MHz drive
 PEAK = 0.15
 OUTPUT_SHARE = 0.37
 
@@ -18,10 +19,12 @@ OUTPUT_SHARE = 0.37
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        transfer = measure.read_table(folder / "ota_dc.txt", 2)
         output = measure.read_table(folder / "ota_out.txt", 2)
         ac = measure.read_table(folder / "ota_ac.txt", 3)
-        linear, cubic = measure.odd_terms(transfer[:, 0], transfer[:, 1])
+        tran = measure.read_table(folder / "ota_tran.txt", 2)
+        window = tran[tran[:, 0] >= 3e-6 - 1e-12]
+        fundamental, third = measure.tones(window[:, 0], window[:, 1], [1e6, 3e6])
+        transconductance = float(np.interp(5.0, np.log10(ac[:, 0]), ac[:, 1]))
         conductance = abs(measure.slope(output[:, 0], output[:, 1]))
         if conductance == 0:
             raise measure.MeasureError("no output conductance")
@@ -34,10 +37,10 @@ def main():
     except (KeyError, measure.MeasureError) as error:
         print(f"ota post failed: {error}", file=sys.stderr)
         sys.exit(1)
-    hd3 = measure.hd3_db(linear, cubic, PEAK)
-    print(f"gm_us = {abs(linear) * 1e6:.6g}")
-    print(f"dc_gain = {abs(linear) / conductance:.6g}")
-    print(f"a3_over_a1 = {cubic / linear:.6g}")
+    hd3 = measure.db(third / fundamental)
+    print(f"gm_us = {transconductance * 1e6:.6g}")
+    print(f"dc_gain = {transconductance / conductance:.6g}")
+    print(f"a3_over_a1 = {4 * (third / fundamental) / PEAK ** 2:.6g}")
     print(f"ota_hd3_db = {hd3:.6g}")
     print(f"output_hd3_estimate_db = {hd3 + 20 * math.log10(OUTPUT_SHARE):.6g}")
     print(f"excess_phase_1mhz_deg = {excess_1mhz:.6g}")

@@ -1,7 +1,8 @@
 * BDQFG current-mirror transconductor, Gm about 12.6 uS at mid trim
 .subckt renpilot_ota vdd vss inp inn out vg vpr init vbt vbcn vbcp
-* tail, mirrors the core reference 1:1, long for common-mode rejection
-XMt s vbt vdd vdd sg13_lv_pmos w=6u l=3u ng=2
+* tail, 4/3 of the core reference so Gm meets f0 at mid trim with the bank parasitics,
+* long for common-mode rejection
+XMt s vbt vdd vdd sg13_lv_pmos w=8u l=3u ng=2
 
 * input pair, separate n-wells
 X1 d1 s inp vg vpr init vss renpilot_qfg

@@ -194,30 +194,6 @@ def test_worst_abs_either_sign_and_order():
 
 # TRANSFER CURVES
 
-def test_odd_terms_of_known_cubic():
-    x = np.linspace(-0.15, 0.15, 61)
-    linear, cubic = measure.odd_terms(x, 3e-6 + 12.6e-6 * x - 40e-6 * x ** 3 + 5e-6 * x ** 2)
-    assert linear == pytest.approx(12.6e-6, rel=1e-6)
-    assert cubic == pytest.approx(-40e-6, rel=1e-6)
-    # tanh of a pair: cubic over linear is -1/3 of the squared scale
-    linear, cubic = measure.odd_terms(x, np.tanh(x / 0.5))
-    assert cubic / linear == pytest.approx(-1 / 3 / 0.25, rel=0.02)
-
-
-def test_hd3_of_known_terms():
-    # a3/a1 = 1 per V^2 at 0.2 V gives 0.01, -40 dB
-    assert measure.hd3_db(1.0, -1.0, 0.2) == pytest.approx(-40.0)
-    assert measure.hd3_db(2.0, 1.0, 0.2) == pytest.approx(-40.0 - 6.0206, abs=1e-3)
-    with pytest.raises(MeasureError):
-        measure.hd3_db(0.0, 1.0, 0.2)
-
-
-def test_odd_terms_need_both_sides():
-    x = np.linspace(0.0, 0.15, 31)
-    with pytest.raises(MeasureError):
-        measure.odd_terms(x, x)
-
-
 def test_slope_sign():
     x = np.linspace(-1, 1, 11)
     assert measure.slope(x, -3 * x + 1) == pytest.approx(-3)

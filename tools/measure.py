@@ -198,27 +198,6 @@ def worst_abs(rows):
 
 # TRANSFER CURVES
 
-def odd_terms(x, y):
-    """Linear and cubic coefficients of a transfer curve, from a fit up to fifth order."""
-    x, y = _check_sweep(x, y)
-    if len(x) < 7 or not (x[0] < 0 < x[-1]):
-        raise MeasureError("the sweep must straddle zero with seven points or more")
-    coefficients = np.polyfit(x, y, 5)[::-1]
-    if coefficients[1] == 0:
-        raise MeasureError("no linear term")
-    return float(coefficients[1]), float(coefficients[3])
-
-
-def hd3_db(linear, cubic, amplitude):
-    """Third harmonic of a memoryless cubic term relative to the fundamental, in dB."""
-    if linear == 0 or amplitude <= 0:
-        raise MeasureError("no linear term or amplitude")
-    ratio = abs(cubic / linear) * amplitude ** 2 / 4
-    if ratio == 0:
-        return -300.0
-    return 20 * math.log10(ratio)
-
-
 def slope(x, y):
     """Least-squares slope."""
     x, y = _check_sweep(x, y)

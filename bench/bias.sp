@@ -1,0 +1,123 @@
+renpilot_bias block bench
+.include cells/renpilot_bias.spice
+.option method=gear reltol=1e-4
+
+* SUPPLY AND IBIAS FEED
+Vdd vdd 0 {vdd} ac 1
+Vblk vdd vddb 0
+Iib vdd ibias 2u
+Rib vdd ibias 20Meg
+
+* TRIM DRIVERS
+Rt0h trim0 vdd 1e12
+Rt0l trim0 0 1k
+Rt1h trim1 vdd 1e12
+Rt1l trim1 0 1k
+Rt2h trim2 vdd 1e12
+Rt2l trim2 0 1k
+
+* LOADS
+Vic vdd icl 0
+XLc icore icore icl icl sg13_lv_pmos w=2u l=2u
+Vib vdd ibl 0
+XLb ibuf ibuf ibl ibl sg13_lv_pmos w=2u l=2u
+
+XB vddb 0 ibias trim0 trim1 trim2 vcm vg vpr icore ibuf renpilot_bias
+
+* PSEUDO-RESISTOR PROBE
+* INIT stays high so the probe's gate sits at vpr, as it does when INIT is released.
+Vstep pb vg 0
+Rinit pinit vdd 1k
+XP vg pb vpr pinit 0 renpilot_pres
+
+* The running state is hard to find at slow_cold and the op otherwise falls back
+* to a transient that has not settled. These hints are the settled slow_cold
+* state of the startup bench. At slow_cold the code 7 point still falls back to
+* the transient op and its icore figure is approximate.
+.nodeset v(ibias)=0.782 v(ibuf)=0.470 v(icore)=0.485 v(vcm)=0.617 v(vg)=0.150 v(vpr)=0.003
++ v(xb.icm)=0.121 v(xb.n3)=0.103 v(xb.n4)=0.113 v(xb.nb1)=0.082 v(xb.nb2)=0.120 v(xb.nbm)=0.077
++ v(xb.nbt)=0.331 v(xb.ncp)=0.105 v(xb.p1)=0.800 v(xb.p2)=0.759 v(xb.pm0)=0.854 v(xb.pm1)=0.855
++ v(xb.pm2)=0.854 v(xb.prc)=0.799 v(xb.su1)=0.976 v(xb.su2)=0.841 v(xb.sy)=0.004 v(xb.vbp)=0.590
++ v(xb.vcn)=0.411 v(xb.vcp)=0.355 v(xb.vn)=0.302 v(xb.vp)=0.667 v(xb.vq)=0.401 v(xb.vr)=1.037
++ v(xb.vrm)=1.047 v(xb.vrs)=0.599
+
+.control
+set noaskquit
+
+* TRIM SWEEP
+set prev = 0
+set step = 0
+let code = 0
+while code < 8
+  let b0 = code % 2
+  let b1 = floor(code / 2) % 2
+  let b2 = floor(code / 4)
+  if b0 > 0.5
+    alter rt0h = 1k
+    alter rt0l = 1e12
+  else
+    alter rt0h = 1e12
+    alter rt0l = 1k
+  end
+  if b1 > 0.5
+    alter rt1h = 1k
+    alter rt1l = 1e12
+  else
+    alter rt1h = 1e12
+    alter rt1l = 1k
+  end
+  if b2 > 0.5
+    alter rt2h = 1k
+    alter rt2l = 1e12
+  else
+    alter rt2h = 1e12
+    alter rt2l = 1k
+  end
+  op
+  set k = $&code
+  let ic = 1e6 * i(vic)
+  echo "icore_ua_k$k = $&ic"
+  if code > 0.5
+    let ratio = ic / $prev
+    if ratio > $step
+      set step = "$&ratio"
+    end
+  end
+  set prev = "$&ic"
+  let code = code + 1
+end
+echo "trim_ratio_max_step = $step"
+
+* OPERATING POINT AT CODE 3
+alter rt0h = 1k
+alter rt0l = 1e12
+alter rt1h = 1k
+alter rt1l = 1e12
+alter rt2h = 1e12
+alter rt2l = 1k
+alter vstep dc = 5m
+op
+let vcm_v = v(vcm)
+let vg_v = v(vg)
+let vpr_v = v(vpr)
+let ibuf_ua = 1e6 * i(vib)
+let supply_ua = 1e6 * (i(vblk) + 2u + (v(vdd) - v(ibias)) / 20e6)
+print vcm_v vg_v vpr_v ibuf_ua supply_ua
+* The probe carries femtoamperes at slow_cold, so the current tolerance is
+* tightened for these two points only.
+option abstol=1e-15
+op
+set iup = "$&i(vstep)"
+alter vstep dc = -5m
+op
+let pres_gohm = abs(10m / ($iup - i(vstep))) / 1e9
+print pres_gohm
+option abstol=1e-12
+
+* SUPPLY TO VCM
+alter vstep dc = 0
+ac dec 20 10k 2meg
+let gain = vdb(vcm)
+meas ac vcm_vdd_db max gain
+.endc
+.end

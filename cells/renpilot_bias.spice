@@ -1,0 +1,132 @@
+* constant-gm bias with trim, VCM, QFG gate bias and pseudo-resistor gate bias
+.subckt renpilot_bias vdd vss ibias trim0 trim1 trim2 vcm vg vpr icore ibuf
+
+* CONSTANT-GM CORE
+XM1 p1 vp vdd vdd sg13_lv_pmos w=8u l=2u ng=4           $ reference device, moderate inversion like the pair
+XM1c vp vcp p1 vdd sg13_lv_pmos w=8u l=1u ng=4          $ cascodes match the mirror VDS across the core
+XM2 p2 vp vr vr sg13_lv_pmos w=32u l=2u ng=16           $ K = 4
+XM2c vn vcp p2 vr sg13_lv_pmos w=32u l=1u ng=16
+XM3c vn vcn n3 vss sg13_lv_nmos w=4u l=1u ng=4
+XM3 n3 vn vss vss sg13_lv_nmos w=4u l=8u ng=4           $ four mirror units
+XM4c vp vcn n4 vss sg13_lv_nmos w=4u l=1u ng=4
+XM4 n4 vn vss vss sg13_lv_nmos w=4u l=8u ng=4
+XRa vdd vrm vss rppd w=1u l=410u b=0           $ sets icore near 3 uA between codes 3 and 4
+XRb vrm vr vss rppd w=1u l=120u b=0
+* trim2 shorts Rb, so the core current rises by 1.078^4
+XMs2 vr t2b vrm vdd sg13_lv_pmos w=4u l=0.13u ng=2      $ about 0.5 kOhm, folded into Rb
+
+* START-UP
+* The core biases its own cascodes, so sy lifts vn and vcn and pulls vcp down
+* together. The detector senses vn through a cascode on vcn, so sy falls only
+* when both are up. Once the core runs only the weak pull-up conducts.
+XMst vdd sy vn vss sg13_lv_nmos w=0.5u l=1u
+XMstn vdd sy vcn vss sg13_lv_nmos w=0.3u l=1u
+XMstp vcp sy vss vss sg13_lv_nmos w=0.3u l=1u
+XMsu1 su1 vss vdd vdd sg13_lv_pmos w=0.15u l=50u        $ three long devices keep the idle pull-up current small
+XMsu2 su2 vss su1 vdd sg13_lv_pmos w=0.15u l=50u
+XMsu3 sy vss su2 vdd sg13_lv_pmos w=0.15u l=50u
+XMsc sy vcn sn vss sg13_lv_nmos w=4u l=1u ng=4
+XMsn sn vn vss vss sg13_lv_nmos w=4u l=8u ng=4          $ one core current, well above the pull-up
+
+* TRIM INVERTERS
+XMi0p t0b trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMi0n t0b trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMi1p t1b trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMi1n t1b trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMi2p t2b trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMi2n t2b trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* CASCODE BIAS
+XMcnp vcn vp vdd vdd sg13_lv_pmos w=2u l=2u
+XMcnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=20u         $ high density, puts the cascode sources near 0.12 V
+XCcn vcn vss cap_cmim w=36u l=36u         $ holds vcn against the drains of the cascodes it drives
+XMcpn ncp vn vss vss sg13_lv_nmos w=1u l=8u
+XMcpc vcp vcn ncp vss sg13_lv_nmos w=1u l=1u             $ so vcp tracks vdd
+XMcpd vcp vcp vdd vdd sg13_lv_pmos w=0.15u l=12u        $ leaves about 0.25 V on the pMOS mirror devices
+XCcp vcp vdd cap_cmim w=36u l=36u
+
+* IBIAS INPUT
+* The pin is held a fixed drop below vdd, so the current of any resistance from
+* vdd to the pin does not follow the supply.
+XMcg nbt vcp ibias ibias sg13_lv_pmos w=16u l=0.5u ng=4 $ pin about 0.4 V below vdd
+XMbc nbt vcn nbm vss sg13_lv_nmos w=8u l=1u ng=4
+XMb0 nbm nbt vss vss sg13_lv_nmos w=8u l=2u ng=4        $ 2 uA reference, 2u fingers throughout
+
+* BUFFER REFERENCE
+XMo1 nb1 nbt vss vss sg13_lv_nmos w=8u l=2u ng=4
+XMc1 ibuf vcn nb1 vss sg13_lv_nmos w=8u l=1u ng=4
+
+* PMOS MIRROR REFERENCE
+XMo2 nb2 nbt vss vss sg13_lv_nmos w=1u l=2u              $ 0.24 uA, an eighth
+XMc2 vbp vcn nb2 vss sg13_lv_nmos w=4u l=4u ng=4   $ long, its source must not follow vbp
+XMpd pm0 vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XMpc pm0 vcp vbp vdd sg13_lv_pmos w=1u l=1u
+* pMOS mirror gate held to vdd, so VCM does not see the supply at high frequency.
+* Bottom plates of XCbp and XCcp go to vdd, so their parasitic does not load the gates.
+XCbp vbp vdd cap_cmim w=18u l=18u
+
+* VCM
+XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=8        $ eight times the reference
+XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=8u l=1u ng=8
+XRv vcm vss vss rppd w=1u l=1232u b=0      $ 0.6 V at 1.9 uA
+XCv vcm vss cap_cmim w=70u l=70u          $ 7.3 pF, holds the supply gain under -40 dB near 100 kHz
+
+* VCM COPY FOR THE REPLICA SOURCE
+XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=2        $ twice the reference
+XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=2u l=1u ng=2
+XRc vrs vss vss rppd w=0.5u l=2530u b=0    $ 0.6 V at a quarter of the VCM current
+XCc vrs vss cap_cmim w=10u l=10u
+
+* replica current into the copy, trimmed like the sink so the copy stays at VCM
+XMr0 prc vp vdd vdd sg13_lv_pmos w=24u l=2u ng=12       $ 12 units of a quarter core current, as XMg0
+XMr1 pr1 vp vdd vdd sg13_lv_pmos w=2u l=2u
+XMr2 pr2 vp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+XMr1s prc t0b pr1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMr2s prc t1b pr2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMr0c vrs vcp prc vdd sg13_lv_pmos w=24u l=1u ng=12
+
+* QFG GATE REPLICA
+XMrep vg vg vrs vcm sg13_lv_pmos w=4u l=0.5u ng=2      $ one pair half
+XMg0 vg vn vss vss sg13_lv_nmos w=12u l=8u ng=12        $ 12 units, half of XMc0; no cascode at VG
+XMg1 ng1 vn vss vss sg13_lv_nmos w=1u l=8u
+XMg2 ng2 vn vss vss sg13_lv_nmos w=2u l=8u ng=2
+XMg1s vg trim0 ng1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMg2s vg trim1 ng2 vss sg13_lv_nmos w=0.5u l=0.13u
+
+* CORE TAIL REFERENCE
+XMc0 icm vn vss vss sg13_lv_nmos w=24u l=8u ng=24       $ 24 units, then 2 and 4 for trim0 and trim1
+XMc1a ic1 vn vss vss sg13_lv_nmos w=2u l=8u ng=2
+XMc2a ic2 vn vss vss sg13_lv_nmos w=4u l=8u ng=4
+XMc1s icm trim0 ic1 vss sg13_lv_nmos w=1u l=0.13u
+XMc2s icm trim1 ic2 vss sg13_lv_nmos w=1u l=0.13u
+XMic icore vcn icm vss sg13_lv_nmos w=24u l=1u ng=8
+
+* PSEUDO-RESISTOR GATE BIAS
+* The stack source vq sits about 0.2 V above VG, so a diode stack can still put
+* VPR above VG where the pseudo-resistor leaks (fast_hot). VPR then sets the
+* pseudo-resistor current by the stack current rather than by a fixed offset.
+XMw vq vq vcm vcm sg13_lv_pmos w=40u l=0.5u ng=20        $ ten pair devices at 40 nA
+XMpr vpr vpr vq vq sg13_lv_pmos w=0.6u l=0.13u ng=4      $ four pseudo-resistor devices
+XMps vpr vn vss vss sg13_lv_nmos w=0.5u l=8u             $ half a unit, about 10 nA per stack device
+
+* ESTIMATED PARASITICS
+* estimates: 10 fF on nets leaving the block, 2 fF on local nets, 2% of each MIM at its bottom plate
+Cpib ibias vss 10f
+Cpcm vcm vss 10f
+Cpvg vg vss 10f
+Cpvp vpr vss 10f
+Cpic icore vss 10f
+Cpbf ibuf vss 10f
+Cpvp2 vp vss 2f
+Cpvn vn vss 2f
+Cpvr vr vss 2f
+Cpsy sy vss 2f
+Cpnb nbt vss 2f
+Cprs vrs vss 2f
+Cpvq vq vss 2f
+Cpcn vcn vss 2f
+Cpcp vcp vss 2f
+Cpbp vbp vss 2f
+Cpbd vdd vss 60f   $ bottom plates of XCbp and XCcp
+
+.ends renpilot_bias

@@ -1,0 +1,59 @@
+# Pair gate current and pseudo-resistor I-V
+
+The quasi-floating gates are held only by the pseudo-resistors, so the pair's gate
+tunnelling current and the pseudo-resistor's I-V set the gate DC, the QFG high-pass
+corner and the gate noise. Both were characterised before the pair, its capacitors and
+the VPR generator were sized.
+
+The figures below are from the `devices` deck (bench/devices.sp, schematic, kit models
+only) run with `make corner BENCH=devices CORNER=...` at the three corners of the lock.
+
+## Pair half
+
+The pair half is sg13_lv_pmos w=4u l=0.5u ng=2 (2 um2 of gate) at 1.5 uA, diode
+biased with its source and bulk at 0.6 V and its drain copy at 0.35 V.
+
+| corner | VG (V) | gate current (pA) |
+|---|---|---|
+| tt | 0.205 | 1.47 |
+| slow_cold | 0.133 | 0.20 |
+| fast_hot | 0.306 | 4.74 |
+
+W/L = 8 was chosen to keep VG high, because the pseudo-resistor needs its gate below
+VG when cold. A 2u x 2u pair would put VG near VSS at slow_cold. The small gate area keeps
+the tunnelling current at a few pA, so a pseudo-resistor of a few GOhm holds the gate
+within a few mV of VG.
+
+## Pseudo-resistor
+
+Two sg13_lv_pmos w=0.15u l=0.13u share an n-well at their middle node (renpilot_pres).
+The deck holds one end at VG, steps the other end by +-134 mV (OTA2's full-scale gate
+swing) and by +-1 mV for the small-signal resistance, with the device gates at a DC level
+VPR below VG.
+
+| corner | VG - VPR (mV) | R (GOhm) | I(+134 mV) (pA) | I(-134 mV) (pA) | ratio |
+|---|---|---|---|---|---|
+| tt | 0 | 68.8 | 9.2 | 0.62 | 14.7 |
+| tt | 100 | 4.83 | 286 | 7.0 | 40.9 |
+| tt | 200 | 0.29 | 4990 | 114 | 43.7 |
+| slow_cold | 0 | 983 | 0.66 | 0.23 | 2.8 |
+| slow_cold | 200 | 110 | 26.5 | 0.25 | 105 |
+| slow_cold | 300 | 3.41 | 889 | 8.1 | 110 |
+| fast_hot | 0 | 0.130 | 4900 | 340 | 14.4 |
+| fast_hot | 100 | 0.017 | 40900 | 2450 | 16.7 |
+
+## What the figures set
+
+- A fixed VG - VPR can't serve every corner. The hot corner needs the gates at or above
+  VG (at VG the pseudo-resistor is only 0.13 GOhm, a 2.7 kHz corner on 0.45 pF), while the
+  cold corner needs them about 250 mV below VG to stay under 50 GOhm, which the 0.2 pA
+  gate current turns into 10 mV. VPR therefore comes from a replica in renpilot_bias,
+  whose current sets the pseudo-resistor's conduction at every corner.
+- With its gates at a fixed DC level the two-device pseudo-resistor is still strongly
+  asymmetric at DC (ratio 3 to 110), because the device at the driven end sees the whole
+  step. The device gates and the shared n-well are therefore coupled by equal cap_cmim to
+  both ends, so at signal frequencies each device sees half the swing and the I-V is odd.
+  The `pres` deck measures the ratio at the peaks of a 1 MHz swing and the cycle-averaged
+  gate shift.
+- The gate noise of the pseudo-resistor rises as R falls (its voltage noise above the
+  corner goes as 1/(f^2 R)), so R is kept in the GOhm range at tt for the noise budget.
