@@ -16,8 +16,10 @@ def main():
         code = bench.trim_search(env, folder / "search")[0]
 
         # the 1 kOhm source resistor's own noise is part of the figure
-        body = bench.harness(code, 0) + """
+        start = bench.settle(env, folder / "settle", code, 0)
+        body = bench.harness(code, 0, extra=start) + f"""
 .control
+{bench.OP_START}
 noise v(vout) Vsrc dec 20 10k 5meg
 setplot noise2
 let output_uv = onoise_total * 1e6

@@ -11,7 +11,8 @@ Rt2 0 trim2 1k
 Xbias vdd 0 ibias trim0 trim1 trim2 vcm vg vpr icore ibuf renpilot_bias
 XMf ibuf ibuf vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 Xmirror vdd 0 icore vbcn vbcp renpilot_mirror
-Vi init 0 0
+Vinit initd 0 0
+Rinit initd init 1k
 
 * DIFFERENTIAL DRIVE ABOUT VCM, OUTPUT HELD AT VCM
 Evp inp 0 vcm 0 1

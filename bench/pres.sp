@@ -17,7 +17,8 @@ XMf ibuf ibuf vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 Va vg a 0
 Esw b0 0 vg 0 1
 Vb b b0 dc 0 sin(0 0.134 1meg)
-Vi init 0 0
+Vinit initd 0 0
+Rinit initd init 1k
 Xp a b vpr init 0 renpilot_pres
 
 .control

@@ -12,17 +12,8 @@ EXTRACTED = "renpilot_core.ext"
 
 
 def supply_gain(env, folder, code, rng):
-    body = bench.harness(code, rng, supply="dc {vdd} ac 1", source="dc 0.6 ac 0") + f"""
-.control
-{bench.AC_SWEEP}
-let response = mag(v(vout))
-wrdata response.txt response
-.endc
-"""
-    name = f"psr_{rng}"
-    spice.run(name, spice.deck(f"supply rejection, range {rng}", body, env), folder / name)
-    table = measure.read_table(folder / name / "response.txt", 2)
-    return table[:, 0], table[:, 1]
+    return bench.ac_response(env, folder / f"psr_{rng}", code, rng, supply="dc {vdd} ac 1",
+                             source="dc 0.6 ac 0")
 
 
 def main():

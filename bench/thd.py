@@ -19,23 +19,17 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         code = bench.trim_search(env, folder / "search")[0]
 
-        body = bench.harness(code, 0) + f"""
-.control
-{bench.AC_SWEEP}
-let response = mag(v(vout))
-wrdata response.txt response
-.endc
-"""
-        spice.run("ac", spice.deck("centre frequency", body, env), folder / "ac")
-        table = measure.read_table(folder / "ac" / "response.txt", 2)
-        f0, _ = measure.peak(table[:, 0], table[:, 1])
+        freq, mag = bench.ac_response(env, folder / "ac", code, 0)
+        f0, _ = measure.peak(freq, mag)
 
         # fixed step of 1/256 period; the fit window holds whole periods
         step = 1 / (f0 * POINTS)
         stop = PERIODS / f0
         start = (PERIODS - WINDOW) / f0
-        body = bench.harness(code, 0, source=f"dc 0.6 sin(0.6 0.075 {f0:.6g})") + f"""
+        start = bench.settle(env, folder / "settle", code, 0)
+        body = bench.harness(code, 0, source=f"dc 0.6 sin(0.6 0.075 {f0:.6g})", extra=start) + f"""
 .control
+{bench.OP_START}
 save v(vout)
 tran {step:.6g} {stop:.6g} 0 {step:.6g}
 linearize v(vout)

@@ -13,18 +13,9 @@ EXTRACTED = "renpilot_core.ext"
 
 
 def response(env, folder, code, rng, rs):
-    body = bench.harness(code, rng, rs=rs) + f"""
-.control
-{bench.AC_SWEEP}
-let response = mag(v(vout))
-wrdata response.txt response
-.endc
-"""
-    name = f"ac_{rng}_{rs}"
-    spice.run(name, spice.deck(f"filter response, range {rng}, source {rs}", body, env), folder / name)
-    table = measure.read_table(folder / name / "response.txt", 2)
-    f0, _ = measure.peak(table[:, 0], table[:, 1])
-    return f0, measure.quality(table[:, 0], table[:, 1])
+    freq, mag = bench.ac_response(env, folder / f"ac_{rng}_{rs}", code, rng, rs=rs)
+    f0, _ = measure.peak(freq, mag)
+    return f0, measure.quality(freq, mag)
 
 
 def main():

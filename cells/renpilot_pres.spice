@@ -9,8 +9,10 @@ XMb b p m m sg13_lv_pmos w=0.15u l=0.13u ng=1
 * gates follow it, so the I-V stays odd at 1 MHz and the swing is not rectified.
 XCa m a cap_cmim w=2u l=2u
 XCb m b cap_cmim w=2u l=2u
-XCp p m cap_cmim w=2u l=2u
+XCp p m cap_cmim w=4u l=4u
 
 * gate bias, set during INIT and held by the switch leakage
-XMr p init vpr vss sg13_lv_nmos w=0.15u l=2u ng=1
+* Minimum switch on four times the coupling cap: a longer one put 3 fC on p at
+* release, which pulled the n-well below the ends and forward-biased them.
+XMr p init vpr vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends renpilot_pres

@@ -5,9 +5,10 @@ XM d g s in sg13_lv_pmos w=4u l=0.5u ng=2
 
 * gate coupling, k = Cc/(Cc+Cs+Cgg) near 0.25 for Gm = 12.6 uS at 1.5 uA
 XCc in g cap_cmim w=9u l=9u
-XCs g s cap_cmim w=14u l=14u
+XCs g vss cap_cmim w=14u l=14u
 
 * DC path and reset
 XR vg g vpr init vss renpilot_pres
-XMi g init vg vss sg13_lv_nmos w=0.3u l=2u ng=1
+* short narrow reset switch keeps the release charge near 1 fC, about 2 mV on the gate
+XMi g init vg vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 .ends renpilot_qfg

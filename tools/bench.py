@@ -8,6 +8,12 @@ import spice
 CODES = range(8)
 AC_SWEEP = "ac dec 40 10k 10meg"
 
+# The operating point starts from the settled power-up state of the same code and range,
+# then Newton, gmin and source stepping and a 5 us transient op. Without that start, and
+# without 1 TOhm from every node to ground (rshunt), Newton fails at ss on the gigaohm
+# gate nodes and the fallback transient leaves them wherever they happen to start.
+OP_START = "optran 1 1 1 10n 5u 0"
+
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
@@ -53,29 +59,54 @@ Xdut vin vout ibias range trim0 trim1 trim2 init vdd 0 renpilot_analog
 """
 
 
+def settle(env, folder, code=3, rng=0, trim=False):
+    """The circuit after power-up and INIT, as a .nodeset line for the analyses that follow.
+
+    The supply ramps in 5 us, INIT is held until 25 us, so that the bias has settled
+    before the gates are released (about 13 us after the ramp at slow_cold), and the state
+    is read at 40 us.
+    """
+    folder = Path(folder)
+    supply = "pwl(0 0 5u {vdd})"
+    init = "pwl(0 0 5u {vdd} 25u {vdd} 25.001u 0)"
+    body = harness(code, rng, supply=supply, init=init) + """
+.control
+tran 20n 40u 39.99u 20n
+set filetype=ascii
+write settled.raw
+.endc
+"""
+    spice.run("settle", spice.deck("power-up state", body, env, trim), folder)
+    return spice.nodeset(spice.last_point(folder / "settled.raw"))
+
+
 def trim_search(env, folder):
     """Centre frequency of every code in both ranges, at 27 C and 1.2 V without mismatch.
 
     Returns (code, high error %, low error %, f0_high list, f0_low list).
     """
     folder = Path(folder)
-    lines = [".control"]
-    for code in CODES:
-        t0, t1, t2 = bits(code)
-        for rng in (0, 1):
-            lines += [
-                f"alterparam t0={t0}", f"alterparam t1={t1}", f"alterparam t2={t2}",
-                f"alterparam rng={rng}", "reset", AC_SWEEP,
-                "let response = mag(v(vout))",
-                f"wrdata search_{code}_{rng}.txt response",
-            ]
-    lines += [".endc"]
-    text = spice.deck("trim search", harness() + "\n".join(lines), env, trim=True)
-    spice.run("search", text, folder)
     f0 = {0: [], 1: []}
     for code in CODES:
         for rng in (0, 1):
-            table = measure.read_table(folder / f"search_{code}_{rng}.txt", 2)
-            f0[rng].append(measure.peak(table[:, 0], table[:, 1])[0])
+            freq, mag = ac_response(env, folder / f"code_{code}_{rng}", code, rng, trim=True)
+            f0[rng].append(measure.peak(freq, mag)[0])
     code, high_error, low_error = measure.trim_code(f0[0], f0[1])
     return code, high_error, low_error, f0[0], f0[1]
+
+
+def ac_response(env, folder, code, rng, rs="1k", supply="{vdd}", source="dc 0.6 ac 1", trim=False):
+    """Magnitude at VOUT over the AC sweep, from the settled power-up state."""
+    folder = Path(folder)
+    start = settle(env, folder / "settle", code, rng, trim)
+    body = harness(code, rng, supply=supply, source=source, rs=rs, extra=start) + f"""
+.control
+{OP_START}
+{AC_SWEEP}
+let response = mag(v(vout))
+wrdata response.txt response
+.endc
+"""
+    spice.run("ac", spice.deck(f"response, range {rng}", body, env, trim), folder)
+    table = measure.read_table(folder / "response.txt", 2)
+    return table[:, 0], table[:, 1]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-OPTIONS = ".option method=gear reltol=1e-4"
+OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no such vector")
 
@@ -87,6 +87,45 @@ def run(name, text, folder):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def last_point(path):
+    """Node voltages at the last point of an ASCII raw file, by name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        start = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"{path}: not an ASCII raw file ({error})") from error
+    names = []
+    for line in lines[start + 1:values]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise SpiceError(f"{path}: unreadable variable line {line!r}")
+        names.append(fields[1])
+    numbers = []
+    for line in lines[values + 1:]:
+        fields = line.split()
+        if fields:
+            try:
+                numbers.append(float(fields[-1]))
+            except ValueError as error:
+                raise SpiceError(f"{path}: unreadable value {line!r}") from error
+    if not names or len(numbers) < len(names) or len(numbers) % len(names):
+        raise SpiceError(f"{path}: {len(numbers)} values for {len(names)} variables")
+    last = dict(zip(names, numbers[-len(names):]))
+    if any(value != value for value in last.values()):
+        raise SpiceError(f"{path}: not a number in the last point")
+    return last
+
+
+def nodeset(state):
+    """A .nodeset line for every circuit node of a state; device-internal nodes are left out."""
+    nodes = [f"{name}={value:.6g}" for name, value in sorted(state.items())
+             if name.startswith("v(") and "#" not in name and not name.startswith("v(n.")]
+    if not nodes:
+        raise SpiceError("no node voltages to set")
+    return ".nodeset " + " ".join(nodes)
 
 
 def fail(message):

@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import spice  # noqa: E402
+
+RAW = """Title: * settle
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xdut.vcm)\tvoltage
+\t2\tv(n.xdut.xm1.nsg13_lv_pmos#gp)\tvoltage
+Values:
+ 0\t2.9990000000000e-05
+\t6.1000000000000e-01
+\t1.0000000000000e-01
+ 1\t3.0000000000000e-05
+\t6.2000000000000e-01
+\t-2.0000000000000e-01
+"""
+
+
+def test_last_point_takes_the_last_row(tmp_path):
+    raw = tmp_path / "settled.raw"
+    raw.write_text(RAW)
+    state = spice.last_point(raw)
+    assert state["time"] == pytest.approx(3e-5)
+    assert state["v(xdut.vcm)"] == pytest.approx(0.62)
+    assert state["v(n.xdut.xm1.nsg13_lv_pmos#gp)"] == pytest.approx(-0.2)
+
+
+def test_nodeset_leaves_out_device_nodes(tmp_path):
+    raw = tmp_path / "settled.raw"
+    raw.write_text(RAW)
+    line = spice.nodeset(spice.last_point(raw))
+    assert line == ".nodeset v(xdut.vcm)=0.62"
+
+
+def test_truncated_raw_fails(tmp_path):
+    raw = tmp_path / "short.raw"
+    raw.write_text(RAW.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(spice.SpiceError):
+        spice.last_point(raw)
+
+
+def test_garbled_raw_fails(tmp_path):
+    raw = tmp_path / "bad.raw"
+    raw.write_text(RAW.replace("6.2000000000000e-01", "nan"))
+    with pytest.raises(spice.SpiceError):
+        spice.last_point(raw)
+    raw.write_text("no header\n")
+    with pytest.raises(spice.SpiceError):
+        spice.last_point(raw)
+    with pytest.raises(spice.SpiceError):
+        spice.last_point(tmp_path / "missing.raw")

@@ -1,0 +1,87 @@
+"""Run a plain deck from the circuit's settled power-up state, for benches with an operating point.
+
+At slow_cold ngspice's own operating point often fails and falls back to a transient
+that leaves the quasi-floating gates where they happen to start. The deck is therefore
+run twice: once from a supply ramp with INIT, to read the settled state, and once as
+written, with that state as its .nodeset. The deck must feed the circuit from a source
+`Vdd vdd 0 {vdd}`; where it has an INIT driver `Vinit NODE 0 ...`, INIT is held during
+the ramp.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench  # noqa: E402
+import spice  # noqa: E402
+
+SUPPLY = re.compile(r"^Vdd\s+vdd\s+0\s+\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
+INIT = re.compile(r"^(Vinit\s+\S+\s+0)\s+.*$", re.MULTILINE | re.IGNORECASE)
+CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/\S+\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def body_of(path):
+    text = Path(path).read_text()
+    lines = text.splitlines()
+    if not lines or lines[0].startswith("."):
+        raise spice.SpiceError(f"{path}: a deck starts with its title line")
+    body = "\n".join(lines[1:])
+    body = CELL_INCLUDE.sub("", body)
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE | re.IGNORECASE)
+    if not SUPPLY.search(body):
+        raise spice.SpiceError(f"{path}: no source 'Vdd vdd 0 {{vdd}}' to ramp")
+    if len(CONTROL.findall(body)) != 1:
+        raise spice.SpiceError(f"{path}: expected one .control section")
+    return lines[0].lstrip("* "), body
+
+
+def power_up(body):
+    body = SUPPLY.sub("Vdd vdd 0 pwl(0 0 5u {vdd})", body)
+    body = INIT.sub(r"\1 pwl(0 0 5u {vdd} 25u {vdd} 25.001u 0)", body)
+    return CONTROL.sub(""".control
+tran 20n 40u 39.99u 20n
+set filetype=ascii
+write settled.raw
+.endc""", body)
+
+
+def from_state(body, start):
+    control = CONTROL.search(body).group(0)
+    opened = re.sub(r"^\.control\s*$", f".control\n{bench.OP_START}", control, count=1,
+                    flags=re.MULTILINE | re.IGNORECASE)
+    return body.replace(control, f"{start}\n{opened}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--post", help="script that reads the tables the deck wrote")
+    args = parser.parse_args()
+    try:
+        env = spice.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        title, body = body_of(args.deck)
+        spice.run("settle", spice.deck(f"{title}, power-up state", power_up(body), env),
+                  folder / "settle")
+        start = spice.nodeset(spice.last_point(folder / "settle" / "settled.raw"))
+        figures = spice.run("run", spice.deck(title, from_state(body, start), env), folder)
+    except (spice.SpiceError, OSError) as error:
+        spice.fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.post:
+        result = subprocess.run(["python3", args.post], env=dict(os.environ), capture_output=True,
+                                text=True)
+        sys.stdout.write(result.stdout)
+        sys.stderr.write(result.stderr)
+        if result.returncode != 0:
+            spice.fail(f"{args.post} exited {result.returncode}")
+
+
+if __name__ == "__main__":
+    main()
