@@ -12,10 +12,10 @@ PILOT = 1e6
 INTERFERER = 125e3
 AMPLITUDE = 0.05
 RAMP = 5e-6
-INIT_END = 15e-6
-TONES_ON = 16e-6
-START = 24e-6
-STOP = 40e-6
+INIT_END = 25e-6
+TONES_ON = 26e-6
+START = 34e-6
+STOP = 50e-6
 STEP = 5e-9
 
 
@@ -25,7 +25,8 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         code = bench.trim_search(env, folder / "search")[0]
 
-        # INIT is high from power-up until 10 us after the ramp, a logic high from VDD
+        # INIT is high from power-up until 20 us after the ramp, a logic high from VDD; the
+        # bias needs up to 13 us after the ramp, and INIT covers it with 10 us to spare
         supply = f"pwl(0 0 {RAMP} {{vdd}})"
         init = f"pwl(0 0 {RAMP} {{vdd}} {INIT_END} {{vdd}} {INIT_END + 1e-9} 0)"
         stimulus = (f"Vsrc base 0 dc 0.6\n"

@@ -10,11 +10,11 @@ import spice  # noqa: E402
 
 AMPLITUDE = 0.05
 RAMP = 5e-6
-INIT_END = 15e-6
-TONES_ON = 16e-6
-SWITCH = 30e-6
-START = 50e-6
-STOP = 66e-6
+INIT_END = 25e-6
+TONES_ON = 26e-6
+SWITCH = 40e-6
+START = 60e-6
+STOP = 76e-6
 STEP = 5e-9
 
 
