@@ -26,8 +26,8 @@ def main():
         step = 1 / (f0 * POINTS)
         stop = PERIODS / f0
         start = (PERIODS - WINDOW) / f0
-        start = bench.settle(env, folder / "settle", code, 0)
-        body = bench.harness(code, 0, source=f"dc 0.6 sin(0.6 0.075 {f0:.6g})", extra=start) + f"""
+        state = bench.settle(env, folder / "settle", code, 0)
+        body = bench.harness(code, 0, source=f"dc 0.6 sin(0.6 0.075 {f0:.6g})", extra=state) + f"""
 .control
 {bench.OP_START}
 save v(vout)

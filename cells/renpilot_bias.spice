@@ -74,7 +74,7 @@ XCv vcm vss cap_cmim w=70u l=70u          $ 7.3 pF, holds the supply gain under 
 * VCM COPY FOR THE REPLICA SOURCE
 XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=2        $ twice the reference
 XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=2u l=1u ng=2
-XRc vrs vss vss rppd w=0.5u l=2530u b=0    $ 0.6 V at a quarter of the VCM current
+XRc vrs vss vss rppd w=0.5u l=2950u b=0    $ VCM + 0.1 V at a quarter of the VCM current
 XCc vrs vss cap_cmim w=10u l=10u
 
 * replica current into the copy, trimmed like the sink so the copy stays at VCM

@@ -11,8 +11,14 @@ XCa m a cap_cmim w=2u l=2u
 XCb m b cap_cmim w=2u l=2u
 XCp p m cap_cmim w=4u l=4u
 
-* gate bias, set during INIT and held by the switch leakage
+* gate bias, set during INIT and held by a keeper
 * Minimum switch on four times the coupling cap: a longer one put 3 fC on p at
 * release, which pulled the n-well below the ends and forward-biased them.
 XMr p init vpr vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* The switch leakage alone let p drift when hot, which took the pseudo-resistor
+* down to 30 MOhm. The keeper, two devices with gate and n-well at their middle
+* node, holds p at VPR with its VSG = 0 leakage either way, so it does not rectify
+* p's swing, and p still follows m above about 100 kHz when hot.
+XMk1 p k k k sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMk2 vpr k k k sg13_lv_pmos w=0.15u l=0.13u ng=1
 .ends renpilot_pres

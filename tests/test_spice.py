@@ -59,3 +59,21 @@ def test_garbled_raw_fails(tmp_path):
         spice.last_point(raw)
     with pytest.raises(spice.SpiceError):
         spice.last_point(tmp_path / "missing.raw")
+
+
+def test_run_flags_ngspice_errors_not_figure_names(tmp_path, monkeypatch):
+    def fake(args, cwd, stdout, stderr):
+        stdout.write(log)
+
+        class Done:
+            returncode = 0
+        return Done()
+
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    log = "gate_error_mv = 6.9e-01\nNote: fine\n"
+    assert spice.run("deck", "* t\n.end\n", tmp_path) == {"gate_error_mv": 0.69}
+    for line in ("Error: unknown subckt", "doAnalyses: TRAN:  Timestep too small",
+                 "ERROR: fatal error in ngspice", "tran simulation(s) aborted"):
+        log = f"a = 1\n{line}\n"
+        with pytest.raises(spice.SpiceError):
+            spice.run("deck", "* t\n.end\n", tmp_path)

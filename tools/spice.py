@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no such vector")
+FAILURES = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|no such vector",
+                      re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -76,8 +77,7 @@ def run(name, text, folder):
                                 stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     for line in output.splitlines():
-        lowered = line.lower()
-        if any(word in lowered for word in FAILURES) and "warning" not in lowered:
+        if FAILURES.search(line) and not line.lower().lstrip().startswith("warning"):
             raise SpiceError(f"{name}: {line.strip()} (see {log})")
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exit {result.returncode} (see {log})")
