@@ -12,7 +12,7 @@ AC_SWEEP = "ac dec 40 10k 10meg"
 # then Newton, gmin and source stepping and a 5 us transient op. Without that start, and
 # without 1 TOhm from every node to ground (rshunt), Newton fails at ss on the gigaohm
 # gate nodes and the fallback transient leaves them wherever they happen to start.
-OP_START = "optran 1 1 1 10n 5u 0"
+OP_START = "optran 1 0 0 100n 20u 0"
 
 
 def bits(code):
