@@ -57,24 +57,24 @@ XMo1 nb1 nbt vss vss sg13_lv_nmos w=8u l=2u ng=4
 XMc1 ibuf vcn nb1 vss sg13_lv_nmos w=8u l=1u ng=4
 
 * PMOS MIRROR REFERENCE
-XMo2 nb2 nbt vss vss sg13_lv_nmos w=1u l=2u              $ 0.24 uA, an eighth
-XMc2 vbp vcn nb2 vss sg13_lv_nmos w=4u l=4u ng=4   $ long, its source must not follow vbp
-XMpd pm0 vbp vdd vdd sg13_lv_pmos w=1u l=2u
-XMpc pm0 vcp vbp vdd sg13_lv_pmos w=1u l=1u
+XMo2 nb2 nbt vss vss sg13_lv_nmos w=8u l=2u ng=4        $ 1.9 uA, 1:1, so the VCM mirror does not multiply its flicker noise
+XMc2 vbp vcn nb2 vss sg13_lv_nmos w=32u l=4u ng=16  $ long, its source must not follow vbp; wide for 1.9 uA
+XMpd pm0 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=8
+XMpc pm0 vcp vbp vdd sg13_lv_pmos w=8u l=1u ng=8
 * pMOS mirror gate held to vdd, so VCM does not see the supply at high frequency.
 * Bottom plates of XCbp and XCcp go to vdd, so their parasitic does not load the gates.
 XCbp vbp vdd cap_cmim w=18u l=18u
 
 * VCM
-XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=8        $ eight times the reference
+XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=8        $ equal to the reference
 XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=8u l=1u ng=8
-XRv vcm vss vss rppd w=1u l=1232u b=0      $ 0.6 V at 1.9 uA
+XRv vcm vss vss rppd w=1u l=1114u b=0      $ 0.6 V at 2.1 uA
 XCv vcm vss cap_cmim w=70u l=70u          $ 7.3 pF, holds the supply gain under -40 dB near 100 kHz
 
 * VCM COPY FOR THE REPLICA SOURCE
-XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=2        $ twice the reference
+XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=2        $ a quarter of the reference
 XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=2u l=1u ng=2
-XRc vrs vss vss rppd w=0.5u l=2950u b=0    $ VCM + 0.1 V at a quarter of the VCM current
+XRc vrs vss vss rppd w=0.5u l=2668u b=0    $ VCM + 0.1 V at a quarter of the VCM current
 XCc vrs vss cap_cmim w=10u l=10u
 
 * replica current into the copy, trimmed like the sink so the copy stays at VCM
@@ -107,7 +107,7 @@ XMic icore vcn icm vss sg13_lv_nmos w=24u l=1u ng=8
 * pseudo-resistor current by the stack current rather than by a fixed offset.
 XMw vq vq vcm vcm sg13_lv_pmos w=40u l=0.5u ng=20        $ ten pair devices at 40 nA
 XMpr vpr vpr vq vq sg13_lv_pmos w=0.6u l=0.13u ng=4      $ four pseudo-resistor devices
-XMps vpr vn vss vss sg13_lv_nmos w=0.5u l=8u             $ half a unit, about 10 nA per stack device
+XMps vpr vn vss vss sg13_lv_nmos w=0.15u l=24u            $ a twentieth of a unit, about 1 nA per stack device; the pseudo-resistor noise falls as its resistance rises
 
 * ESTIMATED PARASITICS
 * estimates: 10 fF on nets leaving the block, 2 fF on local nets, 2% of each MIM at its bottom plate
