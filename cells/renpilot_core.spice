@@ -7,6 +7,8 @@ Xmirror vdd vss icore vbcn vbcp renpilot_mirror
 * mirror noise is filtered before OTA1's reference input.
 XRf vcm vcmf vss rppd w=0.5u l=3800u b=0
 XCf vcmf vss cap_cmim w=60u l=60u
+* INIT bypasses the filter, so its 11 us time constant does not outlast INIT
+XMf vcm init vcmf vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * integrator onto V1 and the output stage onto VOUTF
 Xota1 vdd vss vcmf voutf v1 vg vpr init icore vbcn vbcp renpilot_ota

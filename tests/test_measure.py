@@ -117,6 +117,15 @@ def test_tones_of_known_mixture():
     assert interferer == pytest.approx(0.1, rel=1e-4)
 
 
+def test_tones_ignore_a_settling_level():
+    time = np.linspace(0, 16e-6, 4001)
+    settling = 0.6 - 0.05 * np.exp(-time / 10e-6)
+    value = settling + 0.02 * np.sin(2 * math.pi * 125e3 * time) + 0.2 * np.sin(2 * math.pi * 1e6 * time)
+    interferer, pilot = measure.tones(time, value, [125e3, 1e6])
+    assert interferer == pytest.approx(0.02, rel=0.02)
+    assert pilot == pytest.approx(0.2, rel=1e-3)
+
+
 def test_tones_on_uneven_steps():
     rng = np.random.default_rng(7)
     time = np.sort(rng.uniform(0, 8e-6, 3000))

@@ -135,10 +135,10 @@ def trim_code(f0_high, f0_low, high_nominal=1e6, low_nominal=250e3):
 # TRANSIENT TONES
 
 def tones(time, value, freqs):
-    """Amplitude of each tone in `freqs`, by a least-squares fit with a DC term.
+    """Amplitude of each tone in `freqs`, by a least-squares fit with a DC term and a slow drift.
 
-    The window should hold whole periods of every tone. Samples may be
-    uneven in time.
+    The drift (a line and a parabola over the window) keeps a settling DC level out of the
+    tones. The window should hold whole periods of every tone. Samples may be uneven in time.
     """
     time, value = _check_sweep(time, value)
     if not freqs or any(f <= 0 for f in freqs):
@@ -146,14 +146,15 @@ def tones(time, value, freqs):
     span = time[-1] - time[0]
     if span * min(freqs) < 0.999:
         raise MeasureError("window shorter than one period of the lowest tone")
-    if len(time) < 8 * len(freqs) + 1:
+    if len(time) < 8 * len(freqs) + 3:
         raise MeasureError("too few samples for the fit")
-    columns = [np.ones_like(time)]
+    centred = (time - time[0]) / span - 0.5
+    columns = [np.ones_like(time), centred, centred ** 2]
     for f in freqs:
         columns += [np.sin(2 * math.pi * f * time), np.cos(2 * math.pi * f * time)]
     basis = np.column_stack(columns)
     solution, *_ = np.linalg.lstsq(basis, value, rcond=None)
-    return [float(math.hypot(solution[1 + 2 * k], solution[2 + 2 * k])) for k in range(len(freqs))]
+    return [float(math.hypot(solution[3 + 2 * k], solution[4 + 2 * k])) for k in range(len(freqs))]
 
 
 def thd_dbc(time, value, f0, harmonics=5):

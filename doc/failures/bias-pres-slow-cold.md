@@ -20,3 +20,8 @@ At slow_cold the same scheme asks for VPR about 0.13 V below vss. VPR stops at t
 | fast_hot | 0.305 | 0.374 | 0.60 |
 
 This is an open miss at slow_cold, and the 1 pA gate current will not flow there with under 10 mV of drop. Raising the replica source by the allowed 0.1 V would give x of about 0.24 V and roughly 3e10 Ohm (read off the table above, not simulated). Meeting 1e10 Ohm needs about 0.13 V of raise, which is 0.13 V of bulk-source forward bias on the pairs at slow_cold. No raise is built yet.
+
+Later change: the replica source copy was raised by 0.1 V (XRc), and the VPR stack current
+was cut twentyfold for the noise budget. The bias deck then gives 9.8 GOhm at tt,
+18 GOhm at slow_cold and 1.3 GOhm at fast_hot, with the pair junctions at most about
+0.1 V forward.

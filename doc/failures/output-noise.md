@@ -1,0 +1,16 @@
+# Output noise over the limit
+
+The first whole-circuit .noise run gave 561 uV at tt and 818 uV at fast_hot against
+400 uV. Per-device contributions (noise with a summary point) showed three groups:
+
+- the VCM mirror chain in the bias, whose reference ran at 0.24 uA and was mirrored 8:1,
+  so its flicker noise reached VCM multiplied by eight, and VCM reaches VOUTF with unity
+  gain at low frequency;
+- the pseudo-resistors of OTA1, whose voltage noise above the QFG corner falls as 1/R, at
+  0.43 GOhm;
+- the output mirrors and the pair of OTA1.
+
+Fixes: the VCM mirror runs 1:1 at 2 uA; OTA1's reference input takes VCM through a 2 MOhm,
+5.4 pF filter in the core; the VPR replica current was cut twentyfold, which puts the
+pseudo-resistors near 10 GOhm at tt. The output noise fell to 377 uV at tt and 340 uV at
+slow_cold, and is still 433 uV at fast_hot, where the mirrors and pair of OTA1 dominate.
