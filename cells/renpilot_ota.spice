@@ -8,20 +8,22 @@ XMt s vbt vdd vdd sg13_lv_pmos w=8u l=3u ng=2
 X1 d1 s inp vg vpr init vss renpilot_qfg
 X2 d2 s inn vg vpr init vss renpilot_qfg
 
-* nMOS mirrors, wide for low VGS so the pair keeps its VSD when slow and cold
-XM3 d1 d1 vss vss sg13_lv_nmos w=4u l=1u ng=2
-XM5 n5 d1 vss vss sg13_lv_nmos w=4u l=1u ng=2
-XM4 d2 d2 vss vss sg13_lv_nmos w=4u l=1u ng=2
-XM6 n6 d2 vss vss sg13_lv_nmos w=4u l=1u ng=2
+* nMOS mirrors, W/L 2: low enough gm for noise, VGS low enough for the pair's VSD
+* when slow and cold
+XM3 d1 d1 vss vss sg13_lv_nmos w=2u l=1u ng=1
+XM5 n5 d1 vss vss sg13_lv_nmos w=2u l=1u ng=1
+XM4 d2 d2 vss vss sg13_lv_nmos w=2u l=1u ng=1
+XM6 n6 d2 vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * cascodes, for Gm/go above 100 and a matched mirror
 XM5c out vbcn n5 vss sg13_lv_nmos w=4u l=1u ng=2
 XM6c d7 vbcn n6 vss sg13_lv_nmos w=4u l=1u ng=2
 XM8c out vbcp n8 vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* pMOS mirror to the output
-XM7 d7 d7 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-XM8 n8 d7 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+* pMOS mirror to the output, W/L 2: a wide one in weak inversion was OTA1's
+* largest noise source
+XM7 d7 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XM8 n8 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * wire estimates
 Cw1 d1 vss 2f

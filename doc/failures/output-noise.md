@@ -14,3 +14,8 @@ Fixes: the VCM mirror runs 1:1 at 2 uA; OTA1's reference input takes VCM through
 5.4 pF filter in the core; the VPR replica current was cut twentyfold, which puts the
 pseudo-resistors near 10 GOhm at tt. The output noise fell to 377 uV at tt and 340 uV at
 slow_cold, and is still 433 uV at fast_hot, where the mirrors and pair of OTA1 dominate.
+
+A second pass lowered the W/L of OTA's mirrors (pMOS 8 to 2, nMOS 4 to 2), which also
+lifted the non-dominant pole from 37 to 52 MHz: 370 uV at tt, 336 uV at slow_cold and
+419 uV at fast_hot (noise bench, schematic). The pair of OTA1 (flicker and thermal) now
+dominates; at fast_hot the figure is still 5% over the limit.
