@@ -1,5 +1,7 @@
 * pair-half gate current and pseudo-resistor I-V
 .option method=gear reltol=1e-4
+* kit devices alone converge, and a shunt on every node would add to the measured gate current
+.option rshunt=1e30
 
 * PAIR HALF AT 1.5 UA
 * The replica sets VG for the pair current; the measured device copies it with its drain at 0.35 V.

@@ -24,15 +24,17 @@ First review
      - blocker
      - A long sg13_lv_nmos reset switch from each quasi-floating gate to VG, on while INIT
        is high (renpilot_qfg).
-     - qfg deck, init_release_mv, goal at most 5 mV; pilot and ranges start with INIT.
+     - qfg bench, init_release_mv, goal at most 5 mV (0.2 to 0.9 mV); pilot and ranges
+       start with INIT.
    * - R2
      - A single pMOS pseudo-resistor conducts exponentially one way and saturates the
        other, so 134 mV of gate swing moves the gate DC by up to 90 mV.
      - blocker
      - Two devices back to back with a shared n-well at the middle node
        (renpilot_pres). See also the second review, case 1.
-     - pres deck, pres_ratio at the 1 MHz peaks, goal at most 1.5; devices deck gives the
-       DC I-V. The 0.5 ms record at fast_hot is not built yet (listed).
+     - pres bench, pres_ratio at the 1 MHz peaks, goal at most 1.5 (1.16 to 1.37); the
+       devices deck gives the DC I-V. The 0.5 ms record at fast_hot is not built yet
+       (listed).
    * - R3
      - Gate tunnelling current flows through the pseudo-resistor. Cold, a pseudo-resistor
        sized for the hot corner is near 4e13 Ohm, so the gate rises about 0.3 V.
@@ -40,48 +42,50 @@ First review
      - Gate current and pseudo-resistor I-V characterised at every corner before sizing
        (doc/device_characterisation.md). Small gate area, and VPR from a replica in the
        bias so the pseudo-resistor current is set by a current, not a fixed voltage.
-     - devices deck; qfg deck, gate_op_mv, goal at most 10 mV; rows qfg_corner and
-       junction_forward_bias.
+     - devices deck; qfg bench, gate_op_mv, goal at most 10 mV (28 mV at slow_cold,
+       listed); rows qfg_corner and junction_forward_bias, both met.
    * - R4
      - The C1 switch source sits at VIN. A minimum-length switch is 70 to 270 kOhm at
        ss, 1.08 V, -20 C.
      - serious
      - sg13_lv_nmos switch of L = 1 um, sized for at most 5 kOhm (renpilot_c1bank).
-     - switch deck, ron_max_kohm over VIN 0.5 to 0.7 V, goal at most 5 kOhm.
+     - switch deck, ron_max_kohm over VIN 0.5 to 0.7 V, goal at most 5 kOhm (3.8 kOhm at
+       slow_cold).
    * - R5
      - Node parasitics do not scale with RANGE, so the two ranges differ by about 7% and
        one trim code can't serve both.
      - serious
      - Each switched part is 3 (C + Cp) of its node, with a fractional unit.
-     - tune, range_ratio_error_pct, goal at most 1%; the final figure needs the extracted
-       core.
+     - tune, range_ratio_error_pct, goal at most 1%; about 2.7% on the schematic, and the
+       fractions are to be taken from extraction (listed).
    * - R6
      - Plain mirrors let VDD reach VCM at about -18 dB, which reaches VOUTF with gain 1 at
        10 kHz.
      - serious
      - Cascoded IBIAS mirrors into the VCM resistor, with cap_cmim decoupling.
-     - bias deck, vcm_vdd_db, goal at most -40 dB; psr takes IBIAS and logic highs from
-       VDD.
+     - bias deck, vcm_vdd_db, goal at most -40 dB (-41.5 dB worst); psr takes IBIAS and
+       logic highs from VDD.
    * - R7
      - A source resistance in series with C1 adds Gm1 Rs / 2 to 1/Q and was left out of
        the budget.
      - serious
      - VIN from at most 1 kOhm (datasheet), every bench drives VIN through 1 kOhm, OTA
        gain of at least 100.
-     - tune prints q_high_rs0 beside q_high at tt (goal q_source_ratio, recorded);
-       goal ota.dc_gain at least 100.
+     - tune prints q_high_rs0 beside q_high at tt (2.05 against 2.03 on the schematic);
+       goal on the OTA's Gm/go of at least 100 (232 worst).
    * - R8
      - With 2 uA tails the pair is in moderate inversion and HD3 at OTA2 reaches about
        -32 dBc at slow_cold.
      - serious
      - 3 uA tails (I_T/Gm about 0.24 V), 6 uA per OTA.
-     - ota deck prints the third-order term and an output HD3 estimate (goal at most
-       -43 dBc); thd row at every corner.
+     - ota bench prints the third-order term and an output HD3 estimate (goal at most
+       -43 dBc, -38 dBc at slow_cold, listed); thd row met at every corner.
    * - R9
      - Eight 8% trim steps reach only 1.26 of nominal.
      - minor
      - Code k gives about 0.77 x 1.078^k of nominal Gm.
      - bias deck prints the current of every code; pilot prints trim_code (goal 1 to 6).
+       Codes 7 at slow_cold and 0 at fast_hot: the span has no margin (listed).
 
 Second review
 -------------
@@ -102,22 +106,24 @@ Second review
      - blocker
      - Equal cap_cmim from the middle node to each end carry half the swing to the
        n-well, and the device gates are coupled to the middle node, so the I-V at 1 MHz is
-       odd. The gate node takes its DC from VPR through an INIT switch.
-     - pres deck at every corner: pres_ratio at the swing peaks and pres_shift_mv, the
+       odd. The gate node takes its DC from VPR through an INIT switch and a symmetric
+       two-device keeper.
+     - pres bench at every corner: pres_ratio at the swing peaks and pres_shift_mv, the
        cycle-averaged shift estimated as the mean current times the DC resistance (goal
-       at most 5 mV).
+       at most 5 mV): 4.9 mV at tt, 1.9 mV at slow_cold, 25 mV at fast_hot (listed).
    * - 2
      - The centre frequency and supply rejection rows bind the extracted core, but benches
        that include the schematic core would report a pass.
      - serious
      - tune and psr fail when the netlist holds no extracted renpilot_core, and print the
        schematic figures to their log. Their rows stay pending until the core is drawn.
-     - tune, psr.
+     - tune, psr; their rows are pending until the core is drawn.
    * - 3
      - A TRIM load after INIT changes VG by about 90 mV when slow and cold, while the
        quasi-floating gates keep the old VG for milliseconds.
      - serious
      - INIT must be asserted again for INIT_CYCLES after every TRIM change, followed by
        SETTLE_CYCLES, before READY rises. The control logic is not built yet (listed).
-     - retrim deck at every corner: a TRIM load from code 0 to 6 after INIT, once without
-       and once with INIT asserted again (retrim_gate_mv, goal at most 5 mV).
+     - retrim deck at every corner: a TRIM load from code 0 to 6 after INIT leaves the
+       gates 13 to 37 mV from VG, and 0.2 to 4.8 mV with INIT asserted again
+       (retrim_gate_mv, goal at most 5 mV).

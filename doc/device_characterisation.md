@@ -20,7 +20,10 @@ biased with its source and bulk at 0.6 V and its drain copy at 0.35 V.
 | fast_hot | 0.306 | 4.74 |
 
 W/L = 8 was chosen to keep VG high, because the pseudo-resistor needs its gate below
-VG when cold. A 2u x 2u pair would put VG near VSS at slow_cold. The small gate area keeps
+VG when cold. A 2u x 2u pair would put VG near VSS at slow_cold.
+
+The table was rerun after the pseudo-resistor gained its gate keeper; the gate current is
+unchanged. The small gate area keeps
 the tunnelling current at a few pA, so a pseudo-resistor of a few GOhm holds the gate
 within a few mV of VG.
 
@@ -33,14 +36,17 @@ VPR below VG.
 
 | corner | VG - VPR (mV) | R (GOhm) | I(+134 mV) (pA) | I(-134 mV) (pA) | ratio |
 |---|---|---|---|---|---|
-| tt | 0 | 68.8 | 9.2 | 0.62 | 14.7 |
-| tt | 100 | 4.83 | 286 | 7.0 | 40.9 |
-| tt | 200 | 0.29 | 4990 | 114 | 43.7 |
-| slow_cold | 0 | 983 | 0.66 | 0.23 | 2.8 |
-| slow_cold | 200 | 110 | 26.5 | 0.25 | 105 |
-| slow_cold | 300 | 3.41 | 889 | 8.1 | 110 |
-| fast_hot | 0 | 0.130 | 4900 | 340 | 14.4 |
-| fast_hot | 100 | 0.017 | 40900 | 2450 | 16.7 |
+| tt | 0 | 72.5 | 17.6 | 0.48 | 36.6 |
+| tt | 100 | 4.91 | 278 | 7.0 | 40.0 |
+| tt | 200 | 0.30 | 4840 | 113 | 43.0 |
+| slow_cold | 0 | 338 | 0.78 | 0.30 | 2.6 |
+| slow_cold | 200 | 174 | 10.9 | 0.21 | 51.6 |
+| slow_cold | 300 | 3.44 | 874 | 8.0 | 109 |
+| fast_hot | 0 | 0.142 | 5080 | 296 | 17.2 |
+| fast_hot | 100 | 0.017 | 41300 | 2450 | 16.8 |
+
+These DC figures hold the device gates at a fixed VPR through the cell's keeper, with
+INIT low.
 
 ## What the figures set
 

@@ -1,0 +1,117 @@
+# renpilotfilter
+
+renpilotfilter is a transistor-level analog macro on IHP SG13G2 that recovers the pilot
+tone of an optical transceiver's monitor-photodiode signal. It is a second-order Gm-C
+bandpass at 1 MHz or 250 kHz (RANGE), with Q = 2, built from two bulk-driven
+quasi-floating-gate (BDQFG) transconductors, switched cap_cmim banks and a unity-gain
+buffer that drives a 2 pF ADC input. It runs from one supply of 1.08 to 1.32 V over
+-20 to 100 C and takes about 66 uW at typical.
+
+This is a first cut: every block is a hand-written schematic, nothing is drawn yet, and
+the figures below come from schematic simulation. What is not met is listed in
+`signoff/pending`.
+
+## Block diagram
+
+```
+             renpilot_c1bank (1 pF / 4 pF)
+  VIN ----+----||----+ V1                      renpilot_c2bank (4 pF / 16 pF)
+          |          |                         VOUTF ---||--- VSS
+          |   +------+-----------+               |
+          |   |  OTA1            |  OTA2         |      renpilot_buffer
+  VCM --RC--->+ in+   out--> V1--+-> in+  out ---+--->+ in+  out --+--> VOUT (2 pF)
+          |   +-< in-            +-< in-         |  +-< in-        |
+          |        ^                  ^          |  |              |
+          |        +------------------+----------+  +--------------+
+  RANGE ---------> bank switches (sg13_lv_nmos)
+  TRIM[2:0] -----> renpilot_bias: constant-gm core --> core mirror --> OTA tails
+  IBIAS (2 uA) --> renpilot_bias: VCM, VG (gate bias replica), VPR (pseudo-resistor bias), buffer bias
+  INIT ----------> reset switches: every quasi-floating gate to VG, VCM filter bypass
+```
+
+The transfer function is VOUTF/VIN = s (Gm2/C2) / (s^2 + s Gm2/C2 + Gm1 Gm2 / (C1 C2)).
+Each transconductor's input pair (renpilot_qfg) is an sg13_lv_pmos whose n-well takes the
+signal. Its gate is coupled to the well through cap_cmim and held at DC by a
+back-to-back pseudo-resistor (renpilot_pres) to VG, whose middle node and device gates
+follow half the gate swing, so the swing is not rectified.
+
+| Cell | Contents |
+|---|---|
+| renpilot_bias | constant-gm core with rppd and start-up, TRIM[2:0], cascoded IBIAS mirrors, VCM, VG replica, VPR replica |
+| renpilot_mirror | core bias mirror and cascode gate bias |
+| renpilot_ota | BDQFG current-mirror transconductor, 12.6 uS nominal, 4 uA tail |
+| renpilot_qfg | one quasi-floating-gate pair half with its capacitors, pseudo-resistor and reset switch |
+| renpilot_pres | back-to-back pseudo-resistor with its gate keeper |
+| renpilot_core | OTA1, OTA2, the bias mirror and the VCM filter |
+| renpilot_c1bank, renpilot_c2bank | 2 + 6 and 8 + 24 units of 0.5 pF, each switched part 3 (C + Cp) of its node |
+| renpilot_buffer | two-stage Miller op-amp with the same BDQFG pair, rsil nulling resistor |
+| renpilot_analog | the blocks wired (included by the benches, not a listed cell) |
+
+## Results
+
+Schematic figures from `signoff run signoff/renpilotfilter.toml` at commit RESULTS_COMMIT.
+The three corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, res/cap wcs) and
+fast_hot (ff, 1.32 V, 100 C, res/cap bcs). "schematic, log" marks a figure that the bench
+printed to its log while its row stayed open, because the row binds the extracted core.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VIN | input | 0.6 V DC, from a source of at most 1 kOhm |
+| VOUT | output | bandpass output, VCM +- 0.2 V into 2 pF |
+| IBIAS | input | 2 uA into the pin |
+| RANGE | input | 0: 1 MHz, 1: 250 kHz |
+| TRIM[2:0] | input | Gm about 0.77 x 1.078^k of nominal, chosen once per process at 27 C |
+| INIT | input | high: every quasi-floating gate to VG |
+
+INIT must stay high from power-up until at least 20 us after the supply has settled,
+because the bias needs up to 14 us (startup row) and the gates take the VG present at
+release. It must be asserted again for about 10 us after every TRIM change, since VG
+follows the trim code while the released gates keep the old value for milliseconds (retrim
+bench). The control logic that will time INIT and READY is not built yet.
+
+## Running it
+
+The project needs `signoff` (the sign-off command, installed on this machine), ngspice 45
+with the OSDI models of the IHP SG13G2 0.3.0 kit under `PDK_ROOT` (default /opt/pdk), and
+Python 3 with numpy and pytest. The last line of a sign-off run is its verdict: only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make pilot` | installs the Python packages, then runs the whole circuit at typical from a supply ramp with a 1 MHz pilot and a 125 kHz interferer, and prints gain, rejection and supply power |
+| `.ci/run` | installs what CI uses, runs the measurement-code tests and `signoff run` on every configuration in `signoff/` (the same as `make test`) |
+| `make corner BENCH=thd CORNER=slow_cold` | one bench at one corner while designing |
+
+CI_TIME
+
+## How the benches work
+
+Every bench drives VIN through 1 kOhm, loads VOUT with 2 pF, drives RANGE, TRIM and INIT
+through 1 kOhm with logic highs from VDD, and feeds IBIAS from 2 uA with 20 MOhm beside it,
+both from VDD. Benches that depend on f0 first search the trim code at 27 C and 1.2 V on
+the corner's process without mismatch, minimising the worse error of the two ranges.
+
+ngspice's own operating point fails at the slow process on the gigaohm gate nodes. Every
+bench that needs one therefore starts from the circuit's settled state after a supply ramp
+with INIT (tools/bench.py, tools/deckrun.py), and every node carries 1 TOhm to ground
+(rshunt) as a numerical aid. The design note doc/failures/operating-point.md gives the
+cause and the size of the error this adds.
+
+tune and psr instantiate whatever renpilot_core the sign-off netlist holds and fail unless
+it is the extracted core, because their rows bind the extracted core. Until the core is
+drawn they print their schematic figures to their log and stay in `signoff/pending`.
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a file |
+| bench/ | plain ngspice decks and the command benches |
+| tools/ | measurement code (f0, Q, band limits, tones, THD, trim choice) and deck assembly |
+| tests/ | tests of the measurement code; tests/faults holds the planted start-up fault |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, device characterisation, design notes on each failure met |
