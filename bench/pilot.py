@@ -11,8 +11,6 @@ import spice  # noqa: E402
 PILOT = 1e6
 INTERFERER = 125e3
 AMPLITUDE = 0.05
-RAMP = 5e-6
-INIT_END = 25e-6
 TONES_ON = 26e-6
 START = 34e-6
 STOP = 50e-6
@@ -25,30 +23,19 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         code = bench.trim_search(env, folder / "search")[0]
 
-        # INIT is high from power-up until 20 us after the ramp, a logic high from VDD; the
-        # bias needs up to 13 us after the ramp, and INIT covers it with 10 us to spare
-        supply = f"pwl(0 0 {RAMP} {{vdd}})"
-        init = f"pwl(0 0 {RAMP} {{vdd}} {INIT_END} {{vdd}} {INIT_END + 1e-9} 0)"
+        supply, init = bench.power_up()
         stimulus = (f"Vsrc base 0 dc 0.6\n"
                     f"Vpilot src tone dc 0 sin(0 {AMPLITUDE} {PILOT} {TONES_ON})\n"
                     f"Vinterferer tone base dc 0 sin(0 {AMPLITUDE} {INTERFERER} {TONES_ON})")
         body = bench.harness(code, 0, supply=supply, init=init, stimulus=stimulus)
-        body += f"""
-.control
-save v(vout) i(Vdd) v(vdd)
-tran {STEP} {STOP} 0 {STEP}
-let power = -v(vdd) * i(Vdd)
+        measures = f"""let power = -v(vdd) * i(Vdd)
 meas tran supply_w avg power from={START} to={STOP}
 let supply_uw = supply_w * 1e6
-print supply_uw
-linearize v(vout)
-wrdata wave.txt v(vout)
-.endc
-"""
-        figures = spice.run("pilot", spice.deck("pilot recovery from power-up", body, env), folder / "pilot")
+print supply_uw"""
+        wave, figures = bench.record(env, folder / "pilot", "pilot recovery from power-up", body,
+                                     STEP, STOP, measures)
         if "supply_uw" not in figures:
             raise spice.SpiceError("pilot: no supply power printed")
-        wave = measure.read_table(folder / "pilot" / "wave.txt", 2)
         window = wave[wave[:, 0] >= START - STEP / 2]
         pilot, interferer = measure.tones(window[:, 0], window[:, 1], [PILOT, INTERFERER])
     except (spice.SpiceError, measure.MeasureError, OSError) as error:

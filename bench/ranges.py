@@ -9,8 +9,6 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 AMPLITUDE = 0.05
-RAMP = 5e-6
-INIT_END = 25e-6
 TONES_ON = 26e-6
 SWITCH = 40e-6
 START = 60e-6
@@ -24,8 +22,7 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         code = bench.trim_search(env, folder / "search")[0]
 
-        supply = f"pwl(0 0 {RAMP} {{vdd}})"
-        init = f"pwl(0 0 {RAMP} {{vdd}} {INIT_END} {{vdd}} {INIT_END + 1e-9} 0)"
+        supply, init = bench.power_up()
         range_wave = f"pwl(0 0 {SWITCH} 0 {SWITCH + 1e-9} {{vdd}})"
 
         # the 1 MHz pilot is cancelled at the switch by an equal tone in phase opposition
@@ -34,16 +31,7 @@ def main():
                     f"Vstop stop low dc 0 sin(0 {-AMPLITUDE} 1meg {SWITCH})\n"
                     f"Vlow low base dc 0 sin(0 {AMPLITUDE} 250k {SWITCH})")
         body = bench.harness(code, 0, supply=supply, init=init, stimulus=stimulus, range_wave=range_wave)
-        body += f"""
-.control
-save v(vout)
-tran {STEP} {STOP} 0 {STEP}
-linearize v(vout)
-wrdata wave.txt v(vout)
-.endc
-"""
-        spice.run("ranges", spice.deck("range change in the run", body, env), folder / "ranges")
-        wave = measure.read_table(folder / "ranges" / "wave.txt", 2)
+        wave, _ = bench.record(env, folder / "ranges", "range change in the run", body, STEP, STOP)
         window = wave[wave[:, 0] >= START - STEP / 2]
         low, leftover = measure.tones(window[:, 0], window[:, 1], [250e3, 1e6])
         before = wave[(wave[:, 0] >= SWITCH - 8e-6 - STEP / 2) & (wave[:, 0] <= SWITCH)]

@@ -27,17 +27,9 @@ def main():
         stop = PERIODS / f0
         start = (PERIODS - WINDOW) / f0
         state = bench.settle(env, folder / "settle", code, 0)
-        body = bench.harness(code, 0, source=f"dc 0.6 sin(0.6 0.075 {f0:.6g})", extra=state) + f"""
-.control
-{bench.OP_START}
-save v(vout)
-tran {step:.6g} {stop:.6g} 0 {step:.6g}
-linearize v(vout)
-wrdata wave.txt v(vout)
-.endc
-"""
-        spice.run("tran", spice.deck("distortion at f0", body, env), folder / "tran")
-        wave = measure.read_table(folder / "tran" / "wave.txt", 2)
+        body = bench.harness(code, 0, source=f"dc 0.6 sin(0.6 0.075 {f0:.6g})", extra=state)
+        wave, _ = bench.record(env, folder / "tran", "distortion at f0", body, step, stop,
+                               setup=bench.OP_START)
         window = wave[wave[:, 0] >= start - step / 2]
         thd = measure.thd_dbc(window[:, 0], window[:, 1], f0)
         amplitude = measure.tones(window[:, 0], window[:, 1], [f0])[0]

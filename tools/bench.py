@@ -110,3 +110,41 @@ wrdata response.txt response
     spice.run("ac", spice.deck(f"response, range {rng}", body, env, trim), folder)
     table = measure.read_table(folder / "response.txt", 2)
     return table[:, 0], table[:, 1]
+
+
+# POWER-UP AND TRANSIENT RECORDS
+
+RAMP = 5e-6
+INIT_END = 25e-6
+
+
+def power_up():
+    """Supply ramp and INIT driver for a run from power-up.
+
+    INIT is a logic high from VDD until 20 us after the ramp: the bias needs up to 14 us
+    after the ramp (startup row), and the gates take the VG present at release.
+    """
+    supply = f"pwl(0 0 {RAMP} {{vdd}})"
+    init = f"pwl(0 0 {RAMP} {{vdd}} {INIT_END} {{vdd}} {INIT_END + 1e-9} 0)"
+    return supply, init
+
+
+def record(env, folder, title, body, step, stop, measures="", setup=""):
+    """Run a transient of `body` with a fixed step and return VOUT as (time, value) rows.
+
+    `setup` lines come before the transient (the operating point start), `measures`
+    after it; the figures they print are returned beside the record.
+    """
+    folder = Path(folder)
+    control = f"""
+.control
+{setup}
+save v(vout) i(Vdd) v(vdd)
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+{measures}
+linearize v(vout)
+wrdata wave.txt v(vout)
+.endc
+"""
+    figures = spice.run("tran", spice.deck(title, body + control, env), folder)
+    return measure.read_table(folder / "wave.txt", 2), figures
