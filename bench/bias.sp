@@ -30,16 +30,6 @@ Vstep pb vg 0
 Rinit pinit vdd 1k
 XP vg pb vpr pinit 0 renpilot_pres
 
-* The running state is hard to find at slow_cold and the op otherwise falls back
-* to a transient that has not settled. These hints are the settled slow_cold
-* state of the startup bench. At slow_cold the code 7 point still falls back to
-* the transient op and its icore figure is approximate.
-.nodeset v(ibias)=0.782 v(ibuf)=0.470 v(icore)=0.485 v(vcm)=0.617 v(vg)=0.150 v(vpr)=0.003
-+ v(xb.icm)=0.121 v(xb.n3)=0.103 v(xb.n4)=0.113 v(xb.nb1)=0.082 v(xb.nb2)=0.120 v(xb.nbm)=0.077
-+ v(xb.nbt)=0.331 v(xb.ncp)=0.105 v(xb.p1)=0.800 v(xb.p2)=0.759 v(xb.pm0)=0.854 v(xb.pm1)=0.855
-+ v(xb.pm2)=0.854 v(xb.prc)=0.799 v(xb.su1)=0.976 v(xb.su2)=0.841 v(xb.sy)=0.004 v(xb.vbp)=0.590
-+ v(xb.vcn)=0.411 v(xb.vcp)=0.355 v(xb.vn)=0.302 v(xb.vp)=0.667 v(xb.vq)=0.401 v(xb.vr)=1.037
-+ v(xb.vrm)=1.047 v(xb.vrs)=0.599
 
 .control
 set noaskquit

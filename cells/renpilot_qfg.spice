@@ -3,7 +3,7 @@
 * pair half, W/L 8 keeps VG high enough for the pseudo-resistor bias
 XM d g s in sg13_lv_pmos w=4u l=0.5u ng=2
 
-* gate coupling, k = Cc/(Cc+Cs+Cgg) near 0.25 for Gm = 12.6 uS at 1.5 uA
+* gate coupling, k = Cc/(Cc+Cs+Cgg) near 0.25 for Gm = 12.6 uS at 2 uA a half
 XCc in g cap_cmim w=9u l=9u
 XCs g vss cap_cmim w=14u l=14u
 

@@ -70,8 +70,8 @@ def test_run_flags_ngspice_errors_not_figure_names(tmp_path, monkeypatch):
         return Done()
 
     monkeypatch.setattr(spice.subprocess, "run", fake)
-    log = "gate_error_mv = 6.9e-01\nNote: fine\n"
-    assert spice.run("deck", "* t\n.end\n", tmp_path) == {"gate_error_mv": 0.69}
+    log = "gate_error_mv = 6.9e-01\nNote: fine\nvcm_vdd_db          =  -4.15e+01 at=  2.8e+04\nv(x) = 1\n"
+    assert spice.run("deck", "* t\n.end\n", tmp_path) == {"gate_error_mv": 0.69, "vcm_vdd_db": -41.5}
     for line in ("Error: unknown subckt", "doAnalyses: TRAN:  Timestep too small",
                  "ERROR: fatal error in ngspice", "tran simulation(s) aborted"):
         log = f"a = 1\n{line}\n"

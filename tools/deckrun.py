@@ -4,7 +4,7 @@ At slow_cold ngspice's own operating point often fails and falls back to a trans
 that leaves the quasi-floating gates where they happen to start. The deck is therefore
 run twice: once from a supply ramp with INIT, to read the settled state, and once as
 written, with that state as its .nodeset. The deck must feed the circuit from a source
-`Vdd vdd 0 {vdd}`; where it has an INIT driver `Vinit NODE 0 ...`, INIT is held during
+`Vdd vdd 0 {vdd}` (an AC value may follow); where it has an INIT driver `Vinit NODE 0 ...`, INIT is held during
 the ramp.
 """
 
@@ -19,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import spice  # noqa: E402
 
-SUPPLY = re.compile(r"^Vdd\s+vdd\s+0\s+\{vdd\}\s*$", re.MULTILINE | re.IGNORECASE)
+SUPPLY = re.compile(r"^Vdd\s+vdd\s+0\s+\{vdd\}(\s+ac\s+\S+)?\s*$", re.MULTILINE | re.IGNORECASE)
 INIT = re.compile(r"^(Vinit\s+\S+\s+0)\s+.*$", re.MULTILINE | re.IGNORECASE)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/\S+\s*$", re.MULTILINE | re.IGNORECASE)

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s+(at|from|to)\s*=.*)?\s*$")
 FAILURES = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|no such vector",
                       re.IGNORECASE)
 
