@@ -50,7 +50,7 @@ follow half the gate swing, so the swing is not rectified.
 ## Results
 
 Schematic figures from `.ci/run` (`signoff run signoff/renpilotfilter.toml`) on a clean clone
-at commit f5f522f; the later commits change no circuit or bench figure.
+at commit 2aed9de.
 The three corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, res/cap wcs) and
 fast_hot (ff, 1.32 V, 100 C, res/cap bcs). "schematic, log" marks a figure that the bench
 printed to its log while its row stayed open, because the row binds the extracted core.
@@ -122,8 +122,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `.ci/run` | installs what CI uses, runs the measurement-code tests and `signoff run` on every configuration in `signoff/` (the same as `make test`) |
 | `make corner BENCH=thd CORNER=slow_cold` | one bench at one corner while designing |
 
-`.ci/run` took 7 min 51 s on 8 cores (signoff runs eight ngspice processes at once),
-of which `make test` took 469 s.
+`.ci/run` took 7 min 17 s on 8 cores (signoff runs eight ngspice processes at once),
+of which `make test` took 434 s.
 
 ## How the benches work
 
