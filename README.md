@@ -119,7 +119,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Command | What it does |
 |---|---|
 | `make pilot` | installs the Python packages, then runs the whole circuit at typical from a supply ramp with a 1 MHz pilot and a 125 kHz interferer, and prints gain, rejection and supply power |
-| `.ci/run` | installs what CI uses, runs the measurement-code tests and `signoff run` on every configuration in `signoff/` (the same as `make test`) |
+| `make test` | installs the Python packages, runs the measurement-code tests and `signoff run` on every configuration in `signoff/`; `.ci/run` installs the Debian packages it uses and then calls it |
 | `make corner BENCH=thd CORNER=slow_cold` | one bench at one corner while designing |
 
 `.ci/run` took 7 min 17 s on 8 cores (signoff runs eight ngspice processes at once),
