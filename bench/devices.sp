@@ -1,7 +1,8 @@
 * pair-half gate current and pseudo-resistor I-V
 .option method=gear reltol=1e-4
-* kit devices alone converge, and a shunt on every node would add to the measured gate current
-.option rshunt=1e30
+* 1 fS from every node, not the benches' 1 pS: that would add 0.2 pA to the measured
+* gate current, while 1 fS adds 0.2 fA and still lets the cold points converge
+.option rshunt=1e15
 
 * PAIR HALF AT 1.5 UA
 * The replica sets VG for the pair current; the measured device copies it with its drain at 0.35 V.
@@ -16,7 +17,9 @@ XMp d gm s s sg13_lv_pmos w=4u l=0.5u ng=2
 Vva va 0 0.2
 Vvb vb 0 0.2
 Vpr pr 0 0.2
-Vini ini 0 0
+* INIT high ties the device gates to VPR through the reset switch, so the DC sweep
+* holds them exactly there instead of at a node set by leakage
+Vini ini 0 1.2
 XP va vb pr ini 0 renpilot_pres
 
 .control

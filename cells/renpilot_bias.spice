@@ -105,7 +105,7 @@ XMic icore vcn icm vss sg13_lv_nmos w=24u l=1u ng=8
 * The stack source vq sits about 0.2 V above VG, so a diode stack can still put
 * VPR above VG where the pseudo-resistor leaks (fast_hot). VPR then sets the
 * pseudo-resistor current by the stack current rather than by a fixed offset.
-XMw vq vq vcm vcm sg13_lv_pmos w=40u l=0.5u ng=20        $ ten pair devices at 40 nA
+XMw vq vq vcm vcm sg13_lv_pmos w=40u l=0.5u ng=20        $ ten pair devices at about 6 nA, the stack current
 XMpr vpr vpr vq vq sg13_lv_pmos w=0.6u l=0.13u ng=4      $ four pseudo-resistor devices
 XMps vpr vn vss vss sg13_lv_nmos w=0.15u l=24u            $ a twentieth of a unit, about 1 nA per stack device; the pseudo-resistor noise falls as its resistance rises
 

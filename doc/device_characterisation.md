@@ -36,17 +36,19 @@ VPR below VG.
 
 | corner | VG - VPR (mV) | R (GOhm) | I(+134 mV) (pA) | I(-134 mV) (pA) | ratio |
 |---|---|---|---|---|---|
-| tt | 0 | 72.5 | 17.6 | 0.48 | 36.6 |
-| tt | 100 | 4.91 | 278 | 7.0 | 40.0 |
-| tt | 200 | 0.30 | 4840 | 113 | 43.0 |
-| slow_cold | 0 | 338 | 0.78 | 0.30 | 2.6 |
-| slow_cold | 200 | 174 | 10.9 | 0.21 | 51.6 |
-| slow_cold | 300 | 3.44 | 874 | 8.0 | 109 |
+| tt | 0 | 76.9 | 18.1 | 0.47 | 38.4 |
+| tt | 100 | 4.74 | 298 | 7.1 | 42.1 |
+| tt | 200 | 0.29 | 5000 | 114 | 43.7 |
+| slow_cold | 0 | about 1000 | 0.03 | 0.05 | (see below) |
+| slow_cold | 200 | 111 | 26.6 | 0.25 | 106 |
+| slow_cold | 300 | 3.41 | 889 | 8.1 | 110 |
 | fast_hot | 0 | 0.142 | 5080 | 296 | 17.2 |
-| fast_hot | 100 | 0.017 | 41300 | 2450 | 16.8 |
+| fast_hot | 100 | 0.017 | 41300 | 2450 | 16.9 |
 
-These DC figures hold the device gates at a fixed VPR through the cell's keeper, with
-INIT low.
+These DC figures hold the device gates at VPR through the reset switch (INIT high). The
+deck adds 1 fS from every node (rshunt), which changes the gate current by 0.2 fA. At
+slow_cold the points with VG - VPR of 100 mV or less carry fA and still end on ngspice's
+transient fallback, so those rows give an order of magnitude only.
 
 ## What the figures set
 
