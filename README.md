@@ -50,45 +50,46 @@ follow half the gate swing, so the swing is not rectified.
 ## Results
 
 Schematic figures from `.ci/run` (`signoff run signoff/renpilotfilter.toml`) on a clean clone
-at commit 2aed9de.
+at commit 91eb302.
 The three corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, res/cap wcs) and
 fast_hot (ff, 1.32 V, 100 C, res/cap bcs). "schematic, log" marks a figure that the bench
 printed to its log while its row stayed open, because the row binds the extracted core.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 370 uV rms | 336 uV rms | 419 uV rms | schematic, signoff |
-| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc | -40.8 dBc | -39.4 dBc | -40.8 dBc | schematic, signoff |
-| Buffer phase margin into 2 pF | at least 50 deg | 66.3 deg | 69.6 deg | 61.1 deg | schematic, signoff |
+| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 370 uV rms | 338 uV rms | 419 uV rms | schematic, signoff |
+| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc | -40.8 dBc | -39.7 dBc | -40.9 dBc | schematic, signoff |
+| Buffer phase margin into 2 pF | at least 50 deg | 66.3 deg | 69.8 deg | 61 deg | schematic, signoff |
 | Supply power, IBIAS counted | at most 90 uW (typical) | 66.4 uW | - | - | schematic, signoff |
-| Highest QFG high-pass corner | at most 2.5 kHz | 0.142 kHz | 0.00543 kHz | 0.344 kHz | schematic, signoff |
-| Largest bulk-source forward bias | at most 200 mV | 54.9 mV | 34.6 mV | 79.7 mV | schematic, signoff |
+| Highest QFG high-pass corner | at most 2.5 kHz | 0.14 kHz | 0.0042 kHz | 0.342 kHz | schematic, signoff |
+| Largest bulk-source forward bias | at most 200 mV | 54.8 mV | 33.9 mV | 79.7 mV | schematic, signoff |
 | Bias settling after a 5 us ramp | at most 20 us | 9.99 us | 14.2 us | 8.11 us | schematic, signoff |
-| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.61 dB | -3.46 dB | -2.19 dB | schematic, signoff |
-| 125 kHz interferer against the pilot | at most -18 dB | -23.5 dB | -20.4 dB | -24.3 dB | schematic, signoff |
-| Gain at 250 kHz after a RANGE change | -3 to 1 dB (typical) | -0.507 dB | - | - | schematic, signoff |
-| Gate error at INIT release (R1) | at most 5 mV | 0.208 mV | 0.891 mV | 0.468 mV | schematic, signoff |
+| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.64 dB | -3.51 dB | -2.18 dB | schematic, signoff |
+| 125 kHz interferer against the pilot | at most -18 dB | -23.4 dB | -20.3 dB | -24.3 dB | schematic, signoff |
+| Gain at 250 kHz after a RANGE change | -3 to 1 dB (typical) | -0.514 dB | - | - | schematic, signoff |
+| Gate error at INIT release (R1) | at most 5 mV | 0.227 mV | 1.55 mV | 0.478 mV | schematic, signoff |
 | Pseudo-resistor current ratio, 134 mV at 1 MHz (R2) | at most 1.5 | 1.2 | 1.37 | 1.16 | schematic, signoff |
 | Cycle-averaged gate shift at full scale | at most 5 mV | 4.92 mV | 1.88 mV | 25.1 mV | schematic, signoff |
-| Gate error at the operating point (R3) | at most 10 mV | 0.765 mV | 28.3 mV | 3.21 mV | schematic, signoff |
+| Gate error at the operating point (R3) | at most 10 mV | 0.2 mV | 44 mV | 2.82 mV | schematic, signoff |
+| Pair-half gate current (R3) | (characterisation) | 1.47 pA | 0.201 pA | 4.74 pA | schematic, signoff |
 | C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm | 0.365 kOhm | 3.83 kOhm | 0.231 kOhm | schematic, signoff |
-| VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB | -42.2 dB | -43 dB | -41.5 dB | schematic, signoff |
-| Output HD3 estimate from the OTA (R8) | -43 dBc budget | -41.2 dBc | -38 dBc | -45.2 dBc | schematic, signoff |
+| VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB | -42.2 dB | -43.2 dB | -41.5 dB | schematic, signoff |
+| Output HD3 estimate from the OTA (R8) | -43 dBc budget | -41.2 dBc | -38.1 dBc | -45.2 dBc | schematic, signoff |
 | Trim code (R9) | 1 to 6 | 4 | 7 | 0 | schematic, signoff |
-| OTA Gm/go | at least 100 | 263 | 284 | 232 | schematic, signoff |
-| OTA non-dominant pole | at least 40 MHz | 52.6 MHz | 51.6 MHz | 51.8 MHz | schematic, signoff |
-| Buffer unity-gain bandwidth | at least 10 MHz | 14.5 MHz | 16.6 MHz | 12.8 MHz | schematic, signoff |
-| Gate error after a TRIM load, INIT again | at most 5 mV | 2.17 mV | 4.82 mV | 0.18 mV | schematic, signoff |
-| Gate error after a TRIM load, no INIT | (the case the logic must avoid) | 13.3 mV | 13.1 mV | 36.5 mV | schematic, signoff |
-| Centre frequency error, 1 MHz range | at most 12% (extracted core) | 3.8% (code 4) | 16.1% (code 7) | 11.1% (code 0) | schematic, log |
-| Centre frequency error, 250 kHz range | at most 12% (extracted core) | 1.0% | 13.9% | 14.3% | schematic, log |
+| OTA Gm/go | at least 100 | 261 | 346 | 233 | schematic, signoff |
+| OTA non-dominant pole | at least 40 MHz | 52.7 MHz | 51.6 MHz | 51.8 MHz | schematic, signoff |
+| Buffer unity-gain bandwidth | at least 10 MHz | 14.5 MHz | 16.5 MHz | 12.7 MHz | schematic, signoff |
+| Gate error after a TRIM load, INIT again | at most 5 mV | 2.19 mV | 4.83 mV | 0.202 mV | schematic, signoff |
+| Gate error after a TRIM load, no INIT | (the case the logic must avoid) | 13.2 mV | 13.2 mV | 36.4 mV | schematic, signoff |
+| Centre frequency error, 1 MHz range | at most 12% (extracted core) | 4.0% (code 4) | 16.8% (code 7) | 10.9% (code 0) | schematic, log |
+| Centre frequency error, 250 kHz range | at most 12% (extracted core) | 1.1% | 14.4% | 14.2% | schematic, log |
 | Q, 1 MHz range | 1.6 to 2.4 | 2.03 | 2.02 | 2.03 | schematic, log |
 | Q, 250 kHz range | 1.6 to 2.4 | 1.92 | 1.91 | 1.91 | schematic, log |
 | Q, 1 MHz range, 0 Ohm source (R7) | (beside the 1 kOhm figure) | 2.05 | - | - | schematic, log |
-| f0_high / (4 f0_low) error (R5) | at most 1% | 2.8% | 2.6% | 2.8% | schematic, log |
-| Largest VDD-to-output gain, 1 MHz range | at most -25 dB (extracted core) | -37.5 dB | -37.2 dB | -37.6 dB | schematic, log |
+| f0_high / (4 f0_low) error (R5) | at most 1% | 3.0% | 2.7% | 2.9% | schematic, log |
+| Largest VDD-to-output gain, 1 MHz range | at most -25 dB (extracted core) | -37.5 dB | -37.1 dB | -37.7 dB | schematic, log |
 | Largest VDD-to-output gain, 250 kHz range | at most -25 dB (extracted core) | -40.2 dB | -39.3 dB | -40.0 dB | schematic, log |
-| VDD-to-output gain at 1 MHz (stretch) | at most -35 dB | -37.7 dB | -39.5 dB | -38.1 dB | schematic, log |
+| VDD-to-output gain at 1 MHz (stretch) | at most -35 dB | -37.7 dB | -39.7 dB | -38.1 dB | schematic, log |
 
 ## Ports
 
@@ -122,8 +123,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make test` | installs the Python packages, runs the measurement-code tests and `signoff run` on every configuration in `signoff/`; `.ci/run` installs the Debian packages it uses and then calls it |
 | `make corner BENCH=thd CORNER=slow_cold` | one bench at one corner while designing |
 
-`.ci/run` took 7 min 17 s on 8 cores (signoff runs eight ngspice processes at once),
-of which `make test` took 434 s.
+`.ci/run` took 7 min 34 s on 8 cores (signoff runs eight ngspice processes at once),
+of which `make test` took 452 s.
 
 ## How the benches work
 
