@@ -42,7 +42,7 @@ First review
      - Gate current and pseudo-resistor I-V characterised at every corner before sizing
        (doc/device_characterisation.md). Small gate area, and VPR from a replica in the
        bias so the pseudo-resistor current is set by a current, not a fixed voltage.
-     - devices deck; qfg bench, gate_op_mv, goal at most 10 mV (28 mV at slow_cold,
+     - devices deck; qfg bench, gate_op_mv, goal at most 10 mV (44 mV at slow_cold,
        listed); rows qfg_corner and junction_forward_bias, both met.
    * - R4
      - The C1 switch source sits at VIN. A minimum-length switch is 70 to 270 kOhm at
