@@ -1,19 +1,26 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
 
-.PHONY: setup test unit signoff pilot corner clean
+# The benches run python3 from PATH, so the virtual environment goes first on it.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup test unit signoff pilot corner design clean
 
 # Python packages the benches and tests import
-setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest
+	touch $@
 
 # unit tests of the measurement code, then every sign-off configuration whole
 test: setup unit signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: setup
+	python3 -m pytest -q tests
 
-signoff:
+signoff: setup
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # whole circuit at typical: pilot tone from power-up
@@ -23,8 +30,12 @@ pilot: setup
 # one bench at one corner while designing: make corner BENCH=thd CORNER=slow_cold
 BENCH ?= tune
 CORNER ?= tt
-corner:
+corner: setup
 	signoff sim signoff/renpilotfilter.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the same on the schematic core, for tune and psr before the core is extracted
+design: setup
+	RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml $(BENCH) --corner $(CORNER) --samples 0 --schematic
 
 clean:
 	rm -rf build

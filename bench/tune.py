@@ -46,7 +46,7 @@ def main():
     except (spice.SpiceError, measure.MeasureError, OSError) as error:
         spice.fail(str(error))
 
-    if not extracted and not args.schematic:
+    if not extracted and not (args.schematic or spice.schematic_core_accepted()):
         for name, value in figures.items():
             print(f"schematic core: {name} {value:.4g}", file=sys.stderr)
         spice.fail("the netlist holds no extracted renpilot_core; f0 and supply rejection are "

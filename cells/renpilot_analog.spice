@@ -1,7 +1,8 @@
 * renpilotfilter analog top level
 .subckt renpilot_analog vin vout ibias range trim0 trim1 trim2 init vdd vss
 Xbias vdd vss ibias trim0 trim1 trim2 vcm vg vpr icore ibuf renpilot_bias
-Xcore vdd vss vcm v1 voutf vg vpr init icore renpilot_core
+Xfilt vcm vcmf init vss renpilot_vcmfilter
+Xcore vdd vss vcmf v1 voutf vg vpr init icore renpilot_core
 Xc1 v1 vin range vss renpilot_c1bank
 Xc2 voutf range vss renpilot_c2bank
 Xbuf vdd vss voutf vout vout vg vpr init ibuf renpilot_buffer

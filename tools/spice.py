@@ -128,6 +128,12 @@ def nodeset(state):
     return ".nodeset " + " ".join(nodes)
 
 
+def schematic_core_accepted():
+    """Design runs only: RENPILOT_SCHEMATIC_CORE=1 lets the benches that bind the extracted core
+    print their figures on the schematic core. Sign-off runs never set it."""
+    return os.environ.get("RENPILOT_SCHEMATIC_CORE") == "1"
+
+
 def fail(message):
     print(f"bench failed: {message}", file=sys.stderr)
     sys.exit(1)
