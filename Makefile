@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test unit signoff pilot corner design clean
+.PHONY: setup test unit signoff pilot corner design aids rectify crossings clean
 
 # Python packages the benches and tests import
 setup: $(VENV)/.done
@@ -36,6 +36,28 @@ corner: setup
 # the same on the schematic core, for tune and psr before the core is extracted
 design: setup
 	RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml $(BENCH) --corner $(CORNER) --samples 0 --schematic
+
+# rectification of the gate swing: 2 ms with 150 mVpp at f0, too long for CI
+rectify: setup
+	signoff sim signoff/renpilotfilter.toml rectify --corner fast_hot,slow_cold --samples 0 --out build/rectify
+
+# each block's shortest bench at the crossings of the specification's ranges, once, outside CI
+CROSS_BENCHES ?= startup bias ota pres qfg buffer switch
+crossings: setup
+	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner slow_cold --at temp=100 --samples 0 --out build/crossings/ss_hot_low_supply
+	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner fast_hot --at vdd=1.08 --samples 0 --out build/crossings/ff_hot_low_supply
+	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner ss_res_bcs --samples 0 --out build/crossings/ss_passives_fast
+	signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner ff_res_wcs --samples 0 --out build/crossings/ff_passives_slow
+
+# figures that a simulator aid sets: the benches with a larger node shunt and a smaller gmin
+AIDS_BENCHES ?= qfg pres ota noise
+AIDS_CORNERS ?= tt,slow_cold,fast_hot
+aids: setup
+	RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml $(AIDS_BENCHES) --corner $(AIDS_CORNERS) --samples 0 --out build/aids/base
+	RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml $(AIDS_BENCHES) --corner $(AIDS_CORNERS) --samples 0 --out build/aids/rshunt -D rshunt=1e17
+	RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml $(AIDS_BENCHES) --corner $(AIDS_CORNERS) --samples 0 --out build/aids/gmin -D gmin=1e-15
+	python3 tools/aids.py build/aids/base build/aids/rshunt --label "rshunt 1e15 against 1e17 Ohm"
+	python3 tools/aids.py build/aids/base build/aids/gmin --label "gmin 1e-12 against 1e-15 S"
 
 clean:
 	rm -rf build

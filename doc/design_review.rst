@@ -127,3 +127,142 @@ Second review
      - retrim deck at every corner: a TRIM load from code 0 to 6 after INIT leaves the
        gates 13 to 37 mV from VG, and 0.2 to 4.8 mV with INIT asserted again
        (retrim_gate_mv, goal at most 5 mV).
+
+Review of the first cut
+-----------------------
+
+The first cut was run at the three corners and at crossings, and read as a whole circuit.
+Figures of the cases are schematic, from that cut. The results of the fixes are in the
+README results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The constant-gm core held the gm of a gate-driven pMOS at L = 2 um, while the filter
+       uses k gm + gmb of the bulk-driven pair half at L = 0.5 um. With the code held at
+       tt, f0 moved from 892 kHz at -20 C to 1077 kHz at 100 C.
+     - blocker
+     - The constant-gm loop holds the transconductance of a replica of the pair half at
+       its L and current density (renpilot_bias).
+     - drift bench at tt: f0 with the 27 C code held at -20 C and at 100 C, goal at most 3%
+       each way (review_temp_drift).
+   * - F2
+     - The trim span ran out: code 7 at slow_cold with f0 16.8% low, code 0 at fast_hot.
+       Gm went as I^0.74 over the codes.
+     - major
+     - TRIM switches rppd segments of the loop resistor, so each step is a resistor ratio.
+     - pilot.trim_code at every corner, goal 1 to 6 (review_trim_code).
+   * - F3
+     - Mismatch of the 2 um2 mirror devices gave a sigma of f0 of 3.6% over 20 tt samples.
+     - major
+     - Larger mirror devices at the same W/L (renpilot_ota).
+     - Mismatch rows over 20 samples; review_f0_sigma, sigma/mean of f0 at most 1.5%.
+   * - F4
+     - At ss, 1.08 V, 100 C with code 7 the bias core started 25 to 35 us after the ramp,
+       after INIT had fallen, so every gate was released near 0 V.
+     - blocker
+     - A start-up branch that starts the core within 20 us at every corner, crossing and
+       code (renpilot_bias).
+     - startup deck at codes 0 and 7 and ramps of 5 us and 1 ms; the crossings table.
+   * - F5
+     - INIT fell while VG was still 16 mV from its final value at slow_cold, and the gates
+       kept the early value. The VCM filter bypass hardly conducted there.
+     - major
+     - INIT lasts twice the worst measured settling of VG and VCM to 1 mV. The bypass
+       conducts at every corner (renpilot_vcmfilter).
+     - startup deck prints vg_settle_us and vcm_settle_us against the final values of a
+       long record; the benches hold INIT for that time.
+   * - F6
+     - The 1 TOhm node shunt drew 0.21 pA from each gate at slow_cold, about the gate
+       current, so the cold gate figure was set by the shunt.
+     - major
+     - The shunt is 1e15 Ohm. The figures that a simulator aid sets are listed by a run
+       with the shunt at 1e17 Ohm and another with gmin at 1e-15 S.
+     - make aids, recorded in the README.
+   * - F7
+     - Output noise 419 uV rms at fast_hot against 400. The OTA's excess noise factor was
+       near 16, mostly from its mirrors.
+     - binding row
+     - Quieter mirrors (renpilot_ota), aiming at 360 uV at every corner.
+     - output_noise row at every corner.
+   * - F8
+     - At slow_cold the output cascode went into triode at the V1 peak, and the mirrors ran
+       at unequal VDS, so Gm moved with the corner.
+     - major
+     - Wide-swing cascodes with matched mirror VDS (renpilot_ota).
+     - ota bench, mirror_vds_mismatch_mv and cascode_margin_mv at the V1 peak, with goals.
+   * - F9
+     - Figures were read before the slow nodes settled. The junction figure came 19 us
+       after release, AC and noise started from gates 18 to 42 mV from their DC, and the
+       open C1 switch node sat wherever leakage took it.
+     - major
+     - Every analysis starts from a DC state: the operating point when Newton reaches it,
+       otherwise a 0.5 s DC record in which no node moves more than 0.1 mV over the last
+       tenth (tools/bench.py). A 2 ms record with 150 mVpp at f0 logs the DC of V1, VOUTF
+       and every gate.
+     - Every bench (a record that does not settle fails the bench); make rectify, recorded
+       in the README.
+   * - F10
+     - The pseudo-resistor's middle node hung on 6 and 24 fF couplers, and the n-well's
+       capacitance to substrate was not modelled, so the middle node carried too little of
+       the swing and the gate shifted 25 mV at fast_hot.
+     - major
+     - Larger couplers and a well-capacitance estimate in the schematic (renpilot_pres).
+     - pres bench, pres_shift_mv, goal at most 5 mV at every corner.
+   * - F11
+     - On a fresh Debian machine `pip install` into the system Python stops
+       (externally-managed-environment).
+     - major
+     - The Makefile makes its own virtual environment under build/, and .ci/run installs
+       python3-venv.
+     - .ci/run on a clean clone with only the system's bin folders on PATH and an empty
+       HOME.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A replica whose gate sits at VG holds gmb alone, so Gm goes as 1 + k/eta and costs
+       3 to 5% of f0 over temperature. The f0 budget items also summed to 13%.
+     - major
+     - The replica holds the pair half's whole transconductance. The f0 budget is split
+       into a corner stack and a mismatch stack.
+     - drift bench (F1).
+   * - A2
+     - INIT counted from a reset released at 0.9 V on a 1 ms ramp would end before the ramp.
+     - major
+     - RST_N stays low until VDD reaches 1.08 V, and SETTLE_CYCLES also follow the fall of
+       INIT.
+     - The control logic and its bench, not built yet (listed).
+   * - A3
+     - A goal can bound only the figure of a row.
+     - major
+     - Every design figure is a stretch row with a goal on it.
+     - signoff/renpilotfilter.toml.
+   * - A4
+     - The benches' 20 MOhm beside IBIAS would bring VDD to VCM at -36.5 dB.
+     - minor
+     - Already handled: the IBIAS pin is held a fixed drop below VDD.
+     - bias deck, vcm_vdd_db, goal at most -40 dB.
+   * - A5
+     - Reset-switch charge on a 14 fF gate node gives 30 mV.
+     - minor
+     - The gate node is about 0.44 pF, where the charge gives about 2 mV. It counts in the
+       5 mV start-up budget.
+     - qfg bench, init_release_mv, goal at most 5 mV.

@@ -207,3 +207,28 @@ def test_slope_sign():
     x = np.linspace(-1, 1, 11)
     assert measure.slope(x, -3 * x + 1) == pytest.approx(-3)
     assert measure.slope(x, 2 * x) == pytest.approx(2)
+
+
+def test_period_means_remove_the_tone_and_keep_a_ramp():
+    f0 = 1e6
+    time = np.linspace(0, 20e-6, 20 * 97 + 1)
+    drift = 5e3 * time                      # 5 mV per us
+    value = 0.6 + drift + 0.2 * np.sin(2 * np.pi * f0 * time)
+    centres, means = measure.period_means(time, value, f0)
+    assert len(centres) == 20
+    assert means == pytest.approx(0.6 + 5e3 * centres, abs=1e-5)
+    # a falling ramp gives a falling mean, so the sign of a drift is kept
+    _, falling = measure.period_means(time, 0.6 - drift, f0)
+    assert falling[-1] < falling[0]
+    # twice the tone frequency halves the period and doubles the count
+    assert len(measure.period_means(time, value, 2 * f0)[0]) == 40
+
+
+def test_period_means_refuse_short_or_bad_records():
+    time = np.linspace(0, 0.5e-6, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.period_means(time, np.zeros(50), 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.period_means(time, np.zeros(50), 0)
+    with pytest.raises(measure.MeasureError):
+        measure.period_means(time[::-1], np.zeros(50), 1e7)

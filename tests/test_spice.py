@@ -77,3 +77,41 @@ def test_run_flags_ngspice_errors_not_figure_names(tmp_path, monkeypatch):
         log = f"a = 1\n{line}\n"
         with pytest.raises(spice.SpiceError):
             spice.run("deck", "* t\n.end\n", tmp_path)
+
+
+RECORD = RAW.replace("v(n.xdut.xm1.nsg13_lv_pmos#gp)", "v(xdut.xcore.xota1.x1.g)")
+
+
+def test_drift_names_the_node_that_moves_most(tmp_path):
+    raw = tmp_path / "record.raw"
+    raw.write_text(RECORD)
+    change, node = spice.drift(raw)
+    assert node == "v(xdut.xcore.xota1.x1.g)"
+    assert change == pytest.approx(0.3)
+    # the other order of sizes picks the other node
+    raw.write_text(RECORD.replace("-2.0000000000000e-01", "1.0500000000000e-01"))
+    change, node = spice.drift(raw)
+    assert node == "v(xdut.vcm)"
+    assert change == pytest.approx(0.01)
+
+
+def test_drift_leaves_out_device_nodes_and_needs_two_points(tmp_path):
+    raw = tmp_path / "record.raw"
+    raw.write_text(RAW)
+    assert spice.drift(raw) == (pytest.approx(0.01), "v(xdut.vcm)")
+    one = RAW.replace("No. Points: 2", "No. Points: 1").split(" 1\t3.0")[0]
+    raw.write_text(one)
+    with pytest.raises(spice.SpiceError):
+        spice.drift(raw)
+    raw.write_text(RECORD.replace("6.2000000000000e-01", "nan"))
+    with pytest.raises(spice.SpiceError):
+        spice.drift(raw)
+
+
+def test_newton_op_reads_the_fallback_note(tmp_path):
+    (tmp_path / "op.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert spice.newton_op(tmp_path, "op")
+    (tmp_path / "op.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    assert not spice.newton_op(tmp_path, "op")
+    with pytest.raises(spice.SpiceError):
+        spice.newton_op(tmp_path, "missing")

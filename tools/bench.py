@@ -8,11 +8,18 @@ import spice
 CODES = range(8)
 AC_SWEEP = "ac dec 40 10k 10meg"
 
-# The operating point starts from the settled power-up state of the same code and range,
-# then Newton, gmin and source stepping and a 5 us transient op. Without that start, and
-# without 1 TOhm from every node to ground (rshunt), Newton fails at ss on the gigaohm
-# gate nodes and the fallback transient leaves them wherever they happen to start.
-OP_START = "optran 1 0 0 100n 20u 0"
+# POWER-UP AND SETTLING
+RAMP = 5e-6
+INIT_END = 25e-6
+SETTLE_RECORD = 0.5
+SETTLE_STEP = 20e-6
+SETTLE_DRIFT = 0.1e-3
+
+# Each analysis starts from a settled state (settle) as its .nodeset. Newton, gmin and source
+# stepping then usually reach the operating point. When slow and cold they can fail on the
+# gigaohm gate nodes, and the transient op that follows starts from the settled state, so
+# it stays there.
+OP_START = "optran 1 1 1 100n 20u 0"
 
 
 def bits(code):
@@ -59,25 +66,65 @@ Xdut vin vout ibias range trim0 trim1 trim2 init vdd 0 renpilot_analog
 """
 
 
-def settle(env, folder, code=3, rng=0, trim=False):
-    """The circuit after power-up and INIT, as a .nodeset line for the analyses that follow.
+def settle(env, folder, code=3, rng=0, trim=False, record=True):
+    """The circuit after power-up and INIT, settled to DC, as a .nodeset line.
 
-    The supply ramps in 5 us, INIT is held until 25 us, so that the bias has settled
-    before the gates are released (about 13 us after the ramp at slow_cold), and the state
-    is read at 40 us.
+    The trim search takes the power-up state alone (record=False): the code is chosen from
+    that state, and every figure is then read from a settled one.
+    """
+    supply, init = power_up()
+    ramp = harness(code, rng, supply=supply, init=init)
+    steady = harness(code, rng)
+    return settled_state(env, folder, ramp, steady, "circuit", trim, record)
+
+
+def settled_state(env, folder, ramp, steady, title, trim=False, record=True):
+    """A DC state of a circuit, as a .nodeset line.
+
+    `ramp` is the circuit from a supply ramp with INIT, `steady` the same circuit at DC with
+    INIT low. The power-up record gives the starting state. Where Newton, gmin or source
+    stepping reach the operating point from there, that point is DC. Where they fail (the
+    gigaohm gate nodes when slow and cold), a DC record of SETTLE_RECORD follows, and its
+    state counts only if no node moves by more than SETTLE_DRIFT over the record's last tenth.
     """
     folder = Path(folder)
-    supply = "pwl(0 0 5u {vdd})"
-    init = "pwl(0 0 5u {vdd} 25u {vdd} 25.001u 0)"
-    body = harness(code, rng, supply=supply, init=init) + """
+    body = ramp + f"""
 .control
-tran 20n 40u 39.99u 20n
+tran 20n {INIT_END + 15e-6:.6g} {INIT_END + 14.99e-6:.6g} 20n
 set filetype=ascii
 write settled.raw
 .endc
 """
-    spice.run("settle", spice.deck("power-up state", body, env, trim), folder)
-    return spice.nodeset(spice.last_point(folder / "settled.raw"))
+    spice.run("power_up", spice.deck(f"{title}, power-up state", body, env, trim), folder)
+    start = spice.nodeset(spice.last_point(folder / "settled.raw"))
+    if not record:
+        return start
+
+    body = steady + start + """
+.control
+optran 1 1 1 100n 10u 0
+op
+set filetype=ascii
+write op.raw
+.endc
+"""
+    spice.run("op", spice.deck(f"{title}, operating point", body, env, trim), folder)
+    if spice.newton_op(folder, "op"):
+        return spice.nodeset(spice.last_point(folder / "op.raw"))
+
+    body = steady + start + f"""
+.control
+tran {SETTLE_STEP:.6g} {SETTLE_RECORD:.6g} {0.9 * SETTLE_RECORD:.6g} {SETTLE_STEP:.6g}
+set filetype=ascii
+write record.raw
+.endc
+"""
+    spice.run("record", spice.deck(f"{title}, DC record", body, env, trim), folder)
+    change, node = spice.drift(folder / "record.raw")
+    if change > SETTLE_DRIFT:
+        raise spice.SpiceError(f"{title}: {node} still moves {1e3 * change:.3g} mV over the last "
+                               f"tenth of a {1e3 * SETTLE_RECORD:.3g} ms DC record")
+    return spice.nodeset(spice.last_point(folder / "record.raw"))
 
 
 def trim_search(env, folder):
@@ -89,16 +136,18 @@ def trim_search(env, folder):
     f0 = {0: [], 1: []}
     for code in CODES:
         for rng in (0, 1):
-            freq, mag = ac_response(env, folder / f"code_{code}_{rng}", code, rng, trim=True)
+            freq, mag = ac_response(env, folder / f"code_{code}_{rng}", code, rng, trim=True,
+                                    settled=False)
             f0[rng].append(measure.peak(freq, mag)[0])
     code, high_error, low_error = measure.trim_code(f0[0], f0[1])
     return code, high_error, low_error, f0[0], f0[1]
 
 
-def ac_response(env, folder, code, rng, rs="1k", supply="{vdd}", source="dc 0.6 ac 1", trim=False):
-    """Magnitude at VOUT over the AC sweep, from the settled power-up state."""
+def ac_response(env, folder, code, rng, rs="1k", supply="{vdd}", source="dc 0.6 ac 1", trim=False,
+                settled=True):
+    """Magnitude at VOUT over the AC sweep, from the settled state (or the power-up state)."""
     folder = Path(folder)
-    start = settle(env, folder / "settle", code, rng, trim)
+    start = settle(env, folder / "settle", code, rng, trim, record=settled)
     body = harness(code, rng, supply=supply, source=source, rs=rs, extra=start) + f"""
 .control
 {OP_START}
@@ -112,10 +161,7 @@ wrdata response.txt response
     return table[:, 0], table[:, 1]
 
 
-# POWER-UP AND TRANSIENT RECORDS
-
-RAMP = 5e-6
-INIT_END = 25e-6
+# TRANSIENT RECORDS
 
 
 def power_up():

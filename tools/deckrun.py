@@ -1,11 +1,11 @@
-"""Run a plain deck from the circuit's settled power-up state, for benches with an operating point.
+"""Run a plain deck from the circuit's settled DC state, for benches with an operating point.
 
 At slow_cold ngspice's own operating point often fails and falls back to a transient
-that leaves the quasi-floating gates where they happen to start. The deck is therefore
-run twice: once from a supply ramp with INIT, to read the settled state, and once as
-written, with that state as its .nodeset. The deck must feed the circuit from a source
-`Vdd vdd 0 {vdd}` (an AC value may follow); where it has an INIT driver `Vinit NODE 0 ...`, INIT is held during
-the ramp.
+that leaves the quasi-floating gates where they happen to start. The circuit of the deck
+is therefore first taken from a supply ramp with INIT to a DC state (bench.settled_state),
+and the deck then runs as written with that state as its .nodeset. The deck must feed the
+circuit from a source `Vdd vdd 0 {vdd}` (an AC value may follow); where it has an INIT
+driver `Vinit NODE 0 ...`, INIT is held during the ramp and low in the DC state.
 """
 
 import argparse
@@ -22,11 +22,16 @@ import spice  # noqa: E402
 SUPPLY = re.compile(r"^Vdd\s+vdd\s+0\s+\{vdd\}(\s+ac\s+\S+)?\s*$", re.MULTILINE | re.IGNORECASE)
 INIT = re.compile(r"^(Vinit\s+\S+\s+0)\s+.*$", re.MULTILINE | re.IGNORECASE)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+WAVE = re.compile(r"^([VI]\S*\s+\S+\s+\S+\s.*?)\s+(sin|pulse|pwl|exp|sffm|am)\s*\(.*\)\s*$",
+                  re.MULTILINE | re.IGNORECASE)
 CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/\S+\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 def body_of(path):
-    text = Path(path).read_text()
+    return body_of_text(Path(path).read_text(), path)
+
+
+def body_of_text(text, path="deck"):
     lines = text.splitlines()
     if not lines or lines[0].startswith("."):
         raise spice.SpiceError(f"{path}: a deck starts with its title line")
@@ -40,14 +45,14 @@ def body_of(path):
     return lines[0].lstrip("* "), body
 
 
-def power_up(body):
-    body = SUPPLY.sub("Vdd vdd 0 pwl(0 0 5u {vdd})", body)
-    body = INIT.sub(r"\1 pwl(0 0 5u {vdd} 25u {vdd} 25.001u 0)", body)
-    return CONTROL.sub(""".control
-tran 20n 40u 39.99u 20n
-set filetype=ascii
-write settled.raw
-.endc""", body)
+def circuits(body):
+    """The deck's circuit from a supply ramp with INIT, and the same circuit at DC with INIT low."""
+    circuit = CONTROL.sub("", body)
+    ramp = SUPPLY.sub(f"Vdd vdd 0 pwl(0 0 {bench.RAMP:.6g} {{vdd}})", circuit)
+    ramp = INIT.sub(rf"\1 pwl(0 0 {bench.RAMP:.6g} {{vdd}} {bench.INIT_END:.6g} {{vdd}} "
+                    rf"{bench.INIT_END + 1e-9:.6g} 0)", ramp)
+    steady = WAVE.sub(r"\1", INIT.sub(r"\1 0", circuit))
+    return ramp, steady
 
 
 def from_state(body, start):
@@ -66,9 +71,8 @@ def main():
         env = spice.environment()
         folder = Path(env["SIGNOFF_DIR"])
         title, body = body_of(args.deck)
-        spice.run("settle", spice.deck(f"{title}, power-up state", power_up(body), env),
-                  folder / "settle")
-        start = spice.nodeset(spice.last_point(folder / "settle" / "settled.raw"))
+        ramp, steady = circuits(body)
+        start = bench.settled_state(env, folder / "settle", ramp, steady, title)
         figures = spice.run("run", spice.deck(title, from_state(body, start), env), folder)
     except (spice.SpiceError, OSError) as error:
         spice.fail(str(error))

@@ -203,3 +203,30 @@ def slope(x, y):
     """Least-squares slope."""
     x, y = _check_sweep(x, y)
     return float(np.polyfit(x, y, 1)[0])
+
+
+# SLOW DRIFT UNDER A TONE
+
+def period_means(time, value, freq):
+    """Mean of `value` over each whole period of `freq`, as (period centres, means).
+
+    Samples may be uneven; each period is integrated by the trapezoid rule on the samples
+    inside it, with its ends interpolated.
+    """
+    time, value = _check_sweep(time, value)
+    if not freq > 0:
+        raise MeasureError("tone frequency must be positive")
+    period = 1 / freq
+    count = int((time[-1] - time[0]) / period + 1e-9)
+    if count < 1:
+        raise MeasureError("record shorter than one period")
+    centres, means = [], []
+    for index in range(count):
+        start = time[0] + index * period
+        stop = start + period
+        inside = (time > start) & (time < stop)
+        t = np.concatenate(([start], time[inside], [stop]))
+        v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+        centres.append(start + period / 2)
+        means.append(float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / period))
+    return np.array(centres), np.array(means)

@@ -8,7 +8,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s+(at|from|to)\s*=.*)?\s*$")
 FAILURES = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|no such vector",
                       re.IGNORECASE)
@@ -57,11 +56,13 @@ def deck(title, body, env, trim=False):
         header(env["SIGNOFF_HEADER"], trim),
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells' / 'renpilot_analog.spice'}",
-        OPTIONS,
         body,
         ".end",
     ]
     return "\n".join(parts) + "\n"
+
+
+TRANSIENT_OP = "Transient op started"
 
 
 def run(name, text, folder):
@@ -89,8 +90,18 @@ def run(name, text, folder):
     return figures
 
 
-def last_point(path):
-    """Node voltages at the last point of an ASCII raw file, by name."""
+def newton_op(folder, name):
+    """True when the operating point of run `name` was found by Newton, gmin or source stepping,
+    False when ngspice fell back to a transient op, which is not shown to be DC."""
+    log = Path(folder) / f"{name}.log"
+    try:
+        return TRANSIENT_OP not in log.read_text(errors="replace")
+    except OSError as error:
+        raise SpiceError(f"{log}: {error}") from error
+
+
+def read_raw(path):
+    """Every point of an ASCII raw file, as (names, rows); one row a point."""
     try:
         lines = Path(path).read_text().splitlines()
         start = lines.index("Variables:")
@@ -113,16 +124,45 @@ def last_point(path):
                 raise SpiceError(f"{path}: unreadable value {line!r}") from error
     if not names or len(numbers) < len(names) or len(numbers) % len(names):
         raise SpiceError(f"{path}: {len(numbers)} values for {len(names)} variables")
-    last = dict(zip(names, numbers[-len(names):]))
+    rows = [numbers[index:index + len(names)] for index in range(0, len(numbers), len(names))]
+    return names, rows
+
+
+def last_point(path):
+    """Node voltages at the last point of an ASCII raw file, by name."""
+    names, rows = read_raw(path)
+    last = dict(zip(names, rows[-1]))
     if any(value != value for value in last.values()):
         raise SpiceError(f"{path}: not a number in the last point")
     return last
 
 
+def circuit_nodes(names):
+    """The circuit's node voltages among a raw file's names; device-internal nodes are left out."""
+    return [name for name in names
+            if name.startswith("v(") and "#" not in name and not name.startswith("v(n.")]
+
+
+def drift(path):
+    """Largest change of any circuit node over the points of a raw file, with that node's name."""
+    names, rows = read_raw(path)
+    if len(rows) < 2:
+        raise SpiceError(f"{path}: fewer than two points to judge a drift")
+    worst = (0.0, "")
+    for name in circuit_nodes(names):
+        column = names.index(name)
+        values = [row[column] for row in rows]
+        if any(value != value for value in values):
+            raise SpiceError(f"{path}: not a number in {name}")
+        change = max(values) - min(values)
+        if change > worst[0]:
+            worst = (change, name)
+    return worst
+
+
 def nodeset(state):
     """A .nodeset line for every circuit node of a state; device-internal nodes are left out."""
-    nodes = [f"{name}={value:.6g}" for name, value in sorted(state.items())
-             if name.startswith("v(") and "#" not in name and not name.startswith("v(n.")]
+    nodes = [f"{name}={state[name]:.6g}" for name in sorted(circuit_nodes(state))]
     if not nodes:
         raise SpiceError("no node voltages to set")
     return ".nodeset " + " ".join(nodes)

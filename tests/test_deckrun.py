@@ -1,0 +1,28 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import deckrun  # noqa: E402
+
+DECK = """* test deck
+Vdd vdd 0 {vdd}
+Vinit initd 0 pwl(0 0 1u 0 1.001u {vdd} 11u {vdd} 11.001u 0)
+Rinit initd init 1k
+Vd inpd inp dc 0 ac 1 sin(0 0.15 1meg)
+Ib 0 x dc 1u pulse(1u 2u 0 1n 1n 1u 2u)
+.control
+op
+.endc
+"""
+
+
+def test_circuits_ramp_the_supply_and_hold_init_low_at_dc():
+    _, body = deckrun.body_of_text(DECK)
+    ramp, steady = deckrun.circuits(body)
+    assert "Vdd vdd 0 pwl(0 0 5e-06 {vdd})" in ramp
+    assert "Vinit initd 0 pwl(0 0 5e-06 {vdd} 2.5e-05 {vdd} 2.5001e-05 0)" in ramp
+    assert "Vinit initd 0 0\n" in steady
+    assert "Vdd vdd 0 {vdd}" in steady
+    assert "Vd inpd inp dc 0 ac 1\n" in steady and "sin(0 0.15 1meg)" in ramp
+    assert "Ib 0 x dc 1u" in steady.splitlines()
+    assert ".control" not in ramp and ".control" not in steady
