@@ -11,9 +11,9 @@ import spice  # noqa: E402
 PILOT = 1e6
 INTERFERER = 125e3
 AMPLITUDE = 0.05
-TONES_ON = 26e-6
-START = 34e-6
-STOP = 50e-6
+TONES_ON = bench.INIT_END + 1e-6
+START = bench.INIT_END + 9e-6
+STOP = START + 16e-6
 STEP = 5e-9
 
 

@@ -8,9 +8,6 @@ import bench  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-EXTRACTED = "renpilot_core.ext"
-
-
 def supply_gain(env, folder, code, rng):
     return bench.ac_response(env, folder / f"psr_{rng}", code, rng, supply="dc {vdd} ac 1",
                              source="dc 0.6 ac 0")
@@ -20,7 +17,7 @@ def main():
     try:
         env = spice.environment()
         folder = Path(env["SIGNOFF_DIR"])
-        extracted = EXTRACTED in Path(env["SIGNOFF_NETLIST"]).read_text()
+        extracted = spice.extracted_core(Path(env["SIGNOFF_NETLIST"]).read_text())
         code = bench.trim_search(env, folder / "search")[0]
         freq, high = supply_gain(env, folder, code, 0)
         figures = {"high_worst_db": measure.worst_db(freq, high, 10e3, 2e6),

@@ -9,10 +9,10 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 AMPLITUDE = 0.05
-TONES_ON = 26e-6
-SWITCH = 40e-6
-START = 60e-6
-STOP = 76e-6
+TONES_ON = bench.INIT_END + 1e-6
+SWITCH = bench.INIT_END + 15e-6
+START = SWITCH + 20e-6
+STOP = START + 16e-6
 STEP = 5e-9
 
 

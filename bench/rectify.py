@@ -26,10 +26,11 @@ def main():
         freq, mag = bench.ac_response(env, folder / "ac", code, 0)
         f0, _ = measure.peak(freq, mag)
 
+        extracted = spice.extracted_core(Path(env["SIGNOFF_NETLIST"]).read_text())
         step = 1 / (f0 * POINTS)
         state = bench.settle(env, folder / "settle", code, 0)
         body = bench.harness(code, 0, source=f"dc 0.6 sin(0.6 0.075 {f0:.6g})", extra=state)
-        probes = " ".join(f"v(xdut.{node})" for node in NODES)
+        probes = " ".join(f"v({spice.core_probe('xdut.' + node, extracted)})" for node in NODES)
         control = f"""
 .control
 {bench.OP_START}

@@ -9,9 +9,6 @@ import bench  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-EXTRACTED = "renpilot_core.ext"
-
-
 def response(env, folder, code, rng, rs):
     freq, mag = bench.ac_response(env, folder / f"ac_{rng}_{rs}", code, rng, rs=rs)
     f0, _ = measure.peak(freq, mag)
@@ -26,7 +23,7 @@ def main():
     try:
         env = spice.environment()
         folder = Path(env["SIGNOFF_DIR"])
-        extracted = EXTRACTED in Path(env["SIGNOFF_NETLIST"]).read_text()
+        extracted = spice.extracted_core(Path(env["SIGNOFF_NETLIST"]).read_text())
 
         code, _, _, _, _ = bench.trim_search(env, folder / "search")
         f0_high, q_high = response(env, folder, code, 0, "1k")

@@ -26,3 +26,11 @@ def test_circuits_ramp_the_supply_and_hold_init_low_at_dc():
     assert "Vd inpd inp dc 0 ac 1\n" in steady and "sin(0 0.15 1meg)" in ramp
     assert "Ib 0 x dc 1u" in steady.splitlines()
     assert ".control" not in ramp and ".control" not in steady
+
+
+def test_flat_probes_rename_core_nets_once_extracted():
+    line = "wrdata g.txt v(xdut.xcore.xota1.x1.g)-v(xdut.vg) v(xdut.xbuf.xinp1.g)\nIp0 0 xdut.xcore.xota2.x2.g dc 0"
+    flat = deckrun.flat_probes(line, True)
+    assert "v(xdut.xcore.xota1_x1_g)" in flat and "xdut.xcore.xota2_x2_g dc" in flat
+    assert "v(xdut.xbuf.xinp1.g)" in flat
+    assert deckrun.flat_probes(line, False) == line

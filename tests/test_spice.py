@@ -115,3 +115,39 @@ def test_newton_op_reads_the_fallback_note(tmp_path):
     assert not spice.newton_op(tmp_path, "op")
     with pytest.raises(spice.SpiceError):
         spice.newton_op(tmp_path, "missing")
+
+
+SCHEMATIC = """.subckt renpilot_mirror vdd vss icore vbcn vbcp
+XMb icore icore vdd vdd sg13_lv_pmos w=6u l=3u ng=2
+.ends renpilot_mirror
+.subckt renpilot_core vdd vss vcm v1 voutf vg vpr init icore
+Xmirror vdd vss icore vbcn vbcp renpilot_mirror
+Xota1 vdd vss vcm voutf v1 vg vpr init icore vbcn vbcp renpilot_ota
+.ends renpilot_core
+"""
+FLAT = """* renpilot_core, extracted
+.subckt renpilot_core vdd vss vcm v1 voutf vg vpr init icore
+X0 vpr init xota2_x2_xr_p vss sg13_lv_nmos w=0.15u l=0.13u
+X11 xota1_x2_xr_p xota1_x2_xr_m cap_cmim l=4u w=4u
+C0 v1 vss 1.2f
+.ends
+"""
+
+
+def test_extracted_core_tells_flat_from_hierarchical():
+    assert spice.extracted_core(FLAT)
+    assert not spice.extracted_core(SCHEMATIC)
+    with pytest.raises(spice.SpiceError):
+        spice.extracted_core(".subckt renpilot_bias a b\nM1 a b 0 0 n\n.ends\n")
+    with pytest.raises(spice.SpiceError):
+        spice.extracted_core(FLAT + FLAT)
+    with pytest.raises(spice.SpiceError):
+        spice.extracted_core(FLAT.replace(".ends\n", ""))
+    with pytest.raises(spice.SpiceError):
+        spice.extracted_core(".subckt renpilot_core a\nC0 a 0 1f\n.ends\n")
+
+
+def test_core_probe_flattens_only_inside_the_core():
+    assert spice.core_probe("xdut.xcore.xota1.x1.g", True) == "xdut.xcore.xota1_x1_g"
+    assert spice.core_probe("xdut.xcore.xota1.x1.g", False) == "xdut.xcore.xota1.x1.g"
+    assert spice.core_probe("xdut.xbuf.xinp1.g", True) == "xdut.xbuf.xinp1.g"

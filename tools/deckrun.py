@@ -24,6 +24,7 @@ INIT = re.compile(r"^(Vinit\s+\S+\s+0)\s+.*$", re.MULTILINE | re.IGNORECASE)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 WAVE = re.compile(r"^([VI]\S*\s+\S+\s+\S+\s.*?)\s+(sin|pulse|pwl|exp|sffm|am)\s*\(.*\)\s*$",
                   re.MULTILINE | re.IGNORECASE)
+CORE_PROBE = re.compile(r"\bxdut\.xcore\.[A-Za-z0-9_.]+")
 CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/\S+\s*$", re.MULTILINE | re.IGNORECASE)
 
 
@@ -55,6 +56,11 @@ def circuits(body):
     return ramp, steady
 
 
+def flat_probes(body, extracted):
+    """Probes into the core as the netlist names them: its nets are flat once it is extracted."""
+    return CORE_PROBE.sub(lambda match: spice.core_probe(match.group(0), extracted), body)
+
+
 def from_state(body, start):
     control = CONTROL.search(body).group(0)
     opened = re.sub(r"^\.control\s*$", f".control\n{bench.OP_START}", control, count=1,
@@ -71,6 +77,9 @@ def main():
         env = spice.environment()
         folder = Path(env["SIGNOFF_DIR"])
         title, body = body_of(args.deck)
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        if CORE_PROBE.search(body):
+            body = flat_probes(body, spice.extracted_core(netlist))
         ramp, steady = circuits(body)
         start = bench.settled_state(env, folder / "settle", ramp, steady, title)
         figures = spice.run("run", spice.deck(title, from_state(body, start), env), folder)

@@ -168,6 +168,50 @@ def nodeset(state):
     return ".nodeset " + " ".join(nodes)
 
 
+def core_block(text):
+    """The lines of the renpilot_core subcircuit in a netlist."""
+    block, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "renpilot_core"]:
+            if inside or block:
+                raise SpiceError("renpilot_core is defined twice")
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside:
+            block.append(line)
+    if inside:
+        raise SpiceError("renpilot_core has no .ends")
+    if not block:
+        raise SpiceError("the netlist holds no renpilot_core")
+    return block
+
+
+def extracted_core(text):
+    """True when the netlist's renpilot_core is flat (extracted), False when it is the schematic."""
+    calls = []
+    for line in core_block(text):
+        words = [word for word in line.split() if "=" not in word]
+        if line[:1] in "xX" and len(words) > 1:
+            calls.append(words[-1])
+    own = [name for name in calls if name.startswith("renpilot_")]
+    devices = [name for name in calls if name.startswith(("sg13_", "cap_cmim", "rppd"))]
+    if own:
+        return False
+    if not devices:
+        raise SpiceError("renpilot_core holds neither its blocks nor devices")
+    return True
+
+
+def core_probe(name, extracted):
+    """A net inside the core as the netlist names it: xcore.xota1.x1.g, or xcore.xota1_x1_g when flat."""
+    head, _, tail = name.partition("xcore.")
+    if not tail:
+        return name
+    return head + "xcore." + (tail.replace(".", "_") if extracted else tail)
+
+
 def schematic_core_accepted():
     """Design runs only: RENPILOT_SCHEMATIC_CORE=1 lets the benches that bind the extracted core
     print their figures on the schematic core. Sign-off runs never set it."""
