@@ -8,6 +8,4 @@ Xota1 vdd vss vcm voutf v1 vg vpr init icore vbcn vbcp renpilot_ota
 Xota2 vdd vss v1 voutf voutf vg vpr init icore vbcn vbcp renpilot_ota
 
 * wire estimates
-Cwv1 v1 vss 10f
-Cwvo voutf vss 10f
 .ends renpilot_core

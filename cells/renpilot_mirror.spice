@@ -12,7 +12,4 @@ XCbn vbcn vss cap_cmim w=5u l=5u
 XCbp vbcp vdd cap_cmim w=5u l=5u
 
 * wire estimates
-Cwb icore vss 10f
-Cwn vbcn vss 2f
-Cwp vbcp vss 2f
 .ends renpilot_mirror

@@ -26,8 +26,4 @@ XM7 d7 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XM8 n8 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * wire estimates
-Cw1 d1 vss 2f
-Cw2 d2 vss 2f
-Cw7 d7 vss 2f
-Cws s vss 2f
 .ends renpilot_ota

@@ -7,7 +7,6 @@ XM d g s in sg13_lv_pmos w=4u l=0.5u ng=2
 * bottom plates (minus) on the driven well and on vss, so their parasitic stays off the gate
 XCc g in cap_cmim w=9u l=9u
 XCs g vss cap_cmim w=14u l=14u
-Cpc in vss 2.4f ; estimate, XCc bottom plate, 2%
 
 * DC path and reset
 XR vg g vpr init vss renpilot_pres
