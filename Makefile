@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test unit signoff pilot corner design clean
+.PHONY: setup test unit signoff pilot corner design clean layout layout-drc layout-rules
 
 # Python packages the benches and tests import
 setup: $(VENV)/.done
@@ -15,7 +15,7 @@ $(VENV)/.done:
 	touch $@
 
 # unit tests of the measurement code, then every sign-off configuration whole
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit: setup
 	python3 -m pytest -q tests
@@ -39,3 +39,9 @@ design: setup
 
 clean:
 	rm -rf build
+
+# LAYOUT
+include layout/layout.mk
+
+# the drawn core, Magic's DRC of it and the two rules measured on its GDS
+layout: build/layout/renpilot_core.gds layout-drc layout-rules
