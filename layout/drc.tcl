@@ -1,6 +1,6 @@
 set root [file normalize [file dirname [info script]]/..]
-gds read $root/build/layout/renpilot_core.gds
-load renpilot_core
+# The cell as drawn: read back from GDS, every cap_cmim plate also counts as unrelated to its MIM.
+load $root/build/layout/renpilot_core.mag
 select top cell
 drc style drc(full)
 drc check

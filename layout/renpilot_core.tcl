@@ -200,7 +200,9 @@ foreach row $rows {
         lassign $size($kind_of($name)) type w l nf
         box [um $parking] [um -2000] [um $parking] [um -2000]
         if {$type eq "cap"} {
-            magic::gencell sg13g2::cap_cmim $inst w $w l $l
+            # Top plate out to the MIM edge: Magic counts any TopMetal1 that leaves the plate
+            # across a MIM rim as unrelated metal (MIM.e). The kit's KLayout deck accepts both.
+            magic::gencell sg13g2::cap_cmim $inst w $w l $l cap_surround 0
         } else {
             # The table's w is the total width, the generator's is the width of a finger.
             set w [expr {double($w) / $nf}]
@@ -466,4 +468,5 @@ foreach net [lsort -unique $trunks] {
 select top cell
 puts "renpilot_core size [box size] um"
 gds write $build/renpilot_core.gds
+save $build/renpilot_core.mag
 quit -noprompt
