@@ -13,6 +13,9 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["renpilot_bias.spice", "renpilot_vcmfilter.spice"]
+# The deck assembly sets rshunt=1e12, under which the tt corner read three times its value
+# at 1e14 and above, so this later option replaces it. Above 1e14 slow_cold does not converge.
+SHUNT = ".option rshunt=1e14"
 EXTRACTED = re.compile(r"^\* renpilot_core, extracted", re.MULTILINE)
 PROBE = re.compile(r"\bxdut\.((?:x\w+\.)+\w+)", re.IGNORECASE)
 
@@ -34,7 +37,7 @@ def main():
         if EXTRACTED.search(Path(env["SIGNOFF_NETLIST"]).read_text()):
             body = flat_names(body)
         blocks = "\n".join(f".include {ROOT / 'cells' / name}" for name in BLOCKS)
-        body = f"{blocks}\n{body}"
+        body = f"{blocks}\n{SHUNT}\n{body}"
         spice.run("settle", spice.deck(f"{title}, power-up state", deckrun.power_up(body), env),
                   folder / "settle")
         start = spice.nodeset(spice.last_point(folder / "settle" / "settled.raw"))
