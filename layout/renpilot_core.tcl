@@ -129,7 +129,7 @@ proc square {layer x y side} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Vertical wire with a via at each end that asks for one.
+# Wires overrun both end points by 0.15 um, so a via at either end is enclosed.
 proc vwire {layer x y1 y2} {
     global wire
     set half [expr {$wire / 2.0}]
