@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test unit signoff pilot corner design clean layout layout-drc layout-rules
+.PHONY: setup test unit signoff pilot corner design clean
 
 # Python packages the benches and tests import
 setup: $(VENV)/.done
@@ -41,6 +41,7 @@ clean:
 	rm -rf build
 
 # LAYOUT
+.PHONY: layout layout-drc layout-rules
 include layout/layout.mk
 
 # the drawn core, Magic's DRC of it and the two rules measured on its GDS
