@@ -1,8 +1,8 @@
-MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
-PYTHON_EXE ?= /opt/eda/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+PYTHON_EXE ?= /opt/eda/bin/python
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
 build/layout/renpilot_core.gds: layout/renpilot_core.tcl
 	@mkdir -p build/layout
