@@ -15,7 +15,7 @@ $(VENV)/.done:
 	touch $@
 
 # unit tests of the measurement code, then every sign-off configuration whole
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit: setup
 	python3 -m pytest -q tests
@@ -61,3 +61,10 @@ aids: setup
 
 clean:
 	rm -rf build
+
+# LAYOUT
+.PHONY: layout layout-drc layout-rules
+include layout/layout.mk
+
+# the drawn core, Magic's DRC of it and the two rules measured on its GDS
+layout: build/layout/renpilot_core.gds layout-drc layout-rules
