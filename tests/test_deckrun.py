@@ -34,3 +34,5 @@ def test_flat_probes_rename_core_nets_once_extracted():
     assert "v(xdut.xcore.xota1_x1_g)" in flat and "xdut.xcore.xota2_x2_g dc" in flat
     assert "v(xdut.xbuf.xinp1.g)" in flat
     assert deckrun.flat_probes(line, False) == line
+    core = deckrun.flat_probes("v(xdut.xota1.x1.g) v(vg)", True, "xdut")
+    assert core == "v(xdut.xota1_x1_g) v(vg)"

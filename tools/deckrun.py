@@ -24,7 +24,6 @@ INIT = re.compile(r"^(Vinit\s+\S+\s+0)\s+.*$", re.MULTILINE | re.IGNORECASE)
 CONTROL = re.compile(r"^\.control\s*$.*?^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 WAVE = re.compile(r"^([VI]\S*\s+\S+\s+\S+\s.*?)\s+(sin|pulse|pwl|exp|sffm|am)\s*\(.*\)\s*$",
                   re.MULTILINE | re.IGNORECASE)
-CORE_PROBE = re.compile(r"\bxdut\.xcore\.[A-Za-z0-9_.]+")
 CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/\S+\s*$", re.MULTILINE | re.IGNORECASE)
 
 
@@ -56,9 +55,12 @@ def circuits(body):
     return ramp, steady
 
 
-def flat_probes(body, extracted):
-    """Probes into the core as the netlist names them: its nets are flat once it is extracted."""
-    return CORE_PROBE.sub(lambda match: spice.core_probe(match.group(0), extracted), body)
+def flat_probes(body, extracted, core="xdut.xcore"):
+    """Probes into the core instance `core` as the netlist names them: flat once it is extracted."""
+    if not extracted:
+        return body
+    probe = re.compile(rf"\b{re.escape(core)}\.([A-Za-z0-9_.]+)")
+    return probe.sub(lambda match: f"{core}.{match.group(1).replace('.', '_')}", body)
 
 
 def from_state(body, start):
@@ -72,14 +74,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--post", help="script that reads the tables the deck wrote")
+    parser.add_argument("--core", default="xdut.xcore", help="instance path of renpilot_core in the deck")
+    parser.add_argument("--include", action="append", default=[],
+                        help="a cell of cells/ that the configuration does not list, by name")
     args = parser.parse_args()
     try:
         env = spice.environment()
         folder = Path(env["SIGNOFF_DIR"])
         title, body = body_of(args.deck)
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-        if CORE_PROBE.search(body):
-            body = flat_probes(body, spice.extracted_core(netlist))
+        if re.search(rf"\b{re.escape(args.core)}\.", body):
+            body = flat_probes(body, spice.extracted_core(netlist), args.core)
+        body = "".join(f".include {spice.ROOT / 'cells' / (name + '.spice')}\n" for name in args.include) + body
         ramp, steady = circuits(body)
         start = bench.settled_state(env, folder / "settle", ramp, steady, title)
         figures = spice.run("run", spice.deck(title, from_state(body, start), env), folder)
