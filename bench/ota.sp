@@ -33,5 +33,49 @@ wrdata ota_ac.txt mag(i(Vo)) 180/pi*cph(i(Vo))
 tran 2n 6u 0 2n
 linearize i(Vo)
 wrdata ota_tran.txt i(Vo)
+
+* MIRROR VDS AT THE OPERATING POINT
+op
+let mirror = vector(3)
+let mirror[0] = abs(@n.xota.xm3.nsg13_lv_nmos[vds] - @n.xota.xm5.nsg13_lv_nmos[vds])
+let mirror[1] = abs(@n.xota.xm4.nsg13_lv_nmos[vds] - @n.xota.xm6.nsg13_lv_nmos[vds])
+let mirror[2] = abs(@n.xota.xm7.nsg13_lv_pmos[vds] - @n.xota.xm8.nsg13_lv_pmos[vds])
+let mirror_vds_mismatch_mv = 1e3 * vecmax(mirror)
+print mirror_vds_mismatch_mv
+
+* CASCODE MARGIN AT THE V1 PEAK
+* V1 swings 168 mV from VCM at 150 mVpp in; the output is held at each peak in turn.
+alter Vo dc = 0.168
+op
+let margin = vector(6)
+let margin[0] = abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss]
+let margin[1] = abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss]
+let margin[2] = abs(@n.xota.xm5c.nsg13_lv_nmos[vds]) - @n.xota.xm5c.nsg13_lv_nmos[vdss]
+let margin[3] = abs(@n.xota.xm6c.nsg13_lv_nmos[vds]) - @n.xota.xm6c.nsg13_lv_nmos[vdss]
+let margin[4] = abs(@n.xota.xm7c.nsg13_lv_pmos[vds]) - @n.xota.xm7c.nsg13_lv_pmos[vdss]
+let margin[5] = abs(@n.xota.xm8c.nsg13_lv_pmos[vds]) - @n.xota.xm8c.nsg13_lv_pmos[vdss]
+print margin
+let least = vecmin(margin)
+set high = $&least
+
+alter Vo dc = -0.168
+op
+let margin = vector(6)
+let margin[0] = abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss]
+let margin[1] = abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss]
+let margin[2] = abs(@n.xota.xm5c.nsg13_lv_nmos[vds]) - @n.xota.xm5c.nsg13_lv_nmos[vdss]
+let margin[3] = abs(@n.xota.xm6c.nsg13_lv_nmos[vds]) - @n.xota.xm6c.nsg13_lv_nmos[vdss]
+let margin[4] = abs(@n.xota.xm7c.nsg13_lv_pmos[vds]) - @n.xota.xm7c.nsg13_lv_pmos[vdss]
+let margin[5] = abs(@n.xota.xm8c.nsg13_lv_pmos[vds]) - @n.xota.xm8c.nsg13_lv_pmos[vdss]
+print margin
+let least = vecmin(margin)
+set low = $&least
+
+alter Vo dc = 0
+let both = vector(2)
+let both[0] = $high
+let both[1] = $low
+let cascode_margin_mv = 1e3 * vecmin(both)
+print cascode_margin_mv
 .endc
 .end

@@ -1,31 +1,41 @@
 * BDQFG current-mirror transconductor, Gm about 12.6 uS at mid trim
 .subckt renpilot_ota vdd vss inp inn out vg vpr init vbt vbcn vbcp
-* tail, 4/3 of the core reference so Gm meets f0 at mid trim with the bank parasitics,
+* TAIL
+* 4/3 of the core reference so Gm meets f0 at mid trim with the bank parasitics,
 * long for common-mode rejection
 XMt s vbt vdd vdd sg13_lv_pmos w=8u l=3u ng=2
 
-* input pair, separate n-wells
+* INPUT PAIR
+* separate n-wells
 X1 d1 s inp vg vpr init vss renpilot_qfg
 X2 d2 s inn vg vpr init vss renpilot_qfg
 
-* nMOS mirrors, W/L 2: low enough gm for noise, VGS low enough for the pair's VSD
-* when slow and cold
-XM3 d1 d1 vss vss sg13_lv_nmos w=2u l=1u ng=1
-XM5 n5 d1 vss vss sg13_lv_nmos w=2u l=1u ng=1
-XM4 d2 d2 vss vss sg13_lv_nmos w=2u l=1u ng=1
-XM6 n6 d2 vss vss sg13_lv_nmos w=2u l=1u ng=1
+* NMOS MIRRORS
+* Wide-swing cascodes on both sides hold every mirror device at the VDS set by vbcn, so
+* the gain does not move with the corner. The rppd degeneration sets the current ratio
+* and its noise in place of the devices' gm, at a resistance that keeps the diode pole
+* above 40 MHz.
+XM3c d1 vbcn n3 vss sg13_lv_nmos w=2u l=1u ng=2
+XM3 n3 d1 r3 vss sg13_lv_nmos w=2u l=1u ng=1
+XR3 r3 vss vss rppd w=0.5u l=48u b=0
+XM5 n5 d1 r5 vss sg13_lv_nmos w=2u l=1u ng=1
+XR5 r5 vss vss rppd w=0.5u l=48u b=0
+XM5c out vbcn n5 vss sg13_lv_nmos w=2u l=1u ng=2
 
-* cascodes, for Gm/go above 100 and a matched mirror
-XM5c out vbcn n5 vss sg13_lv_nmos w=4u l=1u ng=2
-XM6c d7 vbcn n6 vss sg13_lv_nmos w=4u l=1u ng=2
+XM4c d2 vbcn n4 vss sg13_lv_nmos w=2u l=1u ng=2
+XM4 n4 d2 r4 vss sg13_lv_nmos w=2u l=1u ng=1
+XR4 r4 vss vss rppd w=0.5u l=48u b=0
+XM6 n6 d2 r6 vss sg13_lv_nmos w=2u l=1u ng=1
+XR6 r6 vss vss rppd w=0.5u l=48u b=0
+XM6c d7 vbcn n6 vss sg13_lv_nmos w=2u l=1u ng=2
+
+* PMOS MIRROR
+XM7c d7 vbcp n7 vdd sg13_lv_pmos w=8u l=1u ng=2
+XM7 n7 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XM8 n8 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XM8c out vbcp n8 vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* pMOS mirror to the output, W/L 2: a wide one in weak inversion was OTA1's
-* largest noise source
-XM7 d7 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XM8 n8 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-
-* wire estimates
+* WIRE ESTIMATES
 Cw1 d1 vss 2f
 Cw2 d2 vss 2f
 Cw7 d7 vss 2f
