@@ -54,7 +54,6 @@ let margin[2] = abs(@n.xota.xm5c.nsg13_lv_nmos[vds]) - @n.xota.xm5c.nsg13_lv_nmo
 let margin[3] = abs(@n.xota.xm6c.nsg13_lv_nmos[vds]) - @n.xota.xm6c.nsg13_lv_nmos[vdss]
 let margin[4] = abs(@n.xota.xm7c.nsg13_lv_pmos[vds]) - @n.xota.xm7c.nsg13_lv_pmos[vdss]
 let margin[5] = abs(@n.xota.xm8c.nsg13_lv_pmos[vds]) - @n.xota.xm8c.nsg13_lv_pmos[vdss]
-print margin
 let least = vecmin(margin)
 set high = $&least
 
@@ -67,7 +66,6 @@ let margin[2] = abs(@n.xota.xm5c.nsg13_lv_nmos[vds]) - @n.xota.xm5c.nsg13_lv_nmo
 let margin[3] = abs(@n.xota.xm6c.nsg13_lv_nmos[vds]) - @n.xota.xm6c.nsg13_lv_nmos[vdss]
 let margin[4] = abs(@n.xota.xm7c.nsg13_lv_pmos[vds]) - @n.xota.xm7c.nsg13_lv_pmos[vdss]
 let margin[5] = abs(@n.xota.xm8c.nsg13_lv_pmos[vds]) - @n.xota.xm8c.nsg13_lv_pmos[vdss]
-print margin
 let least = vecmin(margin)
 set low = $&least
 

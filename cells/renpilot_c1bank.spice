@@ -2,21 +2,21 @@
 .subckt renpilot_c1bank v1 vin range vss
 * FIXED PART
 * Bottom plates (minus, Metal5) face vin, which the source drives.
-XCf1 v1 vin cap_cmim w=18.26u l=18.26u ; Cu = 0.5 pF
-XCf2 v1 vin cap_cmim w=18.26u l=18.26u
+XCf1 v1 vin cap_cmim w=20.09u l=20.09u ; Cu = 0.605 pF for the OTA Gm of 16.5 uS
+XCf2 v1 vin cap_cmim w=20.09u l=20.09u
 
 * SWITCHED PART
 * Bottom plates face sw, which the switch ties to vin in the 250 kHz range.
-XCs1 v1 sw cap_cmim w=18.26u l=18.26u
-XCs2 v1 sw cap_cmim w=18.26u l=18.26u
-XCs3 v1 sw cap_cmim w=18.26u l=18.26u
-XCs4 v1 sw cap_cmim w=18.26u l=18.26u
-XCs5 v1 sw cap_cmim w=18.26u l=18.26u
-XCs6 v1 sw cap_cmim w=18.26u l=18.26u
+XCs1 v1 sw cap_cmim w=20.09u l=20.09u
+XCs2 v1 sw cap_cmim w=20.09u l=20.09u
+XCs3 v1 sw cap_cmim w=20.09u l=20.09u
+XCs4 v1 sw cap_cmim w=20.09u l=20.09u
+XCs5 v1 sw cap_cmim w=20.09u l=20.09u
+XCs6 v1 sw cap_cmim w=20.09u l=20.09u
 * Fraction covers 3 Cp1 plus four times the floating plate load. The open
 * switched part still hangs its bottom plate on v1 through 3.6 pF, so that
 * load counts as v1 parasitic in the 1 MHz range.
-XCfr v1 sw cap_cmim w=20u l=20u
+XCfr v1 sw cap_cmim w=22u l=22u
 
 * RANGE SWITCH
 * Source sits at vin near 0.6 V, so VGS is only 0.38 V when slow and cold.
@@ -36,8 +36,8 @@ XMk2 vin keep keep keep sg13_lv_pmos w=0.15u l=0.13u ng=1
 * PARASITIC ESTIMATES
 * Scaled by the kit's cap_cpara like extracted parasitics, so the range ratio
 * is not skewed by a MIM corner that the estimates would otherwise miss.
-Cbf vin vss {20e-15*cap_cpara} ; fixed bottom plates, 2%
-Cbs sw vss {72e-15*cap_cpara} ; switched bottom plates, 2%
+Cbf vin vss {24e-15*cap_cpara} ; fixed bottom plates, 2%
+Cbs sw vss {87e-15*cap_cpara} ; switched bottom plates, 2%
 Cwv1 v1 vss {10e-15*cap_cpara} ; wires
 Cwin vin vss {10e-15*cap_cpara}
 Cwr range vss {10e-15*cap_cpara}

@@ -2,44 +2,44 @@
 .subckt renpilot_c2bank voutf range vss
 * FIXED PART
 * Bottom plates (minus, Metal5) sit on vss.
-XCf1 voutf vss cap_cmim w=18.26u l=18.26u ; Cu = 0.5 pF
-XCf2 voutf vss cap_cmim w=18.26u l=18.26u
-XCf3 voutf vss cap_cmim w=18.26u l=18.26u
-XCf4 voutf vss cap_cmim w=18.26u l=18.26u
-XCf5 voutf vss cap_cmim w=18.26u l=18.26u
-XCf6 voutf vss cap_cmim w=18.26u l=18.26u
-XCf7 voutf vss cap_cmim w=18.26u l=18.26u
-XCf8 voutf vss cap_cmim w=18.26u l=18.26u
+XCf1 voutf vss cap_cmim w=20.09u l=20.09u ; Cu = 0.605 pF for the OTA Gm of 16.5 uS
+XCf2 voutf vss cap_cmim w=20.09u l=20.09u
+XCf3 voutf vss cap_cmim w=20.09u l=20.09u
+XCf4 voutf vss cap_cmim w=20.09u l=20.09u
+XCf5 voutf vss cap_cmim w=20.09u l=20.09u
+XCf6 voutf vss cap_cmim w=20.09u l=20.09u
+XCf7 voutf vss cap_cmim w=20.09u l=20.09u
+XCf8 voutf vss cap_cmim w=20.09u l=20.09u
 
 * SWITCHED PART
 * Bottom plates face sw, which the switch grounds in the 250 kHz range.
-XCs1 voutf sw cap_cmim w=18.26u l=18.26u
-XCs2 voutf sw cap_cmim w=18.26u l=18.26u
-XCs3 voutf sw cap_cmim w=18.26u l=18.26u
-XCs4 voutf sw cap_cmim w=18.26u l=18.26u
-XCs5 voutf sw cap_cmim w=18.26u l=18.26u
-XCs6 voutf sw cap_cmim w=18.26u l=18.26u
-XCs7 voutf sw cap_cmim w=18.26u l=18.26u
-XCs8 voutf sw cap_cmim w=18.26u l=18.26u
-XCs9 voutf sw cap_cmim w=18.26u l=18.26u
-XCs10 voutf sw cap_cmim w=18.26u l=18.26u
-XCs11 voutf sw cap_cmim w=18.26u l=18.26u
-XCs12 voutf sw cap_cmim w=18.26u l=18.26u
-XCs13 voutf sw cap_cmim w=18.26u l=18.26u
-XCs14 voutf sw cap_cmim w=18.26u l=18.26u
-XCs15 voutf sw cap_cmim w=18.26u l=18.26u
-XCs16 voutf sw cap_cmim w=18.26u l=18.26u
-XCs17 voutf sw cap_cmim w=18.26u l=18.26u
-XCs18 voutf sw cap_cmim w=18.26u l=18.26u
-XCs19 voutf sw cap_cmim w=18.26u l=18.26u
-XCs20 voutf sw cap_cmim w=18.26u l=18.26u
-XCs21 voutf sw cap_cmim w=18.26u l=18.26u
-XCs22 voutf sw cap_cmim w=18.26u l=18.26u
-XCs23 voutf sw cap_cmim w=18.26u l=18.26u
-XCs24 voutf sw cap_cmim w=18.26u l=18.26u
+XCs1 voutf sw cap_cmim w=20.09u l=20.09u
+XCs2 voutf sw cap_cmim w=20.09u l=20.09u
+XCs3 voutf sw cap_cmim w=20.09u l=20.09u
+XCs4 voutf sw cap_cmim w=20.09u l=20.09u
+XCs5 voutf sw cap_cmim w=20.09u l=20.09u
+XCs6 voutf sw cap_cmim w=20.09u l=20.09u
+XCs7 voutf sw cap_cmim w=20.09u l=20.09u
+XCs8 voutf sw cap_cmim w=20.09u l=20.09u
+XCs9 voutf sw cap_cmim w=20.09u l=20.09u
+XCs10 voutf sw cap_cmim w=20.09u l=20.09u
+XCs11 voutf sw cap_cmim w=20.09u l=20.09u
+XCs12 voutf sw cap_cmim w=20.09u l=20.09u
+XCs13 voutf sw cap_cmim w=20.09u l=20.09u
+XCs14 voutf sw cap_cmim w=20.09u l=20.09u
+XCs15 voutf sw cap_cmim w=20.09u l=20.09u
+XCs16 voutf sw cap_cmim w=20.09u l=20.09u
+XCs17 voutf sw cap_cmim w=20.09u l=20.09u
+XCs18 voutf sw cap_cmim w=20.09u l=20.09u
+XCs19 voutf sw cap_cmim w=20.09u l=20.09u
+XCs20 voutf sw cap_cmim w=20.09u l=20.09u
+XCs21 voutf sw cap_cmim w=20.09u l=20.09u
+XCs22 voutf sw cap_cmim w=20.09u l=20.09u
+XCs23 voutf sw cap_cmim w=20.09u l=20.09u
+XCs24 voutf sw cap_cmim w=20.09u l=20.09u
 * Fraction covers 3 Cp2 plus four times the floating plate load on voutf
 * in the 1 MHz range.
-XCfr voutf sw cap_cmim w=33.99u l=33.99u
+XCfr voutf sw cap_cmim w=37.39u l=37.39u
 
 * RANGE SWITCH
 * Ron near 200 Ohm keeps Ron C2 at a few ns against 318 ns at 250 kHz. Minimum
@@ -48,7 +48,7 @@ XMs sw range vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * PARASITIC ESTIMATES
 * Scaled by the kit's cap_cpara like extracted parasitics.
-Cbs sw vss {276e-15*cap_cpara} ; switched bottom plates, 2%
+Cbs sw vss {334e-15*cap_cpara} ; switched bottom plates, 2%
 Cwo voutf vss {10e-15*cap_cpara} ; wires
 Cwr range vss {10e-15*cap_cpara}
 Cwsw sw vss {2e-15*cap_cpara}

@@ -8,13 +8,13 @@ XMb icore icore vdd vdd sg13_lv_pmos w=6u l=3u ng=2
 * A long diode over a replica of the mirror degeneration, so vbcn follows the
 * resistor corner as the mirror sources do.
 XMcn vbcn icore vdd vdd sg13_lv_pmos w=2u l=3u ng=1
-XMdn vbcn vbcn rdn vss sg13_lv_nmos w=0.5u l=8u ng=1
-XRdn rdn vss vss rppd w=0.5u l=96u b=0
+XMdn vbcn vbcn rdn vss sg13_lv_nmos w=1u l=1u ng=1
+XRdn rdn vss vss rppd w=0.5u l=310u b=0
 
 * PMOS CASCODE BIAS
-XMsp vbcp vbcn rsp vss sg13_lv_nmos w=0.5u l=8u ng=1
-XRsp rsp vss vss rppd w=0.5u l=96u b=0
-XMdp vbcp vbcp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+XMsp vbcp vbcn rsp vss sg13_lv_nmos w=1u l=1u ng=1
+XRsp rsp vss vss rppd w=0.5u l=310u b=0
+XMdp vbcp vbcp vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 
 * DECOUPLING
 XCbn vbcn vss cap_cmim w=5u l=5u

@@ -16,17 +16,17 @@ X2 d2 s inn vg vpr init vss renpilot_qfg
 * and its noise in place of the devices' gm, at a resistance that keeps the diode pole
 * above 40 MHz.
 XM3c d1 vbcn n3 vss sg13_lv_nmos w=2u l=1u ng=2
-XM3 n3 d1 r3 vss sg13_lv_nmos w=2u l=1u ng=1
-XR3 r3 vss vss rppd w=0.5u l=48u b=0
-XM5 n5 d1 r5 vss sg13_lv_nmos w=2u l=1u ng=1
-XR5 r5 vss vss rppd w=0.5u l=48u b=0
+XM3 n3 d1 r3 vss sg13_lv_nmos w=1.5u l=1.5u ng=1
+XR3 r3 vss vss rppd w=0.5u l=36u b=0
+XM5 n5 d1 r5 vss sg13_lv_nmos w=1.5u l=1.5u ng=1
+XR5 r5 vss vss rppd w=0.5u l=36u b=0
 XM5c out vbcn n5 vss sg13_lv_nmos w=2u l=1u ng=2
 
 XM4c d2 vbcn n4 vss sg13_lv_nmos w=2u l=1u ng=2
-XM4 n4 d2 r4 vss sg13_lv_nmos w=2u l=1u ng=1
-XR4 r4 vss vss rppd w=0.5u l=48u b=0
-XM6 n6 d2 r6 vss sg13_lv_nmos w=2u l=1u ng=1
-XR6 r6 vss vss rppd w=0.5u l=48u b=0
+XM4 n4 d2 r4 vss sg13_lv_nmos w=1.5u l=1.5u ng=1
+XR4 r4 vss vss rppd w=0.5u l=36u b=0
+XM6 n6 d2 r6 vss sg13_lv_nmos w=1.5u l=1.5u ng=1
+XR6 r6 vss vss rppd w=0.5u l=36u b=0
 XM6c d7 vbcn n6 vss sg13_lv_nmos w=2u l=1u ng=2
 
 * PMOS MIRROR

@@ -7,9 +7,9 @@ XMb b p m m sg13_lv_pmos w=0.15u l=0.13u ng=1
 * middle node and gates carry half the swing
 * Equal caps to both ends hold the shared n-well at the midpoint, and the
 * gates follow it, so the I-V stays odd at 1 MHz and the swing is not rectified.
-XCa m a cap_cmim w=2u l=2u
-XCb m b cap_cmim w=2u l=2u
-XCp p m cap_cmim w=4u l=4u
+XCa m a cap_cmim w=5u l=5u
+XCb m b cap_cmim w=5u l=5u
+XCp p m cap_cmim w=6u l=6u
 
 * gate bias, set during INIT and held by a keeper
 * Minimum switch on four times the coupling cap: a longer one put 3 fC on p at
@@ -21,4 +21,14 @@ XMr p init vpr vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * p's swing, and p still follows m above about 100 kHz when hot.
 XMk1 p k k k sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMk2 vpr k k k sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* ESTIMATED PARASITICS
+* The MOS model has no well junction. Each n-well to the substrate is taken from the kit's
+* n-well diode (70 aF/um2 and 471 aF/um at zero bias) over a drawn estimate of
+* 2.6 um x 1 um, until extraction gives it. Bottom plates are 2% of each MIM.
+Cwm m vss 3.5f ; n-well of XMa and XMb
+Cwk k vss 3.5f ; n-well of XMk1 and XMk2
+Cpa a vss 0.8f ; XCa bottom plate
+Cpb b vss 0.9f ; XCb bottom plate
+Cpm m vss 1.1f ; XCp bottom plate
 .ends renpilot_pres
