@@ -37,17 +37,41 @@ set rdc = $&pres_gohm
 print pres_gohm
 alter Vb dc = 0
 
-* 1 MHz swing: channel current at the two peaks, where the capacitive current is zero
-tran 2n 8u 0 2n
-meas tran iplus find i(Vb) at=7.25u
-meas tran iminus find i(Vb) at=7.75u
-meas tran imean avg i(Vb) from=6u to=8u
+* 1 MHz swing, read once the middle node and the device gates have settled
+* Their DC drifts for about 150 us at tt and fast_hot after the swing starts, because
+* the 5 um couplers hang on gigaohm devices, so the last 5 us of a 300 us record are
+* compared with 5 us taken 100 us earlier.
+save i(Vb)
+tran 5n 300u 0 5n
+
+* Means are taken from the integral over whole periods on the 5 ns grid, because
+* meas avg is off by one sample of the 17 nA capacitive current, about 17 pA.
+linearize i(Vb)
+let charge = integ(i(Vb))
+let imean = (charge[60000] - charge[59000]) / 5u
+let iearly = (charge[40000] - charge[39000]) / 5u
+let iplus = i(Vb)[59850]
+let iminus = i(Vb)[59950]
 let ratio = abs(iplus / iminus)
 let both = vector(2)
 let both[0] = ratio
 let both[1] = 1 / ratio
-let pres_ratio = vecmax(both)
-let pres_shift_mv = abs(imean) * $rdc * 1e9 * 1e3
-print pres_ratio pres_shift_mv
+let ratio_worst = vecmax(both)
+let shift = abs(imean) * $rdc * 1e9 * 1e3
+let drift = abs(imean - iearly) * $rdc * 1e9 * 1e3
+let grid = abs(time[60000] - 300u)
+if grid > 1n
+  echo "pseudo-resistor: the record is not on the 5 ns grid, so no figure is given"
+else
+if drift < 0.25 * shift + 0.5
+  let pres_ratio = ratio_worst
+  let pres_shift_mv = shift
+  let pres_drift_mv = drift
+  print pres_ratio pres_shift_mv pres_drift_mv
+else
+  echo "pseudo-resistor: the gate current still drifts, so no figure is given"
+  print drift shift
+end
+end
 .endc
 .end

@@ -1,8 +1,7 @@
-* BDQFG current-mirror transconductor, Gm about 12.6 uS at mid trim
+* BDQFG current-mirror transconductor, Gm about 16 uS at mid trim
 .subckt renpilot_ota vdd vss inp inn out vg vpr init vbt vbcn vbcp
 * TAIL
-* 4/3 of the core reference so Gm meets f0 at mid trim with the bank parasitics,
-* long for common-mode rejection
+* 4/3 of the core reference, long for common-mode rejection
 XMt s vbt vdd vdd sg13_lv_pmos w=8u l=3u ng=2
 
 * INPUT PAIR
@@ -11,12 +10,13 @@ X1 d1 s inp vg vpr init vss renpilot_qfg
 X2 d2 s inn vg vpr init vss renpilot_qfg
 
 * NMOS MIRRORS
-* Wide-swing cascodes on both sides hold every mirror device at the VDS set by vbcn, so
-* the gain does not move with the corner. The rppd degeneration sets the current ratio
-* and its noise in place of the devices' gm, at a resistance that keeps the diode pole
-* above 40 MHz.
+* Wide-swing cascodes on both sides hold the input and output devices at the VDS
+* set by vbcn, so the mirror gain stays at 1 over the corners. The 19 kOhm rppd
+* degeneration (0.035 V at 1.9 uA) takes a third of the current mismatch and of the
+* thermal noise off the devices; more puts the diode pole below 40 MHz and takes
+* VSD from the pair at the signal peak.
 XM3c d1 vbcn n3 vss sg13_lv_nmos w=2u l=1u ng=2
-XM3 n3 d1 r3 vss sg13_lv_nmos w=1.5u l=1.5u ng=1
+XM3 n3 d1 r3 vss sg13_lv_nmos w=1.5u l=1.5u ng=1     $ W/L 1: VGS high enough for the input cascode when hot
 XR3 r3 vss vss rppd w=0.5u l=36u b=0
 XM5 n5 d1 r5 vss sg13_lv_nmos w=1.5u l=1.5u ng=1
 XR5 r5 vss vss rppd w=0.5u l=36u b=0
@@ -30,7 +30,9 @@ XR6 r6 vss vss rppd w=0.5u l=36u b=0
 XM6c d7 vbcn n6 vss sg13_lv_nmos w=2u l=1u ng=2
 
 * PMOS MIRROR
-XM7c d7 vbcp n7 vdd sg13_lv_pmos w=8u l=1u ng=2
+* The output cascode must stay saturated at VCM + 168 mV with 1.08 V, so the mirror
+* runs at about 0.11 V VSD when slow and cold, matched on both sides by XM7c.
+XM7c d7 vbcp n7 vdd sg13_lv_pmos w=8u l=1u ng=2      $ wide, for a low VDSsat
 XM7 n7 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XM8 n8 d7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XM8c out vbcp n8 vdd sg13_lv_pmos w=8u l=1u ng=2

@@ -5,10 +5,12 @@ XMa a p m m sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMb b p m m sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * middle node and gates carry half the swing
-* Equal caps to both ends hold the shared n-well at the midpoint, and the
-* gates follow it, so the I-V stays odd at 1 MHz and the swing is not rectified.
+* The couplers hold the shared n-well near the midpoint and the gates follow it, so
+* the I-V stays odd at 1 MHz and the swing is not rectified. XCb is 10% larger than
+* XCa because the well, the plates and the keeper pull m towards VSS; at 5 um the
+* cycle-averaged current is then near zero at tt and fast_hot.
 XCa m a cap_cmim w=5u l=5u
-XCb m b cap_cmim w=5u l=5u
+XCb m b cap_cmim w=5.5u l=5.5u
 XCp p m cap_cmim w=6u l=6u
 
 * gate bias, set during INIT and held by a keeper

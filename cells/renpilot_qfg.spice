@@ -8,6 +8,7 @@ XM d g s in sg13_lv_pmos w=4u l=0.5u ng=2
 XCc g in cap_cmim w=9u l=9u
 XCs g vss cap_cmim w=14u l=14u
 Cpc in vss 2.4f ; estimate, XCc bottom plate, 2%
+Cwn in vss 7f ; estimate, n-well of XM, 15 um2 and 15 um of edge on the kit's n-well diode
 
 * DC path and reset
 XR vg g vpr init vss renpilot_pres
