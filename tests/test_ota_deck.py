@@ -1,0 +1,107 @@
+"""The ota deck's mirror VDS and cascode margin figures, run on kit devices at fixed voltages."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+DECK = Path(__file__).resolve().parents[1] / "bench" / "ota.sp"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not (KIT / "osdi").is_dir(),
+                                reason="ngspice or the kit's models are not installed")
+
+
+def reading():
+    """The deck's own lines from the mirror VDS to the end of its control section."""
+    text = DECK.read_text()
+    start = text.index("* MIRROR VDS AT THE OPERATING POINT")
+    return text[start:text.index(".endc", start)]
+
+
+def stand_in(vds3=0.2, vds5=0.2, vsd7=0.2, vsd8=0.2, nmos_out=0.3, pmos_out=0.3, missing=""):
+    """Devices named as in renpilot_ota, each held at a given VDS; the output cascodes' VDS
+    moves with the held output: nMOS nmos_out + out, pMOS pmos_out - out."""
+    nmos = {"xm3": vds3, "xm5": vds5, "xm4": 0.2, "xm6": 0.2, "xm3c": 0.3, "xm4c": 0.3, "xm6c": 0.3}
+    pmos = {"xm7": vsd7, "xm8": vsd8, "xm7c": 0.3}
+    lines = [".subckt renpilot_stand out", "Vdd vdd 0 1.2", "Vgn gn 0 0.4", "Vgp gp 0 0.85"]
+    for name, vds in nmos.items():
+        if name != missing:
+            lines += [f"V{name} d{name} 0 {vds}", f"{name} d{name} gn 0 0 sg13_lv_nmos w=2u l=1u"]
+    for name, vsd in pmos.items():
+        if name != missing:
+            lines += [f"V{name} d{name} 0 {1.2 - vsd}", f"{name} d{name} gp vdd vdd sg13_lv_pmos w=2u l=1u"]
+    lines += [f"Vn5 d5 out {nmos_out}", "xm5c d5 gn 0 0 sg13_lv_nmos w=2u l=1u",
+              f"Vn8 out d8 {pmos_out - 1.2}", "xm8c d8 gp vdd vdd sg13_lv_pmos w=2u l=1u", ".ends"]
+    return "\n".join(lines)
+
+
+def run(tmp_path, block=None, **devices):
+    """Figures the block printed; a run with an ngspice error gives none, as the bench runner does."""
+    deck = f"""* stand-in transconductor
+.lib {KIT / 'models/cornerMOSlv.lib'} mos_tt
+.temp 27
+Vo out 0 dc 0
+Xota out renpilot_stand
+{stand_in(**devices)}
+.control
+{block if block is not None else reading()}
+.endc
+.end
+"""
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {KIT / 'osdi' / name}\n" for name in OSDI))
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if re.search(r"^\s*error\b|\berror:", output, re.IGNORECASE | re.MULTILINE):
+        return {}
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def margin(tmp_path, name, kind, out, **devices):
+    """VDS - VDSsat of one stand-in device with the output held at `out`."""
+    block = f"""alter Vo dc = {out}
+op
+let value = abs(@n.xota.{name}.nsg13_lv_{kind}[vds]) - @n.xota.{name}.nsg13_lv_{kind}[vdss]
+print value
+"""
+    return run(tmp_path, block=block, **devices)["value"]
+
+
+def test_mirror_difference_in_both_orders(tmp_path):
+    assert run(tmp_path, vds3=0.3, vds5=0.2)["mirror_vds_mismatch_mv"] == pytest.approx(100, abs=0.5)
+    assert run(tmp_path, vds3=0.2, vds5=0.3)["mirror_vds_mismatch_mv"] == pytest.approx(100, abs=0.5)
+
+
+def test_mirror_difference_takes_the_worst_mirror(tmp_path):
+    figures = run(tmp_path, vds3=0.25, vds5=0.2, vsd7=0.1, vsd8=0.3)
+    assert figures["mirror_vds_mismatch_mv"] == pytest.approx(200, abs=0.5)
+
+
+def test_cascode_margin_at_the_high_peak(tmp_path):
+    # pMOS output cascode at 0.25 - 0.168 V at the high peak, nMOS at 0.5 - 0.168 V at the low one
+    held = {"nmos_out": 0.5, "pmos_out": 0.25}
+    figure = run(tmp_path, **held)["cascode_margin_mv"]
+    assert figure == pytest.approx(1e3 * margin(tmp_path, "xm8c", "pmos", 0.168, **held), abs=0.5)
+    assert figure < 1e3 * margin(tmp_path, "xm5c", "nmos", -0.168, **held) - 50
+
+
+def test_cascode_margin_at_the_low_peak(tmp_path):
+    held = {"nmos_out": 0.25, "pmos_out": 0.5}
+    figure = run(tmp_path, **held)["cascode_margin_mv"]
+    assert figure == pytest.approx(1e3 * margin(tmp_path, "xm5c", "nmos", -0.168, **held), abs=0.5)
+    assert figure < 1e3 * margin(tmp_path, "xm8c", "pmos", 0.168, **held) - 50
+
+
+def test_missing_device_gives_no_figure(tmp_path):
+    figures = run(tmp_path, missing="xm6")
+    assert "mirror_vds_mismatch_mv" not in figures
