@@ -38,8 +38,19 @@ crosses zero near XCb = 1.2 XCa by area at both tt and fast_hot:
 | 5, 5.5, 6 | 0.31 mV | 0.34 mV |
 | 5, 5.6, 6 | 1.6 mV | 3.1 mV |
 
-XCa = 5 um, XCb = 5.5 um and XCp = 6 um are kept. At slow_cold the current still drifts
-after 300 us. The last reading was 13.3 mV with 2.0 mV of drift over 100 us (with XCb at
-5.7 um, 3.7 mV, with as much drift), so the cold figure is not settled and the goal is
-not shown met there. The balance rests on estimates of the well and plate loads, so it
-must be redone with extracted values.
+XCa = 5 um, XCb = 5.5 um and XCp = 6 um are kept. With them the deck gives:
+
+| Case | Gate shift | Drift over 100 us | Current ratio |
+|---|---|---|---|
+| tt | 0.31 mV | 0.13 mV | 1.06 |
+| fast_hot | 0.34 mV | 0.02 mV | 1.28 |
+| slow_cold | 13.3 mV | 2.0 mV | 1.00 |
+| ss, 1.08 V, 100 C | 14.2 mV | 0.75 mV | 1.09 |
+| ff, 1.08 V, 100 C | 0.14 mV | 0.03 mV | 1.29 |
+
+At slow_cold the current still drifts after 300 us (with XCb at 5.7 um the reading was
+3.7 mV with as much drift), so the cold figure is not settled, and the 5 mV goal is
+missed there and at the slow hot crossing. The balance between the couplers depends on
+the process corner and rests on estimates of the well and plate loads, so it must be
+redone with extracted values. A keeper whose middle node is held at half of p's swing by
+its own couplers would remove the largest term, but adds devices to the cell.
