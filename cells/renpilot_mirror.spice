@@ -7,8 +7,8 @@ XMb icore icore vdd vdd sg13_lv_pmos w=6u l=3u ng=2
 * NMOS CASCODE BIAS
 * A replica of the cascodes at their current density over an rppd puts the mirror
 * VDS at Ib Rdn - I R3, 0.10 to 0.16 V from slow_cold to fast_hot, so it follows the
-* core current and the resistor corner. A long diode here tracked neither and left
-* the input cascodes in triode when hot.
+* core current and the resistor corner. A long diode here tracked neither and put
+* the input cascodes 170 mV into triode when hot.
 XMcn vbcn icore vdd vdd sg13_lv_pmos w=2u l=3u ng=1
 XMdn vbcn vbcn rdn vss sg13_lv_nmos w=1u l=1u ng=1
 XRdn rdn vss vss rppd w=0.5u l=310u b=0

@@ -16,7 +16,7 @@ X2 d2 s inn vg vpr init vss renpilot_qfg
 * thermal noise off the devices; more puts the diode pole below 40 MHz and takes
 * VSD from the pair at the signal peak.
 XM3c d1 vbcn n3 vss sg13_lv_nmos w=2u l=1u ng=2
-XM3 n3 d1 r3 vss sg13_lv_nmos w=1.5u l=1.5u ng=1     $ W/L 1: VGS high enough for the input cascode when hot
+XM3 n3 d1 r3 vss sg13_lv_nmos w=1.5u l=1.5u ng=1     $ W/L 1 raises VGS for the input cascode when hot
 XR3 r3 vss vss rppd w=0.5u l=36u b=0
 XM5 n5 d1 r5 vss sg13_lv_nmos w=1.5u l=1.5u ng=1
 XR5 r5 vss vss rppd w=0.5u l=36u b=0
