@@ -40,6 +40,11 @@ Cfirst first vss 2f
 Ccomp comp vss 2f
 Cinp inp vss 10f
 Cinn inn vss 10f
+* The pair halves are cells of the drawn core, which carry no estimates, so their
+* coupling-plate and n-well loads stand here, two halves a side (2.4 fF and 7 fF each).
+* The pseudo-resistor wells inside the halves have no estimate in this schematic.
+Chalfp inp vss 18.8f
+Chalfn inn vss 18.8f
 Cout out vss 10f
 Cvg vg vss 10f
 Cvpr vpr vss 10f

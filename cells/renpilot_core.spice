@@ -7,5 +7,4 @@ Xmirror vdd vss icore vbcn vbcp renpilot_mirror
 Xota1 vdd vss vcm voutf v1 vg vpr init icore vbcn vbcp renpilot_ota
 Xota2 vdd vss v1 voutf voutf vg vpr init icore vbcn vbcp renpilot_ota
 
-* wire estimates
 .ends renpilot_core

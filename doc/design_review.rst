@@ -204,7 +204,7 @@ README results table.
        open C1 switch node sat wherever leakage took it.
      - major
      - Every analysis starts from a DC state: the operating point when Newton reaches it,
-       otherwise a 0.5 s DC record in which no node moves more than 0.1 mV over the last
+       otherwise a 1 s DC record in which no node moves more than 0.1 mV over the last
        tenth (tools/bench.py). A 2 ms record with 150 mVpp at f0 logs the DC of V1, VOUTF
        and every gate.
      - Every bench (a record that does not settle fails the bench); make rectify, recorded
