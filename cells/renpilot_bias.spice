@@ -2,18 +2,48 @@
 .subckt renpilot_bias vdd vss ibias trim0 trim1 trim2 vcm vg vpr icore ibuf
 
 * CONSTANT-GM CORE
-XM1 p1 vp vdd vdd sg13_lv_pmos w=8u l=2u ng=4           $ reference device, moderate inversion like the pair
-XM1c vp vcp p1 vdd sg13_lv_pmos w=8u l=1u ng=4          $ cascodes match the mirror VDS across the core
-XM2 p2 vp vr vr sg13_lv_pmos w=32u l=2u ng=16           $ K = 4
-XM2c vn vcp p2 vr sg13_lv_pmos w=32u l=1u ng=16
-XM3c vn vcn n3 vss sg13_lv_nmos w=4u l=1u ng=4
-XM3 n3 vn vss vss sg13_lv_nmos w=4u l=8u ng=4           $ four mirror units
-XM4c vp vcn n4 vss sg13_lv_nmos w=4u l=1u ng=4
-XM4 n4 vn vss vss sg13_lv_nmos w=4u l=8u ng=4
-XRa vdd vrm vss rppd w=1u l=410u b=0           $ sets icore near 3 uA between codes 3 and 4
-XRb vrm vr vss rppd w=1u l=120u b=0
-* trim2 shorts Rb, so the core current rises by 1.078^4
-XMs2 vr t2b vrm vdd sg13_lv_pmos w=4u l=0.13u ng=2      $ about 0.5 kOhm, folded into Rb
+* XM1 is a pair half at its own L and current density, source on its well. XM2 has
+* its well at vdd and its source kR below, so against XM1 its well sits (1 - k) I R
+* higher and its gate k I R higher, as in the filter where the gate follows the well
+* at k. The loop then holds k gm + gmb of the pair half at ln(K) / R in weak inversion.
+* XR1 carries both branches and the cascode bias, 2.125 I, so its drop is (1 - k) I R.
+XM1 p1 vp vs1 vs1 sg13_lv_pmos w=2u l=0.5u              $ half a pair half, 1 uA
+XM1c vp vcq p1 vs1 sg13_lv_pmos w=2u l=0.5u
+XM2 p2 vp vr vdd sg13_lv_pmos w=8u l=0.5u ng=4          $ K = 4, own well at vdd
+XM2c vn vcq p2 vs1 sg13_lv_pmos w=8u l=0.5u ng=4
+XM3c vn vcn n3 vss sg13_lv_nmos w=8u l=1u ng=8
+XM3 n3 vn vss vss sg13_lv_nmos w=8u l=8u ng=8           $ eight mirror units of 0.125 uA
+XM4c vp vcn n4 vss sg13_lv_nmos w=8u l=1u ng=8
+XM4 n4 vn vss vss sg13_lv_nmos w=8u l=8u ng=8
+
+* core pMOS cascode bias, referred to vs1 so XM1 keeps its VSD whatever the drop
+XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.15u l=12u
+XMcqc vcq vcn ncq vss sg13_lv_nmos w=1u l=1u
+XMcqn ncq vn vss vss sg13_lv_nmos w=1u l=8u             $ one unit
+
+* R1 (vdd to vs1) and R2 (vs1 to vr) in the ratio (1 - k) / 2.125 to k, trimmed
+* together. A set bit shorts one segment of each, so the code raises Gm in steps
+* near 6.5% (5.2% at the bottom, 7.7% at the top).
+XR1 vdd r1a vss rppd w=1u l=126.7u b=0
+XR1a r1a r1b vss rppd w=1u l=11.3u b=0
+XR1b r1b r1c vss rppd w=1u l=22.7u b=0
+XR1c r1c vs1 vss rppd w=1u l=46.3u b=0
+XMs1a r1a t0b r1b vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMs1b r1b t1b r1c vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMs1c r1c t2b vs1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XR2 vs1 r2a vss rppd w=1u l=109.9u b=0
+XR2a r2a r2b vss rppd w=1u l=9.8u b=0
+XR2b r2b r2c vss rppd w=1u l=19.7u b=0
+XR2c r2c vr vss rppd w=1u l=40.2u b=0
+XMs2a r2a t0b r2b vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMs2b r2b t1b r2c vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMs2c r2c t2b vr vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* PMOS MIRROR FROM THE CORE
+XMpn npm vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four units, 0.5 uA
+XMpnc vpm vcn npm vss sg13_lv_nmos w=4u l=1u ng=4
+XMpm pp vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+XMpmc vpm vcp pp vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * START-UP
 * The core biases its own cascodes, so sy lifts vn and vcn and pulls vcp down
@@ -37,7 +67,7 @@ XMi2p t2b trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMi2n t2b trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * CASCODE BIAS
-XMcnp vcn vp vdd vdd sg13_lv_pmos w=2u l=2u
+XMcnp vcn vpm vdd vdd sg13_lv_pmos w=2u l=2u
 XMcnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=20u         $ high density, puts the cascode sources near 0.12 V
 XCcn vcn vss cap_cmim w=36u l=36u         $ holds vcn against the drains of the cascodes it drives
 XMcpn ncp vn vss vss sg13_lv_nmos w=1u l=8u
@@ -77,28 +107,16 @@ XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=2u l=1u ng=2
 XRc vrs vss vss rppd w=0.5u l=2668u b=0    $ VCM + 0.1 V at a quarter of the VCM current
 XCc vrs vss cap_cmim w=10u l=10u
 
-* replica current into the copy, trimmed like the sink so the copy stays at VCM
-XMr0 prc vp vdd vdd sg13_lv_pmos w=24u l=2u ng=12       $ 12 units of a quarter core current, as XMg0
-XMr1 pr1 vp vdd vdd sg13_lv_pmos w=2u l=2u
-XMr2 pr2 vp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-XMr1s prc t0b pr1 vdd sg13_lv_pmos w=0.5u l=0.13u
-XMr2s prc t1b pr2 vdd sg13_lv_pmos w=0.5u l=0.13u
+* replica current into the copy, so the copy stays at VCM
+XMr0 prc vpm vdd vdd sg13_lv_pmos w=24u l=2u ng=12      $ 12 units of a quarter of XMpm's current, as XMg0
 XMr0c vrs vcp prc vdd sg13_lv_pmos w=24u l=1u ng=12
 
 * QFG GATE REPLICA
 XMrep vg vg vrs vcm sg13_lv_pmos w=4u l=0.5u ng=2      $ one pair half
 XMg0 vg vn vss vss sg13_lv_nmos w=12u l=8u ng=12        $ 12 units, half of XMc0; no cascode at VG
-XMg1 ng1 vn vss vss sg13_lv_nmos w=1u l=8u
-XMg2 ng2 vn vss vss sg13_lv_nmos w=2u l=8u ng=2
-XMg1s vg trim0 ng1 vss sg13_lv_nmos w=0.5u l=0.13u
-XMg2s vg trim1 ng2 vss sg13_lv_nmos w=0.5u l=0.13u
 
 * CORE TAIL REFERENCE
-XMc0 icm vn vss vss sg13_lv_nmos w=24u l=8u ng=24       $ 24 units, then 2 and 4 for trim0 and trim1
-XMc1a ic1 vn vss vss sg13_lv_nmos w=2u l=8u ng=2
-XMc2a ic2 vn vss vss sg13_lv_nmos w=4u l=8u ng=4
-XMc1s icm trim0 ic1 vss sg13_lv_nmos w=1u l=0.13u
-XMc2s icm trim1 ic2 vss sg13_lv_nmos w=1u l=0.13u
+XMc0 icm vn vss vss sg13_lv_nmos w=24u l=8u ng=24       $ 24 units, 3 uA
 XMic icore vcn icm vss sg13_lv_nmos w=24u l=1u ng=8
 
 * PSEUDO-RESISTOR GATE BIAS
@@ -118,6 +136,9 @@ Cpvp vpr vss 10f
 Cpic icore vss 10f
 Cpbf ibuf vss 10f
 Cpvp2 vp vss 2f
+Cpvs vs1 vss 2f
+Cppm vpm vss 2f
+Cpcq vcq vss 2f
 Cpvn vn vss 2f
 Cpvr vr vss 2f
 Cpsy sy vss 2f

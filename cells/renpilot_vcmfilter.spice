@@ -6,9 +6,17 @@
 XRf vcm vcmf vss rppd w=0.5u l=3800u b=0
 XCf vcmf vss cap_cmim w=60u l=60u
 
-* INIT bypasses the filter, so its 11 us time constant does not outlast INIT
+* INIT BYPASS
+* A transmission gate, so the 11 us time constant does not outlast INIT. The nMOS
+* alone is nearly off at ss and -20 C, where VCM sits 0.4 V under INIT with body
+* effect. The cell has no vdd, so the inverter runs from vcm itself, which turns
+* the pMOS fully off once INIT falls.
 XMf vcm init vcmf vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMfp vcm initb vcmf vcm sg13_lv_pmos w=2u l=0.5u ng=1     $ VSG = VCM when on
+XMip initb init vcm vcm sg13_lv_pmos w=0.3u l=0.5u
+XMin initb init vss vss sg13_lv_nmos w=0.3u l=2u          $ long, its hot leakage loads vcm once INIT is low
 
 * wire estimates
 Cwf vcmf vss 10f
+Cwi initb vss 2f
 .ends renpilot_vcmfilter
