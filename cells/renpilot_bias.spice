@@ -2,39 +2,41 @@
 .subckt renpilot_bias vdd vss ibias trim0 trim1 trim2 vcm vg vpr icore ibuf
 
 * CONSTANT-GM CORE
-* XM1 is a pair half at its own L and current density, source on its well. XM2 has
-* its well at vdd and its source kR below, so against XM1 its well sits (1 - k) I R
-* higher and its gate k I R higher, as in the filter where the gate follows the well
-* at k. The loop then holds k gm + gmb of the pair half at ln(K) / R in weak inversion.
-* XR1 carries both branches and the cascode bias, 2.125 I, so its drop is (1 - k) I R.
+* XM1 is a pair half at the pair's L and current density, with its source on its
+* own well. XM2 has its well at vdd and its source k I R below XM1's. Shifted by
+* k I R, XM2 sees XM1's source with its well I R higher and its gate k I R higher,
+* as a pair half whose gate follows its well at k. The loop therefore holds
+* (k gm + gmb) R, exactly ln(K) in weak inversion. k = 0.29 is the coupling ratio
+* measured at the pair half's gate.
 XM1 p1 vp vs1 vs1 sg13_lv_pmos w=2u l=0.5u              $ half a pair half, 1 uA
-XM1c vp vcq p1 vs1 sg13_lv_pmos w=2u l=0.5u
+XM1c vp vcq p1 vs1 sg13_lv_pmos w=2u l=0.5u             $ cascodes keep the VSD of XM1 and XM2 apart by k I R only
 XM2 p2 vp vr vdd sg13_lv_pmos w=8u l=0.5u ng=4          $ K = 4, own well at vdd
 XM2c vn vcq p2 vs1 sg13_lv_pmos w=8u l=0.5u ng=4
-XM3c vn vcn n3 vss sg13_lv_nmos w=8u l=1u ng=8
+XM3c vn vcn n3 vss sg13_lv_nmos w=8u l=1u ng=8          $ cascodes match the mirror VDS across the core
 XM3 n3 vn vss vss sg13_lv_nmos w=8u l=8u ng=8           $ eight mirror units of 0.125 uA
 XM4c vp vcn n4 vss sg13_lv_nmos w=8u l=1u ng=8
 XM4 n4 vn vss vss sg13_lv_nmos w=8u l=8u ng=8
 
 * core pMOS cascode bias, referred to vs1 so XM1 keeps its VSD whatever the drop
-XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.15u l=12u
+* XMcq's current flows in XR1, which is sized for it.
+XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.15u l=12u         $ high density, 0.26 V on XM1 at slow_cold
 XMcqc vcq vcn ncq vss sg13_lv_nmos w=1u l=1u
 XMcqn ncq vn vss vss sg13_lv_nmos w=1u l=8u             $ one unit
 
 * R1 (vdd to vs1) and R2 (vs1 to vr) in the ratio (1 - k) / 2.125 to k, trimmed
 * together. A set bit shorts one segment of each, so the code raises Gm in steps
-* near 6.5% (5.2% at the bottom, 7.7% at the top).
-XR1 vdd r1a vss rppd w=1u l=126.7u b=0
-XR1a r1a r1b vss rppd w=1u l=11.3u b=0
-XR1b r1b r1c vss rppd w=1u l=22.7u b=0
-XR1c r1c vs1 vss rppd w=1u l=46.3u b=0
-XMs1a r1a t0b r1b vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* near 7%.
+XR1 vdd r1a vss rppd w=1u l=122.6u b=0
+XR1a r1a r1b vss rppd w=1u l=12.6u b=0
+XR1b r1b r1c vss rppd w=1u l=23.2u b=0
+XR1c r1c vs1 vss rppd w=1u l=44.4u b=0
+XMs1a r1a t0b r1b vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ on, about 1.5% of the string each
 XMs1b r1b t1b r1c vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMs1c r1c t2b vs1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XR2 vs1 r2a vss rppd w=1u l=109.9u b=0
-XR2a r2a r2b vss rppd w=1u l=9.8u b=0
-XR2b r2b r2c vss rppd w=1u l=19.7u b=0
-XR2c r2c vr vss rppd w=1u l=40.2u b=0
+XR2 vs1 r2a vss rppd w=1u l=106.4u b=0
+XR2a r2a r2b vss rppd w=1u l=10.9u b=0
+XR2b r2b r2c vss rppd w=1u l=20.1u b=0
+XR2c r2c vr vss rppd w=1u l=38.5u b=0
 XMs2a r2a t0b r2b vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMs2b r2b t1b r2c vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMs2c r2c t2b vr vdd sg13_lv_pmos w=4u l=0.13u ng=2
@@ -42,7 +44,7 @@ XMs2c r2c t2b vr vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * PMOS MIRROR FROM THE CORE
 XMpn npm vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four units, 0.5 uA
 XMpnc vpm vcn npm vss sg13_lv_nmos w=4u l=1u ng=4
-XMpm pp vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+XMpm pp vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4         $ the first cut's reference size, so its copies keep their sizes
 XMpmc vpm vcp pp vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * START-UP
@@ -67,12 +69,12 @@ XMi2p t2b trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMi2n t2b trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * CASCODE BIAS
-XMcnp vcn vpm vdd vdd sg13_lv_pmos w=2u l=2u
-XMcnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=20u         $ high density, puts the cascode sources near 0.12 V
+XMcnp vcn vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4       $ 0.5 uA, so vcn settles in a few us on its 2 pF
+XMcnd vcn vcn vss vss sg13_lv_nmos w=1.2u l=20u ng=4    $ high density, puts the cascode sources near 0.12 V
 XCcn vcn vss cap_cmim w=36u l=36u         $ holds vcn against the drains of the cascodes it drives
-XMcpn ncp vn vss vss sg13_lv_nmos w=1u l=8u
-XMcpc vcp vcn ncp vss sg13_lv_nmos w=1u l=1u             $ so vcp tracks vdd
-XMcpd vcp vcp vdd vdd sg13_lv_pmos w=0.15u l=12u        $ leaves about 0.25 V on the pMOS mirror devices
+XMcpn ncp vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four units, as XMcnp
+XMcpc vcp vcn ncp vss sg13_lv_nmos w=4u l=1u ng=4        $ so vcp tracks vdd
+XMcpd vcp vcp vdd vdd sg13_lv_pmos w=0.6u l=12u ng=4    $ leaves about 0.25 V on the pMOS mirror devices
 XCcp vcp vdd cap_cmim w=36u l=36u
 
 * IBIAS INPUT
@@ -96,9 +98,9 @@ XMpc pm0 vcp vbp vdd sg13_lv_pmos w=8u l=1u ng=8
 XCbp vbp vdd cap_cmim w=18u l=18u
 
 * VCM
-XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=8        $ equal to the reference
-XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=8u l=1u ng=8
-XRv vcm vss vss rppd w=1u l=1114u b=0      $ 0.6 V at 2.1 uA
+XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=16      $ twice the reference
+XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=16u l=1u ng=16
+XRv vcm vss vss rppd w=1u l=557u b=0       $ 0.6 V at 4.2 uA; halves the settling time of VCM and XCv with the filter cap
 XCv vcm vss cap_cmim w=70u l=70u          $ 7.3 pF, holds the supply gain under -40 dB near 100 kHz
 
 * VCM COPY FOR THE REPLICA SOURCE
