@@ -103,9 +103,9 @@ foreach ramp 5u 1m
     if vcmf_settle > vcm_settle
       let vcm_settle = vcmf_settle
     end
-    let settle = 1e6 * settle * (settle gt 0)
-    let vg_settle = 1e6 * vg_settle * (vg_settle gt 0)
-    let vcm_settle = 1e6 * vcm_settle * (vcm_settle gt 0)
+    let settle = 1e6 * settle * (settle gt 0) + 0
+    let vg_settle = 1e6 * vg_settle * (vg_settle gt 0) + 0
+    let vcm_settle = 1e6 * vcm_settle * (vcm_settle gt 0) + 0
 
     set case = "k{$code}_{$ramp}"
     echo "settle_$case = $&settle"

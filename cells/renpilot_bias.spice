@@ -74,7 +74,11 @@ XMcnd vcn vcn vss vss sg13_lv_nmos w=1.2u l=20u ng=4    $ high density, puts the
 XCcn vcn vss cap_cmim w=36u l=36u         $ holds vcn against the drains of the cascodes it drives
 XMcpn ncp vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four units, as XMcnp
 XMcpc vcp vcn ncp vss sg13_lv_nmos w=4u l=1u ng=4        $ so vcp tracks vdd
-XMcpd vcp vcp vdd vdd sg13_lv_pmos w=0.6u l=12u ng=4    $ leaves about 0.25 V on the pMOS mirror devices
+* A cascode-density diode and an rppd drop, so the pMOS mirror devices keep about
+* 0.25 V at every corner. A long narrow diode alone put vcp at 0.19 V at ss, 1.08 V
+* and 100 C, and the VCM cascode went into triode.
+XMcpd cpd cpd vdd vdd sg13_lv_pmos w=2u l=1u             $ 0.25 uA per square, as the cascodes
+XRcp cpd vcp vss rppd w=0.5u l=1000u b=0                 $ 0.26 V at 0.5 uA
 XCcp vcp vdd cap_cmim w=36u l=36u
 
 * IBIAS INPUT
@@ -141,6 +145,7 @@ Cpvp2 vp vss 2f
 Cpvs vs1 vss 2f
 Cppm vpm vss 2f
 Cpcq vcq vss 2f
+Cpcd cpd vss 2f
 Cpvn vn vss 2f
 Cpvr vr vss 2f
 Cpsy sy vss 2f
