@@ -14,13 +14,13 @@ The pMOS copies that the old core fed from its reference gate now come from a se
 
 ## Results
 
-Design runs on the schematic core at tt with code 4 held (bench drift):
+Design runs on the schematic core at tt, with the code chosen at 27 C held (bench drift; code 4 in the first cut, code 3 now):
 
 | | -20 C | 27 C | 100 C |
 |---|---|---|---|
 | f0, first cut | 892 kHz | about 960 kHz | 1077 kHz |
-| f0, this core | 970.3 kHz (-4.5%) | 1016 kHz | 1097.2 kHz (+8.0%) |
+| f0, this core | 926.7 kHz (-4.4%) | 969.0 kHz | 1043.8 kHz (+7.7%) |
 
-An exploration deck (not a bench) measured the pair half's own AC transconductance with its source held at AC ground. Against the 1/R of rppd (TC1 170 ppm/K) it is -0.8% off at -20 C and +3.3% off at 100 C, so the half's Gm itself moves +0.2% and +2.1% from 27 C. The rest of the drift comes from the transconductor's nMOS mirror, whose output device runs at a lower VDS than its diode. Its gain (OTA Gm over the half's transconductance) is 0.77 at -20 C, 0.81 at 27 C and 0.86 at 100 C. That is finding F8 of the review, which belongs to the transconductor. The drift row stays missed until the mirror is matched.
+An exploration deck (not a bench, code 4, an earlier segment layout) measured the pair half's own AC transconductance with its source held at AC ground. Against the 1/R of rppd (TC1 170 ppm/K) it is -0.8% off at -20 C and +3.3% off at 100 C, so the half's Gm itself moves +0.2% and +2.1% from 27 C. The rest of the drift comes from the transconductor's nMOS mirror, whose output device runs at a lower VDS than its diode. Its gain (OTA Gm over the half's transconductance) is 0.77 at -20 C, 0.81 at 27 C and 0.86 at 100 C. That is finding F8 of the review, which belongs to the transconductor. The drift row stays missed until the mirror is matched.
 
 We also tried K = 2 and K = 8. Both gave the same residual within 0.3%, so K stays at 4.

@@ -6,9 +6,12 @@ The new core (see the note on Gm tracking) keeps the start-up branch of the firs
 
 | Case | settle_us, 5 us ramp, worse code | after a 1 ms ramp |
 |---|---|---|
-| tt | 3.56 | 0 |
+| tt | 3.52 | 0 |
 | slow_cold | 5.26 | 0 |
 | fast_hot | 0 | 0 |
-| ss, 1.08 V, 100 C | 4.28 | 0 |
+| ss, 1.08 V, 100 C | 4.26 | 0 |
+| ff, 1.08 V, 100 C | 0 | 0 |
+| ss, res and cap bcs, 1.2 V, 27 C | 4.02 | 0 |
+| ff, res and cap wcs, 1.2 V, 27 C | 2.80 | 0 |
 
 A figure of 0 means that the core current was already within 5% of its final value when the ramp ended.

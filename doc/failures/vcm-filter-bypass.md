@@ -14,4 +14,18 @@ Two slower nodes then showed up in the start-up bench (VG and VCM within 1 mV of
 | after the VCM change | 24.1 us | 20.1 us |
 | after both | 12.4 us | 18.1 us |
 
-The settling times are taken after the end of a 5 us ramp, the worse of trim codes 0 and 7, with INIT held high. A 1 ms ramp settles before the ramp ends. The bias then draws about 14 uA at tt (IBIAS counted), against 9.2 uA in the first cut.
+Final cell, worse of codes 0 and 7 and of both ramps:
+
+| Case | vg_settle_us | vcm_settle_us |
+|---|---|---|
+| tt | 6.42 | 11.64 |
+| slow_cold | 9.36 | 15.10 |
+| fast_hot | 4.42 | 8.08 |
+| ss, 1.08 V, 100 C | 12.64 | 18.40 |
+| ff, 1.08 V, 100 C | 4.48 | 8.50 |
+| ss, res and cap bcs, 1.2 V, 27 C | 7.80 | 11.68 |
+| ff, res and cap wcs, 1.2 V, 27 C | 10.52 | 16.34 |
+
+INIT must therefore stay high for at least 37 us after the end of the ramp, twice the worst case.
+
+The settling times are taken after the end of a 5 us ramp, the worse of trim codes 0 and 7, with INIT held high. A 1 ms ramp settles before the ramp ends. The bias then draws 14.2 uA at tt (IBIAS counted), against 9.2 uA in the first cut, and the whole circuit 72.2 uW at tt (pilot bench).
