@@ -2,18 +2,50 @@
 .subckt renpilot_bias vdd vss ibias trim0 trim1 trim2 vcm vg vpr icore ibuf
 
 * CONSTANT-GM CORE
-XM1 p1 vp vdd vdd sg13_lv_pmos w=8u l=2u ng=4           $ reference device, moderate inversion like the pair
-XM1c vp vcp p1 vdd sg13_lv_pmos w=8u l=1u ng=4          $ cascodes match the mirror VDS across the core
-XM2 p2 vp vr vr sg13_lv_pmos w=32u l=2u ng=16           $ K = 4
-XM2c vn vcp p2 vr sg13_lv_pmos w=32u l=1u ng=16
-XM3c vn vcn n3 vss sg13_lv_nmos w=4u l=1u ng=4
-XM3 n3 vn vss vss sg13_lv_nmos w=4u l=8u ng=4           $ four mirror units
-XM4c vp vcn n4 vss sg13_lv_nmos w=4u l=1u ng=4
-XM4 n4 vn vss vss sg13_lv_nmos w=4u l=8u ng=4
-XRa vdd vrm vss rppd w=1u l=410u b=0           $ sets icore near 3 uA between codes 3 and 4
-XRb vrm vr vss rppd w=1u l=120u b=0
-* trim2 shorts Rb, so the core current rises by 1.078^4
-XMs2 vr t2b vrm vdd sg13_lv_pmos w=4u l=0.13u ng=2      $ about 0.5 kOhm, folded into Rb
+* XM1 is a pair half at the pair's L and current density, with its source on its
+* own well. XM2 has its well at vdd and its source k I R below XM1's. Shifted by
+* k I R, XM2 sees XM1's source with its well I R higher and its gate k I R higher,
+* as a pair half whose gate follows its well at k. The loop therefore holds
+* (k gm + gmb) R, exactly ln(K) in weak inversion. k = 0.29 is the coupling ratio
+* measured at the pair half's gate.
+XM1 p1 vp vs1 vs1 sg13_lv_pmos w=2u l=0.5u              $ half a pair half, 1 uA
+XM1c vp vcq p1 vs1 sg13_lv_pmos w=2u l=0.5u             $ cascodes keep the VSD of XM1 and XM2 apart by k I R only
+XM2 p2 vp vr vdd sg13_lv_pmos w=8u l=0.5u ng=4          $ K = 4, own well at vdd
+XM2c vn vcq p2 vs1 sg13_lv_pmos w=8u l=0.5u ng=4
+XM3c vn vcn n3 vss sg13_lv_nmos w=8u l=1u ng=8          $ cascodes match the mirror VDS across the core
+XM3 n3 vn vss vss sg13_lv_nmos w=8u l=8u ng=8           $ eight mirror units of 0.125 uA
+XM4c vp vcn n4 vss sg13_lv_nmos w=8u l=1u ng=8
+XM4 n4 vn vss vss sg13_lv_nmos w=8u l=8u ng=8
+
+* core pMOS cascode bias, referred to vs1 so XM1 keeps its VSD whatever the drop
+* XMcq's current flows in XR1, which is sized for it.
+XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.15u l=12u         $ high density, 0.26 V on XM1 at slow_cold
+XMcqc vcq vcn ncq vss sg13_lv_nmos w=1u l=1u
+XMcqn ncq vn vss vss sg13_lv_nmos w=1u l=8u             $ one unit
+
+* R1 (vdd to vs1) and R2 (vs1 to vr) in the ratio (1 - k) / 2.125 to k, trimmed
+* together. A set bit shorts one segment of each, so the code raises Gm in steps
+* near 7%.
+XR1 vdd r1a vss rppd w=1u l=122.6u b=0
+XR1a r1a r1b vss rppd w=1u l=12.6u b=0
+XR1b r1b r1c vss rppd w=1u l=23.2u b=0
+XR1c r1c vs1 vss rppd w=1u l=44.4u b=0
+XMs1a r1a t0b r1b vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ on, about 1.5% of the string each
+XMs1b r1b t1b r1c vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMs1c r1c t2b vs1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XR2 vs1 r2a vss rppd w=1u l=106.4u b=0
+XR2a r2a r2b vss rppd w=1u l=10.9u b=0
+XR2b r2b r2c vss rppd w=1u l=20.1u b=0
+XR2c r2c vr vss rppd w=1u l=38.5u b=0
+XMs2a r2a t0b r2b vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMs2b r2b t1b r2c vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMs2c r2c t2b vr vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* PMOS MIRROR FROM THE CORE
+XMpn npm vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four units, 0.5 uA
+XMpnc vpm vcn npm vss sg13_lv_nmos w=4u l=1u ng=4
+XMpm pp vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4         $ the first cut's reference size, so its copies keep their sizes
+XMpmc vpm vcp pp vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * START-UP
 * The core biases its own cascodes, so sy lifts vn and vcn and pulls vcp down
@@ -37,12 +69,16 @@ XMi2p t2b trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMi2n t2b trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * CASCODE BIAS
-XMcnp vcn vp vdd vdd sg13_lv_pmos w=2u l=2u
-XMcnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=20u         $ high density, puts the cascode sources near 0.12 V
+XMcnp vcn vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4       $ 0.5 uA, so vcn settles in a few us on its 2 pF
+XMcnd vcn vcn vss vss sg13_lv_nmos w=1.2u l=20u ng=4    $ high density, puts the cascode sources near 0.12 V
 XCcn vcn vss cap_cmim w=36u l=36u         $ holds vcn against the drains of the cascodes it drives
-XMcpn ncp vn vss vss sg13_lv_nmos w=1u l=8u
-XMcpc vcp vcn ncp vss sg13_lv_nmos w=1u l=1u             $ so vcp tracks vdd
-XMcpd vcp vcp vdd vdd sg13_lv_pmos w=0.15u l=12u        $ leaves about 0.25 V on the pMOS mirror devices
+XMcpn ncp vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four units, as XMcnp
+XMcpc vcp vcn ncp vss sg13_lv_nmos w=4u l=1u ng=4        $ so vcp tracks vdd
+* A cascode-density diode and an rppd drop, so the pMOS mirror devices keep about
+* 0.25 V at every corner. A long narrow diode alone put vcp at 0.19 V at ss, 1.08 V
+* and 100 C, and the VCM cascode went into triode.
+XMcpd cpd cpd vdd vdd sg13_lv_pmos w=2u l=1u             $ 0.25 uA per square, as the cascodes
+XRcp cpd vcp vss rppd w=0.5u l=1000u b=0                 $ 0.26 V at 0.5 uA
 XCcp vcp vdd cap_cmim w=36u l=36u
 
 * IBIAS INPUT
@@ -66,9 +102,9 @@ XMpc pm0 vcp vbp vdd sg13_lv_pmos w=8u l=1u ng=8
 XCbp vbp vdd cap_cmim w=18u l=18u
 
 * VCM
-XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=8        $ equal to the reference
-XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=8u l=1u ng=8
-XRv vcm vss vss rppd w=1u l=1114u b=0      $ 0.6 V at 2.1 uA
+XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=16      $ twice the reference
+XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=16u l=1u ng=16
+XRv vcm vss vss rppd w=1u l=557u b=0       $ 0.6 V at 4.2 uA; halves the settling time of VCM and XCv with the filter cap
 XCv vcm vss cap_cmim w=70u l=70u          $ 7.3 pF, holds the supply gain under -40 dB near 100 kHz
 
 * VCM COPY FOR THE REPLICA SOURCE
@@ -77,28 +113,16 @@ XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=2u l=1u ng=2
 XRc vrs vss vss rppd w=0.5u l=2668u b=0    $ VCM + 0.1 V at a quarter of the VCM current
 XCc vrs vss cap_cmim w=10u l=10u
 
-* replica current into the copy, trimmed like the sink so the copy stays at VCM
-XMr0 prc vp vdd vdd sg13_lv_pmos w=24u l=2u ng=12       $ 12 units of a quarter core current, as XMg0
-XMr1 pr1 vp vdd vdd sg13_lv_pmos w=2u l=2u
-XMr2 pr2 vp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-XMr1s prc t0b pr1 vdd sg13_lv_pmos w=0.5u l=0.13u
-XMr2s prc t1b pr2 vdd sg13_lv_pmos w=0.5u l=0.13u
+* replica current into the copy, so the copy stays at VCM
+XMr0 prc vpm vdd vdd sg13_lv_pmos w=24u l=2u ng=12      $ 12 units of a quarter of XMpm's current, as XMg0
 XMr0c vrs vcp prc vdd sg13_lv_pmos w=24u l=1u ng=12
 
 * QFG GATE REPLICA
 XMrep vg vg vrs vcm sg13_lv_pmos w=4u l=0.5u ng=2      $ one pair half
 XMg0 vg vn vss vss sg13_lv_nmos w=12u l=8u ng=12        $ 12 units, half of XMc0; no cascode at VG
-XMg1 ng1 vn vss vss sg13_lv_nmos w=1u l=8u
-XMg2 ng2 vn vss vss sg13_lv_nmos w=2u l=8u ng=2
-XMg1s vg trim0 ng1 vss sg13_lv_nmos w=0.5u l=0.13u
-XMg2s vg trim1 ng2 vss sg13_lv_nmos w=0.5u l=0.13u
 
 * CORE TAIL REFERENCE
-XMc0 icm vn vss vss sg13_lv_nmos w=24u l=8u ng=24       $ 24 units, then 2 and 4 for trim0 and trim1
-XMc1a ic1 vn vss vss sg13_lv_nmos w=2u l=8u ng=2
-XMc2a ic2 vn vss vss sg13_lv_nmos w=4u l=8u ng=4
-XMc1s icm trim0 ic1 vss sg13_lv_nmos w=1u l=0.13u
-XMc2s icm trim1 ic2 vss sg13_lv_nmos w=1u l=0.13u
+XMc0 icm vn vss vss sg13_lv_nmos w=24u l=8u ng=24       $ 24 units, 3 uA
 XMic icore vcn icm vss sg13_lv_nmos w=24u l=1u ng=8
 
 * PSEUDO-RESISTOR GATE BIAS
@@ -118,6 +142,10 @@ Cpvp vpr vss 10f
 Cpic icore vss 10f
 Cpbf ibuf vss 10f
 Cpvp2 vp vss 2f
+Cpvs vs1 vss 2f
+Cppm vpm vss 2f
+Cpcq vcq vss 2f
+Cpcd cpd vss 2f
 Cpvn vn vss 2f
 Cpvr vr vss 2f
 Cpsy sy vss 2f
