@@ -9,16 +9,16 @@ Rb1 vdd ibias1 20meg
 Ib2 vdd ibias2 2u
 Rb2 vdd ibias2 20meg
 
-* TRIM LOAD, CODE 0 TO CODE 6 AT 35 US
-Vhi hi 0 pwl(0 0 35u 0 35.001u {vdd})
+* TRIM LOAD, CODE 0 TO CODE 6 AT 60 US
+Vhi hi 0 pwl(0 0 60u 0 60.001u {vdd})
 Rt0 0 trim0 1k
 Rt1 hi trim1 1k
 Rt2 hi trim2 1k
 Rrg 0 range 1k
 
 * INIT AT POWER-UP ONLY, AND AGAIN AFTER THE TRIM LOAD
-Vinit1 initd1 0 pwl(0 0 5u {vdd} 25u {vdd} 25.001u 0)
-Vinit2 initd2 0 pwl(0 0 5u {vdd} 25u {vdd} 25.001u 0 36u 0 36.001u {vdd} 46u {vdd} 46.001u 0)
+Vinit1 initd1 0 pwl(0 0 5u {vdd} 45u {vdd} 45.001u 0)
+Vinit2 initd2 0 pwl(0 0 5u {vdd} 45u {vdd} 45.001u 0 61u 0 61.001u {vdd} 101u {vdd} 101.001u 0)
 Rinit1 initd1 init1 1k
 Rinit2 initd2 init2 1k
 
@@ -34,7 +34,7 @@ Xdut2 vin2 vout2 ibias2 range trim0 trim1 trim2 init2 vdd 0 renpilot_analog
 
 .control
 set wr_singlescale
-tran 20n 70u 0 20n
+tran 20n 130u 0 20n
 linearize
 wrdata once.txt v(xdut1.xcore.xota1.x1.g)-v(xdut1.vg) v(xdut1.xcore.xota1.x2.g)-v(xdut1.vg) v(xdut1.xcore.xota2.x1.g)-v(xdut1.vg) v(xdut1.xcore.xota2.x2.g)-v(xdut1.vg) v(xdut1.xbuf.xinp1.g)-v(xdut1.vg) v(xdut1.xbuf.xinp2.g)-v(xdut1.vg) v(xdut1.xbuf.xinn1.g)-v(xdut1.vg) v(xdut1.xbuf.xinn2.g)-v(xdut1.vg)
 wrdata again.txt v(xdut2.xcore.xota1.x1.g)-v(xdut2.vg) v(xdut2.xcore.xota1.x2.g)-v(xdut2.vg) v(xdut2.xcore.xota2.x1.g)-v(xdut2.vg) v(xdut2.xcore.xota2.x2.g)-v(xdut2.vg) v(xdut2.xbuf.xinp1.g)-v(xdut2.vg) v(xdut2.xbuf.xinp2.g)-v(xdut2.vg) v(xdut2.xbuf.xinn1.g)-v(xdut2.vg) v(xdut2.xbuf.xinn2.g)-v(xdut2.vg)

@@ -13,7 +13,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         once = measure.read_table(folder / "once.txt", 9)
         again = measure.read_table(folder / "again.txt", 9)
-        if once[-1, 0] < 69e-6 or again[-1, 0] < 69e-6:
+        if once[-1, 0] < 129e-6 or again[-1, 0] < 129e-6:
             raise measure.MeasureError("transient ends early")
     except (KeyError, measure.MeasureError) as error:
         print(f"retrim post failed: {error}", file=sys.stderr)

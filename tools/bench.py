@@ -10,7 +10,7 @@ AC_SWEEP = "ac dec 40 10k 10meg"
 
 # POWER-UP AND SETTLING
 RAMP = 5e-6
-INIT_END = 25e-6
+INIT_END = 45e-6
 SETTLE_RECORD = 1.0
 SETTLE_STEP = 20e-6
 SETTLE_DRIFT = 0.1e-3
@@ -167,8 +167,9 @@ wrdata response.txt response
 def power_up():
     """Supply ramp and INIT driver for a run from power-up.
 
-    INIT is a logic high from VDD until 20 us after the ramp: the bias needs up to 14 us
-    after the ramp (startup row), and the gates take the VG present at release.
+    INIT is a logic high from VDD until 40 us after the ramp, twice the worst settling of
+    VG and VCM to 1 mV (18.4 us at ss, 1.08 V, 100 C), because the gates take the VG present
+    at release.
     """
     supply = f"pwl(0 0 {RAMP} {{vdd}})"
     init = f"pwl(0 0 {RAMP} {{vdd}} {INIT_END} {{vdd}} {INIT_END + 1e-9} 0)"
