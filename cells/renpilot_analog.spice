@@ -4,7 +4,7 @@ Xbias vdd vss ibias trim0 trim1 trim2 vcm vg vpr icore ibuf renpilot_bias
 Xfilt vcm vcmf init vss renpilot_vcmfilter
 Xcore vdd vss vcmf v1 voutf vg vpr init icore renpilot_core
 Xc1 v1 vin range vss renpilot_c1bank
-Xc2 voutf range vss renpilot_c2bank
+Xc2 voutf range init vss renpilot_c2bank
 Xbuf vdd vss voutf vout vout vg vpr init ibuf renpilot_buffer
 
 * wire estimates between blocks

@@ -1,5 +1,5 @@
 * C2 bank, 8 Cu fixed and 24 Cu plus a fraction switched in by range
-.subckt renpilot_c2bank voutf range vss
+.subckt renpilot_c2bank voutf range init vss
 * FIXED PART
 * Bottom plates (minus, Metal5) sit on vss.
 XCf1 voutf vss cap_cmim w=20.09u l=20.09u ; Cu = 0.605 pF for the OTA Gm of 16.5 uS
@@ -45,6 +45,11 @@ XCfr voutf sw cap_cmim w=37.39u l=37.39u
 * Ron near 200 Ohm keeps Ron C2 at a few ns against 318 ns at 250 kHz. Minimum
 * L and small W keep the hot off leakage, which loads voutf in the 1 MHz range, low.
 XMs sw range vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* OPEN NODE RESET
+* In the 1 MHz range only leakage sets sw, which took it from 0.3 V towards VSS by 20 mV
+* every 100 ms when cold. INIT grounds it, so it starts where the leakage holds it.
+XMr sw init vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ small, its junction adds to sw only
 
 * PARASITIC ESTIMATES
 * Scaled by the kit's cap_cpara like extracted parasitics.

@@ -112,8 +112,12 @@ write op.raw
     if spice.newton_op(folder, "op"):
         return spice.nodeset(spice.last_point(folder / "op.raw"))
 
+    # The record starts from the transient op's state: its own op from the power-up state
+    # can stop with "timestep too small" where this one does not.
+    start = spice.nodeset(spice.last_point(folder / "op.raw"))
     body = steady + start + f"""
 .control
+{OP_START}
 tran {SETTLE_STEP:.6g} {SETTLE_RECORD:.6g} {0.9 * SETTLE_RECORD:.6g} {SETTLE_STEP:.6g}
 set filetype=ascii
 write record.raw
