@@ -4,11 +4,11 @@ PYTHON_EXE ?= /opt/eda/bin/python
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
-build/layout/renpilot_core.gds: layout/renpilot_core.tcl
+build/layout/renpilot_core.gds: layout/renpilot_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	$(MAGIC) layout/renpilot_core.tcl </dev/null >build/layout/build.log 2>&1 || { tail -20 build/layout/build.log; exit 1; }
 	@grep "renpilot_core size" build/layout/build.log
-	@test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # Magic's own DRC; a missing count line means Magic did not run to the end.
 layout-drc: build/layout/renpilot_core.gds

@@ -1,31 +1,36 @@
 # SIZES
-# One line for each device kind of the core's cell files: kind, then w l nf for a MOS or
-# w l for a cap_cmim. A device listed in split is drawn as nf single-finger devices of w/nf.
+# One line for each device kind of the core's cell files: kind, then w l nf for a MOS,
+# w l for a cap_cmim, or w, total l and straight segments for an rppd. A device listed
+# in split is drawn as nf single-finger devices of w/nf.
 array set size {
     tail      {pmos 8    3    2}
     pair      {pmos 4    0.5  2}
     couple    {cap  9    9}
     shunt     {cap  14   14}
     pass      {pmos 0.15 0.13 1}
-    pres_cap  {cap  2    2}
-    gate_cap  {cap  4    4}
+    coupler_a {cap  5    5}
+    coupler_b {cap  5.5  5.5}
+    gate_cap  {cap  6    6}
     gate_sw   {nmos 0.15 0.13 1}
     keeper    {pmos 0.15 0.13 1}
     reset     {nmos 0.15 0.5  1}
-    mirror_n  {nmos 2    1    1}
-    casc_n    {nmos 4    1    2}
+    mirror_n  {nmos 1.5  1.5  1}
+    casc_n    {nmos 2    1    2}
+    degen     {res  0.5  36   1}
     casc_p    {pmos 8    1    2}
     mirror_p  {pmos 2    1    1}
     reference {pmos 6    3    2}
     bias_p    {pmos 2    3    1}
-    bias_n    {nmos 0.5  4    1}
-    bias_dp   {pmos 1    4    1}
+    bias_n    {nmos 1    1    1}
+    bias_res  {res  0.5  310  8}
+    bias_dp   {pmos 2    4    1}
     bias_cap  {cap  5    5}
 }
 set split {tail pair reference}
 
 # DRAWING RULES
 set gap 2.0           ;# between neighbouring devices, NW.b1 between wells of two nets
+set pres_room 5.0     ;# beside each pseudo-resistor, for a DC path that may be added
 set pitch 0.5         ;# track and trunk pitch
 set wire 0.2          ;# every routing wire
 set foot_cap 2.6      ;# room under a cap row for the top-plate strap
@@ -40,7 +45,8 @@ set build $root/build/layout
 file mkdir $build/mag
 
 # NETLIST
-# Each device: name kind {terminal net ...}, terminals d g s b for a MOS and top bottom for a cap.
+# Each device: name kind {terminal net ...}, terminals d g s b for a MOS, top bottom for a
+# cap, and start end b for a resistor.
 set devices {}
 proc device {name kind args} {
     global devices
@@ -57,8 +63,8 @@ proc qfg {o h d s in} {
     device ${o}${h}_cs    shunt    top $g bottom vss
     device ${o}${h}_ma    pass     d vg g $p s $m b $m
     device ${o}${h}_mb    pass     d $g g $p s $m b $m
-    device ${o}${h}_ca    pres_cap top $m bottom vg
-    device ${o}${h}_cb    pres_cap top $m bottom $g
+    device ${o}${h}_ca    coupler_a top $m bottom vg
+    device ${o}${h}_cb    coupler_b top $m bottom $g
     device ${o}${h}_cp    gate_cap top $p bottom $m
     device ${o}${h}_mr    gate_sw  d $p g init s vpr b vss
     device ${o}${h}_mk1   keeper   d $p g $k s $k b $k
@@ -70,21 +76,30 @@ proc ota {o inp inn out} {
     device ${o}mt   tail     d ${o}s g icore s vdd b vdd
     qfg $o x1 ${o}d1 ${o}s $inp
     qfg $o x2 ${o}d2 ${o}s $inn
-    device ${o}m3   mirror_n d ${o}d1 g ${o}d1 s vss b vss
-    device ${o}m5   mirror_n d ${o}n5 g ${o}d1 s vss b vss
-    device ${o}m4   mirror_n d ${o}d2 g ${o}d2 s vss b vss
-    device ${o}m6   mirror_n d ${o}n6 g ${o}d2 s vss b vss
+    device ${o}m3c  casc_n   d ${o}d1 g vbcn s ${o}n3 b vss
+    device ${o}m3   mirror_n d ${o}n3 g ${o}d1 s ${o}r3 b vss
+    device ${o}r3   degen    start ${o}r3 end vss b vss
+    device ${o}m5   mirror_n d ${o}n5 g ${o}d1 s ${o}r5 b vss
+    device ${o}r5   degen    start ${o}r5 end vss b vss
     device ${o}m5c  casc_n   d $out g vbcn s ${o}n5 b vss
+    device ${o}m4c  casc_n   d ${o}d2 g vbcn s ${o}n4 b vss
+    device ${o}m4   mirror_n d ${o}n4 g ${o}d2 s ${o}r4 b vss
+    device ${o}r4   degen    start ${o}r4 end vss b vss
+    device ${o}m6   mirror_n d ${o}n6 g ${o}d2 s ${o}r6 b vss
+    device ${o}r6   degen    start ${o}r6 end vss b vss
     device ${o}m6c  casc_n   d ${o}d7 g vbcn s ${o}n6 b vss
+    device ${o}m7c  casc_p   d ${o}d7 g vbcp s ${o}n7 b vdd
     device ${o}m8c  casc_p   d $out g vbcp s ${o}n8 b vdd
-    device ${o}m7   mirror_p d ${o}d7 g ${o}d7 s vdd b vdd
+    device ${o}m7   mirror_p d ${o}n7 g ${o}d7 s vdd b vdd
     device ${o}m8   mirror_p d ${o}n8 g ${o}d7 s vdd b vdd
 }
 
 device mb    reference d icore g icore s vdd b vdd
 device mcn   bias_p    d vbcn g icore s vdd b vdd
-device mdn   bias_n    d vbcn g vbcn s vss b vss
-device msp   bias_n    d vbcp g vbcn s vss b vss
+device mdn   bias_n    d vbcn g vbcn s rdn b vss
+device rdn   bias_res  start rdn end vss b vss
+device msp   bias_n    d vbcp g vbcn s rsp b vss
+device rsp   bias_res  start rsp end vss b vss
 device mdp   bias_dp   d vbcp g vbcp s vdd b vdd
 device cbn   bias_cap  top vbcn bottom vss
 device cbp   bias_cap  top vbcp bottom vdd
@@ -92,8 +107,9 @@ ota o1_ vcm voutf v1
 ota o2_ v1 voutf voutf
 
 # FLOORPLAN
-# Rows from the bottom up. A name ending in .N is finger N of a split device, and a
-# leading ~ mirrors it left to right. Each input pair is A B B A, the B A half mirrored.
+# Rows from the bottom up. A name ending in .N is finger N of a split device, a
+# leading ~ mirrors it left to right, and a number is that much empty room in um.
+# Each input pair is A B B A, the B A half mirrored.
 proc pair_row {o} {
     return [list ${o}x1_cs ${o}x1_cc ${o}x1_m.0 ${o}x2_m.0 ~${o}x2_m.1 ~${o}x1_m.1 \
                 ~${o}x2_cc ~${o}x2_cs]
@@ -101,17 +117,25 @@ proc pair_row {o} {
 proc pres_row {o} {
     set row {}
     foreach h {x1 x2} {
-        foreach part {ma mb mk1 mk2 mr mi ca cb cp} {lappend row ${o}${h}_$part}
+        foreach part {ma mb} {lappend row ${o}${h}_$part}
+        lappend row $::pres_room
+        foreach part {mk1 mk2 mr mi ca cb cp} {lappend row ${o}${h}_$part}
     }
     return $row
 }
+# Matched devices side by side in one orientation: cascodes, mirror devices, their
+# degeneration resistors, then the pMOS cascodes and mirror.
 proc mirror_row {o} {
-    return [list ${o}m3 ${o}m5 ${o}m4 ${o}m6 ${o}m5c ${o}m6c ${o}m7 ${o}m8 ${o}m8c]
+    set row {}
+    foreach side {3 5 4 6} {lappend row ${o}m${side}c}
+    foreach side {3 5 4 6} {lappend row ${o}m${side}}
+    foreach side {3 5 4 6} {lappend row ${o}r${side}}
+    return [concat $row [list ${o}m7c ${o}m8c ${o}m7 ${o}m8]]
 }
 
 # Tails and the reference interleaved A B C C B A, so the three share one centroid.
 set rows [list \
-    [list o1_mt.0 o2_mt.0 mb.0 ~mb.1 ~o2_mt.1 ~o1_mt.1 mcn mdp mdn msp cbn cbp] \
+    [list o1_mt.0 o2_mt.0 mb.0 ~mb.1 ~o2_mt.1 ~o1_mt.1 mcn mdp mdn msp rdn rsp cbn cbp] \
     [mirror_row o1_] [pair_row o1_] [pres_row o1_] \
     [mirror_row o2_] [pair_row o2_] [pres_row o2_]]
 
@@ -192,9 +216,12 @@ foreach entry $devices {
 
 proc instance_name {item} {return [string map {~ "" . _} $item]}
 
+proc is_room {item} {return [string is double -strict $item]}
+
 set parking 0.0
 foreach row $rows {
     foreach item $row {
+        if {[is_room $item]} continue
         set name [lindex [split [string trimleft $item ~] .] 0]
         set inst [instance_name $item]
         lassign $size($kind_of($name)) type w l nf
@@ -203,6 +230,11 @@ foreach row $rows {
             # Top plate out to the MIM edge: Magic counts any TopMetal1 that leaves the plate
             # across a MIM rim as unrelated metal (MIM.e). The kit's KLayout deck accepts both.
             magic::gencell sg13g2::cap_cmim $inst w $w l $l cap_surround 0
+        } elseif {$type eq "res"} {
+            # Straight segments side by side, joined end to end below. The segment count
+            # must be 1 or even, so that both ends of a folded resistor are at its foot.
+            magic::gencell sg13g2::rppd $inst w $w l [expr {double($l) / $nf}] nx $nf \
+                bar 0 guard 1
         } else {
             # The table's w is the total width, the generator's is the width of a finger.
             set w [expr {double($w) / $nf}]
@@ -232,6 +264,19 @@ proc terminals {inst} {
     if {$type_of($inst) eq "cap"} {
         lappend found [list [dict get $net top] captop 1.62 -1.2]
         lappend found [list [dict get $net bottom] capbot [expr {$width($inst) - 0.35}] -0.9]
+    } elseif {$type_of($inst) eq "res"} {
+        set cell $labels($inst)
+        set segments [lindex $size($kind_of($name)) 3]
+        if {$segments == 1} {
+            lappend found [list [dict get $net start] down {*}[dict get $cell R2]]
+            lappend found [list [dict get $net end] rtop {*}[dict get $cell R1]]
+        } else {
+            lappend found [list [dict get $net start] down {*}[dict get $cell R2_0]]
+            lappend found [list [dict get $net end] down \
+                               {*}[dict get $cell R2_[expr {$segments - 1}]]]
+        }
+        set corner [lindex [dict get $cell B] 1]
+        lappend found [list [dict get $net b] bulk $corner $corner]
     } else {
         set cell $labels($inst)
         set first [expr {[dict exists $cell D0] ? "D0" : "D"}]
@@ -289,11 +334,12 @@ foreach row $rows {
     set under {}
     set over {}
     foreach item $row {
+        if {[is_room $item]} continue
         set inst [instance_name $item]
         set row_of($inst) $row_index
         foreach terminal [terminals $inst] {
             set net [lindex $terminal 0]
-            if {[lindex $terminal 1] eq "up"} {lappend over $net} else {lappend under $net}
+            if {[lindex $terminal 1] in {up rtop}} {lappend over $net} else {lappend under $net}
         }
     }
     set channel([expr {2 * $row_index}]) [track_order [lsort -unique $under]]
@@ -325,6 +371,7 @@ for {set r 0} {$r < $row_index} {incr r} {
     set has_cap 0
     set tallest 0.0
     foreach item $row {
+        if {[is_room $item]} continue
         set inst [instance_name $item]
         if {$type_of($inst) eq "cap"} {set has_cap 1}
         set tallest [expr {max($tallest, $height($inst))}]
@@ -339,6 +386,10 @@ for {set r 0} {$r < $row_index} {incr r} {
 
     set x $left
     foreach item $row {
+        if {[is_room $item]} {
+            set x [expr {$x + $item}]
+            continue
+        }
         set inst [instance_name $item]
         select cell $inst
         if {$mirrored($inst)} {sideways}
@@ -361,6 +412,29 @@ proc track_of {index net} {
     return [lindex $track_y($index) [lsearch $channel($index) $net]]
 }
 
+# Segments of a folded resistor in series, joined in turn at the head and at the foot.
+# The straps keep the 0.29 um height of the contact pads, to stay narrower than a wide line,
+# and run on Metal2 as well, since the via pads alone are under the M2.d area.
+proc fold {inst} {
+    global origin labels size kind_of device_of width mirrored
+    lassign $origin($inst) x0 y0
+    set segments [lindex $size($kind_of($device_of($inst))) 3]
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set end [expr {$i % 2 ? "R2" : "R1"}]
+        lassign [dict get $labels($inst) ${end}_$i] x1 y
+        set x2 [lindex [dict get $labels($inst) ${end}_[expr {$i + 1}]] 0]
+        if {$mirrored($inst)} {
+            set x1 [expr {$width($inst) - $x1}]
+            set x2 [expr {$width($inst) - $x2}]
+        }
+        set low [expr {$end eq "R1" ? -0.185 : -0.105}]
+        foreach layer {metal1 metal2} {
+            rect $layer [expr {$x0 + min($x1, $x2) - 0.23}] [expr {$y0 + $y + $low}] \
+                [expr {$x0 + max($x1, $x2) + 0.23}] [expr {$y0 + $y + $low + 0.29}]
+        }
+    }
+}
+
 foreach inst [array names origin] {
     lassign $origin($inst) x0 y0
     set r $row_of($inst)
@@ -376,7 +450,7 @@ foreach inst [array names origin] {
             gate_pad $x $y
             continue
         }
-        set index [expr {$side eq "up" ? 2 * $r + 1 : 2 * $r}]
+        set index [expr {$side in {up rtop} ? 2 * $r + 1 : 2 * $r}]
         set ty [track_of $index $net]
         lappend reach($index,$net) $x
         switch $side {
@@ -389,6 +463,10 @@ foreach inst [array names origin] {
                 gate_pad $x $y
                 square via1 $x $y 0.2
                 square metal2 $x $y 0.3
+                vwire metal2 $x $y $ty
+                square via2 $x $ty 0.2
+            }
+            rtop {
                 vwire metal2 $x $y $ty
                 square via2 $x $ty 0.2
             }
@@ -417,6 +495,7 @@ foreach inst [array names origin] {
             }
         }
     }
+    if {$type_of($inst) eq "res"} {fold $inst}
 }
 
 # TRACKS
