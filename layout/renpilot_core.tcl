@@ -27,10 +27,14 @@ array set size {
     bias_cap  {cap  5    5}
 }
 set split {tail pair reference}
+# Resistors are turned a quarter counterclockwise, so that they lie along the row.
+set turned {degen bias_res}
 
 # DRAWING RULES
 set gap 2.0           ;# between neighbouring devices, NW.b1 between wells of two nets
 set pres_room 5.0     ;# beside each pseudo-resistor, for a DC path that may be added
+set stack_gap 0.6     ;# between the guard rings of stacked resistors
+set stack_shift 1.5   ;# keeps the stubs of a stacked resistor clear of those below
 set pitch 0.5         ;# track and trunk pitch
 set wire 0.2          ;# every routing wire
 set foot_cap 2.6      ;# room under a cap row for the top-plate strap
@@ -108,7 +112,8 @@ ota o2_ v1 voutf voutf
 
 # FLOORPLAN
 # Rows from the bottom up. A name ending in .N is finger N of a split device, a
-# leading ~ mirrors it left to right, and a number is that much empty room in um.
+# leading ~ mirrors it left to right, a number is that much empty room in um, and a
+# list is a stack drawn bottom up, each member 1.5 um right of the one below.
 # Each input pair is A B B A, the B A half mirrored.
 proc pair_row {o} {
     return [list ${o}x1_cs ${o}x1_cc ${o}x1_m.0 ${o}x2_m.0 ~${o}x2_m.1 ~${o}x1_m.1 \
@@ -129,13 +134,13 @@ proc mirror_row {o} {
     set row {}
     foreach side {3 5 4 6} {lappend row ${o}m${side}c}
     foreach side {3 5 4 6} {lappend row ${o}m${side}}
-    foreach side {3 5 4 6} {lappend row ${o}r${side}}
+    lappend row [list ${o}r3 ${o}r5 ${o}r4 ${o}r6]
     return [concat $row [list ${o}m7c ${o}m8c ${o}m7 ${o}m8]]
 }
 
 # Tails and the reference interleaved A B C C B A, so the three share one centroid.
 set rows [list \
-    [list o1_mt.0 o2_mt.0 mb.0 ~mb.1 ~o2_mt.1 ~o1_mt.1 mcn mdp mdn msp rdn rsp cbn cbp] \
+    [list o1_mt.0 o2_mt.0 mb.0 ~mb.1 ~o2_mt.1 ~o1_mt.1 mcn mdp mdn msp {rdn rsp} cbn cbp] \
     [mirror_row o1_] [pair_row o1_] [pres_row o1_] \
     [mirror_row o2_] [pair_row o2_] [pres_row o2_]]
 
@@ -218,10 +223,19 @@ proc instance_name {item} {return [string map {~ "" . _} $item]}
 
 proc is_room {item} {return [string is double -strict $item]}
 
-set parking 0.0
-foreach row $rows {
+# Every device of a row, stacks opened and room left out
+proc row_items {row} {
+    set items {}
     foreach item $row {
         if {[is_room $item]} continue
+        lappend items {*}$item
+    }
+    return $items
+}
+
+set parking 0.0
+foreach row $rows {
+    foreach item [row_items $row] {
         set name [lindex [split [string trimleft $item ~] .] 0]
         set inst [instance_name $item]
         lassign $size($kind_of($name)) type w l nf
@@ -231,8 +245,8 @@ foreach row $rows {
             # across a MIM rim as unrelated metal (MIM.e). The kit's KLayout deck accepts both.
             magic::gencell sg13g2::cap_cmim $inst w $w l $l cap_surround 0
         } elseif {$type eq "res"} {
-            # Straight segments side by side, joined end to end below. The segment count
-            # must be 1 or even, so that both ends of a folded resistor are at its foot.
+            # Straight segments side by side, which fold joins in series. LVS merges
+            # them, and each extra pair of contact heads adds 140 Ohm in simulation.
             magic::gencell sg13g2::rppd $inst w $w l [expr {double($l) / $nf}] nx $nf \
                 bar 0 guard 1
         } else {
@@ -243,6 +257,12 @@ foreach row $rows {
                 viagate 0 gate_to_polycont $poly_contact
         }
         select cell $inst
+        set drawn_height($inst) [lindex [box size] 1]
+        set is_turned($inst) [expr {[lsearch $turned $kind_of($name)] >= 0}]
+        if {$is_turned($inst)} {
+            clockwise 270
+            select cell $inst
+        }
         lassign [box values] llx lly urx ury
         set width($inst) [expr {$urx - $llx}]
         set height($inst) [expr {$ury - $lly}]
@@ -254,10 +274,22 @@ foreach row $rows {
     }
 }
 
+# A point of the generated cell, from its own lower left corner to where it lies placed
+proc placed {inst x y} {
+    global drawn_height is_turned mirrored width
+    if {$is_turned($inst)} {
+        lassign [list [expr {$drawn_height($inst) - $y}] $x] x y
+    }
+    if {$mirrored($inst)} {set x [expr {$width($inst) - $x}]}
+    return [list $x $y]
+}
+
 # Terminals as {net side x y}, relative to the lower left corner. Side is down for wires
-# that leave towards the channel under the row and up for gates.
+# that leave towards the channel under the row and up for gates. The far end of every
+# resistor here goes to VSS, so it is strapped to its own guard ring (side ring, with
+# the strap's far point after x y), on Metal2 as well for the M2.d area of its via pad.
 proc terminals {inst} {
-    global labels type_of width nets device_of mirrored size kind_of split
+    global labels type_of width nets device_of mirrored size kind_of split drawn_height
     set name $device_of($inst)
     set net $nets($name)
     set found {}
@@ -267,16 +299,29 @@ proc terminals {inst} {
     } elseif {$type_of($inst) eq "res"} {
         set cell $labels($inst)
         set segments [lindex $size($kind_of($name)) 3]
-        if {$segments == 1} {
-            lappend found [list [dict get $net start] down {*}[dict get $cell R2]]
-            lappend found [list [dict get $net end] rtop {*}[dict get $cell R1]]
-        } else {
-            lappend found [list [dict get $net start] down {*}[dict get $cell R2_0]]
-            lappend found [list [dict get $net end] down \
-                               {*}[dict get $cell R2_[expr {$segments - 1}]]]
-        }
         set corner [lindex [dict get $cell B] 1]
+        if {$segments == 1} {
+            set first R2
+            set last R1
+        } else {
+            set first R2_0
+            set last [expr {$segments % 2 ? "R1" : "R2"}]_[expr {$segments - 1}]
+        }
+        if {[dict get $net end] ne [dict get $net b]} {
+            error "$inst: the far end of a resistor must be on its bulk net"
+        }
+        lassign [dict get $cell $last] x y
+        set bar [expr {[string match R1* $last] ? $drawn_height($inst) - $corner : $corner}]
+        lappend found [list [dict get $net start] down {*}[dict get $cell $first]]
+        lappend found [list [dict get $net end] ring $x $y $x $bar]
         lappend found [list [dict get $net b] bulk $corner $corner]
+        set placed_found {}
+        foreach terminal $found {
+            set points {}
+            foreach {x y} [lrange $terminal 2 end] {lappend points {*}[placed $inst $x $y]}
+            lappend placed_found [concat [lrange $terminal 0 1] $points]
+        }
+        return $placed_found
     } else {
         set cell $labels($inst)
         set first [expr {[dict exists $cell D0] ? "D0" : "D"}]
@@ -333,13 +378,16 @@ set row_index 0
 foreach row $rows {
     set under {}
     set over {}
-    foreach item $row {
-        if {[is_room $item]} continue
+    foreach item [row_items $row] {
         set inst [instance_name $item]
         set row_of($inst) $row_index
         foreach terminal [terminals $inst] {
             set net [lindex $terminal 0]
-            if {[lindex $terminal 1] in {up rtop}} {lappend over $net} else {lappend under $net}
+            switch [lindex $terminal 1] {
+                up {lappend over $net}
+                ring {}
+                default {lappend under $net}
+            }
         }
     }
     set channel([expr {2 * $row_index}]) [track_order [lsort -unique $under]]
@@ -372,9 +420,13 @@ for {set r 0} {$r < $row_index} {incr r} {
     set tallest 0.0
     foreach item $row {
         if {[is_room $item]} continue
-        set inst [instance_name $item]
-        if {$type_of($inst) eq "cap"} {set has_cap 1}
-        set tallest [expr {max($tallest, $height($inst))}]
+        set stack 0.0
+        foreach member $item {
+            set inst [instance_name $member]
+            if {$type_of($inst) eq "cap"} {set has_cap 1}
+            set stack [expr {$stack + $height($inst) + $stack_gap}]
+        }
+        set tallest [expr {max($tallest, $stack - $stack_gap)}]
     }
     set base($r) [expr {$y + ($has_cap ? $foot_cap : $foot_mos)}]
     set y [expr {$base($r) + $tallest + 0.6}]
@@ -390,12 +442,20 @@ for {set r 0} {$r < $row_index} {incr r} {
             set x [expr {$x + $item}]
             continue
         }
-        set inst [instance_name $item]
-        select cell $inst
-        if {$mirrored($inst)} {sideways}
-        move to [um $x] [um $base($r)]
-        set origin($inst) [list $x $base($r)]
-        set x [expr {$x + $width($inst) + $gap}]
+        set level $base($r)
+        set shift 0.0
+        set widest 0.0
+        foreach member $item {
+            set inst [instance_name $member]
+            select cell $inst
+            if {$mirrored($inst)} {sideways}
+            move to [um [expr {$x + $shift}]] [um $level]
+            set origin($inst) [list [expr {$x + $shift}] $level]
+            set widest [expr {max($widest, $shift + $width($inst))}]
+            set level [expr {$level + $height($inst) + $stack_gap}]
+            set shift [expr {$shift + $stack_shift}]
+        }
+        set x [expr {$x + $widest + $gap}]
     }
 }
 
@@ -416,21 +476,18 @@ proc track_of {index net} {
 # The straps keep the 0.29 um height of the contact pads, to stay narrower than a wide line,
 # and run on Metal2 as well, since the via pads alone are under the M2.d area.
 proc fold {inst} {
-    global origin labels size kind_of device_of width mirrored
+    global origin labels size kind_of device_of
     lassign $origin($inst) x0 y0
     set segments [lindex $size($kind_of($device_of($inst))) 3]
     for {set i 0} {$i < $segments - 1} {incr i} {
         set end [expr {$i % 2 ? "R2" : "R1"}]
         lassign [dict get $labels($inst) ${end}_$i] x1 y
         set x2 [lindex [dict get $labels($inst) ${end}_[expr {$i + 1}]] 0]
-        if {$mirrored($inst)} {
-            set x1 [expr {$width($inst) - $x1}]
-            set x2 [expr {$width($inst) - $x2}]
-        }
         set low [expr {$end eq "R1" ? -0.185 : -0.105}]
+        lassign [placed $inst [expr {min($x1, $x2) - 0.23}] [expr {$y + $low}]] xa ya
+        lassign [placed $inst [expr {max($x1, $x2) + 0.23}] [expr {$y + $low + 0.29}]] xb yb
         foreach layer {metal1 metal2} {
-            rect $layer [expr {$x0 + min($x1, $x2) - 0.23}] [expr {$y0 + $y + $low}] \
-                [expr {$x0 + max($x1, $x2) + 0.23}] [expr {$y0 + $y + $low + 0.29}]
+            rect $layer [expr {$x0 + $xa}] [expr {$y0 + $ya}] [expr {$x0 + $xb}] [expr {$y0 + $yb}]
         }
     }
 }
@@ -450,7 +507,16 @@ foreach inst [array names origin] {
             gate_pad $x $y
             continue
         }
-        set index [expr {$side in {up rtop} ? 2 * $r + 1 : 2 * $r}]
+        if {$side eq "ring"} {
+            lassign [lrange $terminal 4 5] bx by
+            set half [expr {$wire / 2.0}]
+            foreach layer {metal1 metal2} {
+                rect $layer [expr {min($x, $x0 + $bx) - $half}] [expr {min($y, $y0 + $by) - $half}] \
+                    [expr {max($x, $x0 + $bx) + $half}] [expr {max($y, $y0 + $by) + $half}]
+            }
+            continue
+        }
+        set index [expr {$side eq "up" ? 2 * $r + 1 : 2 * $r}]
         set ty [track_of $index $net]
         lappend reach($index,$net) $x
         switch $side {
@@ -463,10 +529,6 @@ foreach inst [array names origin] {
                 gate_pad $x $y
                 square via1 $x $y 0.2
                 square metal2 $x $y 0.3
-                vwire metal2 $x $y $ty
-                square via2 $x $ty 0.2
-            }
-            rtop {
                 vwire metal2 $x $y $ty
                 square via2 $x $ty 0.2
             }
