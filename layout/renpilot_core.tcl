@@ -1,31 +1,40 @@
 # SIZES
-# One line for each device kind of the core's cell files: kind, then w l nf for a MOS or
-# w l for a cap_cmim. A device listed in split is drawn as nf single-finger devices of w/nf.
+# One line for each device kind of the core's cell files: kind, then w l nf for a MOS,
+# w l for a cap_cmim, or w, total l and straight segments for an rppd. A device listed
+# in split is drawn as nf single-finger devices of w/nf.
 array set size {
     tail      {pmos 8    3    2}
     pair      {pmos 4    0.5  2}
     couple    {cap  9    9}
     shunt     {cap  14   14}
     pass      {pmos 0.15 0.13 1}
-    pres_cap  {cap  2    2}
-    gate_cap  {cap  4    4}
+    coupler_a {cap  5    5}
+    coupler_b {cap  5.5  5.5}
+    gate_cap  {cap  6    6}
     gate_sw   {nmos 0.15 0.13 1}
     keeper    {pmos 0.15 0.13 1}
     reset     {nmos 0.15 0.5  1}
-    mirror_n  {nmos 2    1    1}
-    casc_n    {nmos 4    1    2}
+    mirror_n  {nmos 1.5  1.5  1}
+    casc_n    {nmos 2    1    2}
+    degen     {res  0.5  36   1}
     casc_p    {pmos 8    1    2}
     mirror_p  {pmos 2    1    1}
     reference {pmos 6    3    2}
     bias_p    {pmos 2    3    1}
-    bias_n    {nmos 0.5  4    1}
-    bias_dp   {pmos 1    4    1}
+    bias_n    {nmos 1    1    1}
+    bias_res  {res  0.5  310  8}
+    bias_dp   {pmos 2    4    1}
     bias_cap  {cap  5    5}
 }
 set split {tail pair reference}
+# Resistors are turned a quarter counterclockwise, so that they lie along the row.
+set turned {degen bias_res}
 
 # DRAWING RULES
 set gap 2.0           ;# between neighbouring devices, NW.b1 between wells of two nets
+set pres_room 5.0     ;# beside each pseudo-resistor, for a DC path that may be added
+set stack_gap 0.6     ;# between the guard rings of stacked resistors
+set stack_shift 1.5   ;# keeps the stubs of a stacked resistor clear of those below
 set pitch 0.5         ;# track and trunk pitch
 set wire 0.2          ;# every routing wire
 set foot_cap 2.6      ;# room under a cap row for the top-plate strap
@@ -40,7 +49,8 @@ set build $root/build/layout
 file mkdir $build/mag
 
 # NETLIST
-# Each device: name kind {terminal net ...}, terminals d g s b for a MOS and top bottom for a cap.
+# Each device: name kind {terminal net ...}, terminals d g s b for a MOS, top bottom for a
+# cap, and start end b for a resistor.
 set devices {}
 proc device {name kind args} {
     global devices
@@ -57,8 +67,8 @@ proc qfg {o h d s in} {
     device ${o}${h}_cs    shunt    top $g bottom vss
     device ${o}${h}_ma    pass     d vg g $p s $m b $m
     device ${o}${h}_mb    pass     d $g g $p s $m b $m
-    device ${o}${h}_ca    pres_cap top $m bottom vg
-    device ${o}${h}_cb    pres_cap top $m bottom $g
+    device ${o}${h}_ca    coupler_a top $m bottom vg
+    device ${o}${h}_cb    coupler_b top $m bottom $g
     device ${o}${h}_cp    gate_cap top $p bottom $m
     device ${o}${h}_mr    gate_sw  d $p g init s vpr b vss
     device ${o}${h}_mk1   keeper   d $p g $k s $k b $k
@@ -70,21 +80,30 @@ proc ota {o inp inn out} {
     device ${o}mt   tail     d ${o}s g icore s vdd b vdd
     qfg $o x1 ${o}d1 ${o}s $inp
     qfg $o x2 ${o}d2 ${o}s $inn
-    device ${o}m3   mirror_n d ${o}d1 g ${o}d1 s vss b vss
-    device ${o}m5   mirror_n d ${o}n5 g ${o}d1 s vss b vss
-    device ${o}m4   mirror_n d ${o}d2 g ${o}d2 s vss b vss
-    device ${o}m6   mirror_n d ${o}n6 g ${o}d2 s vss b vss
+    device ${o}m3c  casc_n   d ${o}d1 g vbcn s ${o}n3 b vss
+    device ${o}m3   mirror_n d ${o}n3 g ${o}d1 s ${o}r3 b vss
+    device ${o}r3   degen    start ${o}r3 end vss b vss
+    device ${o}m5   mirror_n d ${o}n5 g ${o}d1 s ${o}r5 b vss
+    device ${o}r5   degen    start ${o}r5 end vss b vss
     device ${o}m5c  casc_n   d $out g vbcn s ${o}n5 b vss
+    device ${o}m4c  casc_n   d ${o}d2 g vbcn s ${o}n4 b vss
+    device ${o}m4   mirror_n d ${o}n4 g ${o}d2 s ${o}r4 b vss
+    device ${o}r4   degen    start ${o}r4 end vss b vss
+    device ${o}m6   mirror_n d ${o}n6 g ${o}d2 s ${o}r6 b vss
+    device ${o}r6   degen    start ${o}r6 end vss b vss
     device ${o}m6c  casc_n   d ${o}d7 g vbcn s ${o}n6 b vss
+    device ${o}m7c  casc_p   d ${o}d7 g vbcp s ${o}n7 b vdd
     device ${o}m8c  casc_p   d $out g vbcp s ${o}n8 b vdd
-    device ${o}m7   mirror_p d ${o}d7 g ${o}d7 s vdd b vdd
+    device ${o}m7   mirror_p d ${o}n7 g ${o}d7 s vdd b vdd
     device ${o}m8   mirror_p d ${o}n8 g ${o}d7 s vdd b vdd
 }
 
 device mb    reference d icore g icore s vdd b vdd
 device mcn   bias_p    d vbcn g icore s vdd b vdd
-device mdn   bias_n    d vbcn g vbcn s vss b vss
-device msp   bias_n    d vbcp g vbcn s vss b vss
+device mdn   bias_n    d vbcn g vbcn s rdn b vss
+device rdn   bias_res  start rdn end vss b vss
+device msp   bias_n    d vbcp g vbcn s rsp b vss
+device rsp   bias_res  start rsp end vss b vss
 device mdp   bias_dp   d vbcp g vbcp s vdd b vdd
 device cbn   bias_cap  top vbcn bottom vss
 device cbp   bias_cap  top vbcp bottom vdd
@@ -92,8 +111,10 @@ ota o1_ vcm voutf v1
 ota o2_ v1 voutf voutf
 
 # FLOORPLAN
-# Rows from the bottom up. A name ending in .N is finger N of a split device, and a
-# leading ~ mirrors it left to right. Each input pair is A B B A, the B A half mirrored.
+# Rows from the bottom up. A name ending in .N is finger N of a split device, a
+# leading ~ mirrors it left to right, a number is that much empty room in um, and a
+# list is a stack drawn bottom up, each member 1.5 um right of the one below.
+# Each input pair is A B B A, the B A half mirrored.
 proc pair_row {o} {
     return [list ${o}x1_cs ${o}x1_cc ${o}x1_m.0 ${o}x2_m.0 ~${o}x2_m.1 ~${o}x1_m.1 \
                 ~${o}x2_cc ~${o}x2_cs]
@@ -101,17 +122,25 @@ proc pair_row {o} {
 proc pres_row {o} {
     set row {}
     foreach h {x1 x2} {
-        foreach part {ma mb mk1 mk2 mr mi ca cb cp} {lappend row ${o}${h}_$part}
+        foreach part {ma mb} {lappend row ${o}${h}_$part}
+        lappend row $::pres_room
+        foreach part {mk1 mk2 mr mi ca cb cp} {lappend row ${o}${h}_$part}
     }
     return $row
 }
+# Matched devices side by side in one orientation: cascodes, mirror devices, their
+# degeneration resistors, then the pMOS cascodes and mirror.
 proc mirror_row {o} {
-    return [list ${o}m3 ${o}m5 ${o}m4 ${o}m6 ${o}m5c ${o}m6c ${o}m7 ${o}m8 ${o}m8c]
+    set row {}
+    foreach side {3 5 4 6} {lappend row ${o}m${side}c}
+    foreach side {3 5 4 6} {lappend row ${o}m${side}}
+    lappend row [list ${o}r3 ${o}r5 ${o}r4 ${o}r6]
+    return [concat $row [list ${o}m7c ${o}m8c ${o}m7 ${o}m8]]
 }
 
 # Tails and the reference interleaved A B C C B A, so the three share one centroid.
 set rows [list \
-    [list o1_mt.0 o2_mt.0 mb.0 ~mb.1 ~o2_mt.1 ~o1_mt.1 mcn mdp mdn msp cbn cbp] \
+    [list o1_mt.0 o2_mt.0 mb.0 ~mb.1 ~o2_mt.1 ~o1_mt.1 mcn mdp mdn msp {rdn rsp} cbn cbp] \
     [mirror_row o1_] [pair_row o1_] [pres_row o1_] \
     [mirror_row o2_] [pair_row o2_] [pres_row o2_]]
 
@@ -192,9 +221,21 @@ foreach entry $devices {
 
 proc instance_name {item} {return [string map {~ "" . _} $item]}
 
+proc is_room {item} {return [string is double -strict $item]}
+
+# Every device of a row, stacks opened and room left out
+proc row_items {row} {
+    set items {}
+    foreach item $row {
+        if {[is_room $item]} continue
+        lappend items {*}$item
+    }
+    return $items
+}
+
 set parking 0.0
 foreach row $rows {
-    foreach item $row {
+    foreach item [row_items $row] {
         set name [lindex [split [string trimleft $item ~] .] 0]
         set inst [instance_name $item]
         lassign $size($kind_of($name)) type w l nf
@@ -203,6 +244,11 @@ foreach row $rows {
             # Top plate out to the MIM edge: Magic counts any TopMetal1 that leaves the plate
             # across a MIM rim as unrelated metal (MIM.e). The kit's KLayout deck accepts both.
             magic::gencell sg13g2::cap_cmim $inst w $w l $l cap_surround 0
+        } elseif {$type eq "res"} {
+            # Straight segments side by side, which fold joins in series. LVS merges
+            # them, and each extra pair of contact heads adds 140 Ohm in simulation.
+            magic::gencell sg13g2::rppd $inst w $w l [expr {double($l) / $nf}] nx $nf \
+                bar 0 guard 1
         } else {
             # The table's w is the total width, the generator's is the width of a finger.
             set w [expr {double($w) / $nf}]
@@ -211,6 +257,12 @@ foreach row $rows {
                 viagate 0 gate_to_polycont $poly_contact
         }
         select cell $inst
+        set drawn_height($inst) [lindex [box size] 1]
+        set is_turned($inst) [expr {[lsearch $turned $kind_of($name)] >= 0}]
+        if {$is_turned($inst)} {
+            clockwise 270
+            select cell $inst
+        }
         lassign [box values] llx lly urx ury
         set width($inst) [expr {$urx - $llx}]
         set height($inst) [expr {$ury - $lly}]
@@ -222,16 +274,54 @@ foreach row $rows {
     }
 }
 
+# A point of the generated cell, from its own lower left corner to where it lies placed
+proc placed {inst x y} {
+    global drawn_height is_turned mirrored width
+    if {$is_turned($inst)} {
+        lassign [list [expr {$drawn_height($inst) - $y}] $x] x y
+    }
+    if {$mirrored($inst)} {set x [expr {$width($inst) - $x}]}
+    return [list $x $y]
+}
+
 # Terminals as {net side x y}, relative to the lower left corner. Side is down for wires
-# that leave towards the channel under the row and up for gates.
+# that leave towards the channel under the row and up for gates. The far end of every
+# resistor here goes to VSS, so it is strapped to its own guard ring (side ring, with
+# the strap's far point after x y), on Metal2 as well for the M2.d area of its via pad.
 proc terminals {inst} {
-    global labels type_of width nets device_of mirrored size kind_of split
+    global labels type_of width nets device_of mirrored size kind_of split drawn_height
     set name $device_of($inst)
     set net $nets($name)
     set found {}
     if {$type_of($inst) eq "cap"} {
         lappend found [list [dict get $net top] captop 1.62 -1.2]
         lappend found [list [dict get $net bottom] capbot [expr {$width($inst) - 0.35}] -0.9]
+    } elseif {$type_of($inst) eq "res"} {
+        set cell $labels($inst)
+        set segments [lindex $size($kind_of($name)) 3]
+        set corner [lindex [dict get $cell B] 1]
+        if {$segments == 1} {
+            set first R2
+            set last R1
+        } else {
+            set first R2_0
+            set last [expr {$segments % 2 ? "R1" : "R2"}]_[expr {$segments - 1}]
+        }
+        if {[dict get $net end] ne [dict get $net b]} {
+            error "$inst: the far end of a resistor must be on its bulk net"
+        }
+        lassign [dict get $cell $last] x y
+        set bar [expr {[string match R1* $last] ? $drawn_height($inst) - $corner : $corner}]
+        lappend found [list [dict get $net start] down {*}[dict get $cell $first]]
+        lappend found [list [dict get $net end] ring $x $y $x $bar]
+        lappend found [list [dict get $net b] bulk $corner $corner]
+        set placed_found {}
+        foreach terminal $found {
+            set points {}
+            foreach {x y} [lrange $terminal 2 end] {lappend points {*}[placed $inst $x $y]}
+            lappend placed_found [concat [lrange $terminal 0 1] $points]
+        }
+        return $placed_found
     } else {
         set cell $labels($inst)
         set first [expr {[dict exists $cell D0] ? "D0" : "D"}]
@@ -288,12 +378,16 @@ set row_index 0
 foreach row $rows {
     set under {}
     set over {}
-    foreach item $row {
+    foreach item [row_items $row] {
         set inst [instance_name $item]
         set row_of($inst) $row_index
         foreach terminal [terminals $inst] {
             set net [lindex $terminal 0]
-            if {[lindex $terminal 1] eq "up"} {lappend over $net} else {lappend under $net}
+            switch [lindex $terminal 1] {
+                up {lappend over $net}
+                ring {}
+                default {lappend under $net}
+            }
         }
     }
     set channel([expr {2 * $row_index}]) [track_order [lsort -unique $under]]
@@ -325,9 +419,14 @@ for {set r 0} {$r < $row_index} {incr r} {
     set has_cap 0
     set tallest 0.0
     foreach item $row {
-        set inst [instance_name $item]
-        if {$type_of($inst) eq "cap"} {set has_cap 1}
-        set tallest [expr {max($tallest, $height($inst))}]
+        if {[is_room $item]} continue
+        set stack 0.0
+        foreach member $item {
+            set inst [instance_name $member]
+            if {$type_of($inst) eq "cap"} {set has_cap 1}
+            set stack [expr {$stack + $height($inst) + $stack_gap}]
+        }
+        set tallest [expr {max($tallest, $stack - $stack_gap)}]
     }
     set base($r) [expr {$y + ($has_cap ? $foot_cap : $foot_mos)}]
     set y [expr {$base($r) + $tallest + 0.6}]
@@ -339,12 +438,24 @@ for {set r 0} {$r < $row_index} {incr r} {
 
     set x $left
     foreach item $row {
-        set inst [instance_name $item]
-        select cell $inst
-        if {$mirrored($inst)} {sideways}
-        move to [um $x] [um $base($r)]
-        set origin($inst) [list $x $base($r)]
-        set x [expr {$x + $width($inst) + $gap}]
+        if {[is_room $item]} {
+            set x [expr {$x + $item}]
+            continue
+        }
+        set level $base($r)
+        set shift 0.0
+        set widest 0.0
+        foreach member $item {
+            set inst [instance_name $member]
+            select cell $inst
+            if {$mirrored($inst)} {sideways}
+            move to [um [expr {$x + $shift}]] [um $level]
+            set origin($inst) [list [expr {$x + $shift}] $level]
+            set widest [expr {max($widest, $shift + $width($inst))}]
+            set level [expr {$level + $height($inst) + $stack_gap}]
+            set shift [expr {$shift + $stack_shift}]
+        }
+        set x [expr {$x + $widest + $gap}]
     }
 }
 
@@ -361,6 +472,26 @@ proc track_of {index net} {
     return [lindex $track_y($index) [lsearch $channel($index) $net]]
 }
 
+# Segments of a folded resistor in series, joined in turn at the head and at the foot.
+# The straps keep the 0.29 um height of the contact pads, to stay narrower than a wide line,
+# and run on Metal2 as well, since the via pads alone are under the M2.d area.
+proc fold {inst} {
+    global origin labels size kind_of device_of
+    lassign $origin($inst) x0 y0
+    set segments [lindex $size($kind_of($device_of($inst))) 3]
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set end [expr {$i % 2 ? "R2" : "R1"}]
+        lassign [dict get $labels($inst) ${end}_$i] x1 y
+        set x2 [lindex [dict get $labels($inst) ${end}_[expr {$i + 1}]] 0]
+        set low [expr {$end eq "R1" ? -0.185 : -0.105}]
+        lassign [placed $inst [expr {min($x1, $x2) - 0.23}] [expr {$y + $low}]] xa ya
+        lassign [placed $inst [expr {max($x1, $x2) + 0.23}] [expr {$y + $low + 0.29}]] xb yb
+        foreach layer {metal1 metal2} {
+            rect $layer [expr {$x0 + $xa}] [expr {$y0 + $ya}] [expr {$x0 + $xb}] [expr {$y0 + $yb}]
+        }
+    }
+}
+
 foreach inst [array names origin] {
     lassign $origin($inst) x0 y0
     set r $row_of($inst)
@@ -374,6 +505,15 @@ foreach inst [array names origin] {
         set y [expr {$y0 + $ry}]
         if {$side eq "pad"} {
             gate_pad $x $y
+            continue
+        }
+        if {$side eq "ring"} {
+            lassign [lrange $terminal 4 5] bx by
+            set half [expr {$wire / 2.0}]
+            foreach layer {metal1 metal2} {
+                rect $layer [expr {min($x, $x0 + $bx) - $half}] [expr {min($y, $y0 + $by) - $half}] \
+                    [expr {max($x, $x0 + $bx) + $half}] [expr {max($y, $y0 + $by) + $half}]
+            }
             continue
         }
         set index [expr {$side eq "up" ? 2 * $r + 1 : 2 * $r}]
@@ -417,6 +557,7 @@ foreach inst [array names origin] {
             }
         }
     }
+    if {$type_of($inst) eq "res"} {fold $inst}
 }
 
 # TRACKS
