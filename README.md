@@ -5,11 +5,12 @@ tone of an optical transceiver's monitor-photodiode signal. It is a second-order
 bandpass at 1 MHz or 250 kHz (RANGE), with Q = 2, built from two bulk-driven
 quasi-floating-gate (BDQFG) transconductors, switched cap_cmim banks and a unity-gain
 buffer that drives a 2 pF ADC input. It runs from one supply of 1.08 to 1.32 V over
--20 to 100 C and takes about 66 uW at typical.
+-20 to 100 C and takes about 72 uW at typical.
 
-This is a first cut: every block is a hand-written schematic, nothing is drawn yet, and
-the figures below come from schematic simulation. What is not met is listed in
-`signoff/pending`.
+Every block is a hand-written schematic. The filter core (renpilot_core: both
+transconductors with their quasi-floating gates and the bias mirror) is also drawn in Magic
+from the kit's generators, and the whole-circuit benches simulate its extracted netlist.
+What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -24,9 +25,9 @@ the figures below come from schematic simulation. What is not met is listed in
           |        ^                  ^          |  |              |
           |        +------------------+----------+  +--------------+
   RANGE ---------> bank switches (sg13_lv_nmos)
-  TRIM[2:0] -----> renpilot_bias: constant-gm core --> core mirror --> OTA tails
-  IBIAS (2 uA) --> renpilot_bias: VCM, VG (gate bias replica), VPR (pseudo-resistor bias), buffer bias
-  INIT ----------> reset switches: every quasi-floating gate to VG, VCM filter bypass
+  TRIM[2:0] -----> renpilot_bias: constant-gm loop on a pair-half replica --> core mirror --> OTA tails
+  IBIAS (2 uA) --> renpilot_bias: VCM (through renpilot_vcmfilter to OTA1), VG, VPR, buffer bias
+  INIT ----------> reset switches: every quasi-floating gate to VG, VCM filter bypass, C2 open node
 ```
 
 The transfer function is VOUTF/VIN = s (Gm2/C2) / (s^2 + s Gm2/C2 + Gm1 Gm2 / (C1 C2)).
@@ -37,13 +38,14 @@ follow half the gate swing, so the swing is not rectified.
 
 | Cell | Contents |
 |---|---|
-| renpilot_bias | constant-gm core with rppd and start-up, TRIM[2:0], cascoded IBIAS mirrors, VCM, VG replica, VPR replica |
-| renpilot_mirror | core bias mirror and cascode gate bias |
-| renpilot_ota | BDQFG current-mirror transconductor, 12.6 uS nominal, 4 uA tail |
+| renpilot_bias | constant-gm loop on a replica of the pair half, TRIM[2:0] on rppd segments, start-up, cascoded IBIAS mirrors, VCM, VG replica, VPR replica |
+| renpilot_mirror | core bias mirror and the cascode gate bias from replicas over rppd |
+| renpilot_vcmfilter | VCM lowpass ahead of OTA1, bypassed by a transmission gate during INIT |
+| renpilot_ota | BDQFG current-mirror transconductor, 16 uS nominal, 4 uA tail, wide-swing cascoded mirrors with rppd degeneration |
 | renpilot_qfg | one quasi-floating-gate pair half with its capacitors, pseudo-resistor and reset switch |
 | renpilot_pres | back-to-back pseudo-resistor with its gate keeper |
-| renpilot_core | OTA1, OTA2, the bias mirror and the VCM filter |
-| renpilot_c1bank, renpilot_c2bank | 2 + 6 and 8 + 24 units of 0.5 pF, each switched part 3 (C + Cp) of its node |
+| renpilot_core | OTA1, OTA2 and the bias mirror; the drawn block (layout/renpilot_core.tcl) |
+| renpilot_c1bank, renpilot_c2bank | 2 + 6 and 8 + 24 units of 0.605 pF, each switched part 3 (C + Cp) of its node |
 | renpilot_buffer | two-stage Miller op-amp with the same BDQFG pair, rsil nulling resistor |
 | renpilot_analog | the blocks wired (included by the benches, not a listed cell) |
 
