@@ -1,9 +1,13 @@
-* C1 bank, 2 Cu fixed and 6 Cu plus a fraction switched in by range
+* C1 bank, 2 Cu and a fraction fixed, 6 Cu and a fraction switched in by range
 .subckt renpilot_c1bank v1 vin range vss
 * FIXED PART
 * Bottom plates (minus, Metal5) face vin, which the source drives.
 XCf1 v1 vin cap_cmim w=20.09u l=20.09u ; Cu = 0.605 pF for the OTA Gm of 16.5 uS
 XCf2 v1 vin cap_cmim w=20.09u l=20.09u
+* The OTA's excess phase on the extracted core raises Q of the 1 MHz range from 2 to
+* 2.35 (tt) and 2.43 (fast_hot). XCq and the smaller C2 fixed part set C2/C1 to 2.9 in that
+* range, with C1 C2 unchanged, and the switched parts bring the 250 kHz range back to 4.
+XCq v1 vin cap_cmim w=11.7u l=11.7u   $ 0.205 pF, 14% of the 1 MHz node
 
 * SWITCHED PART
 * Bottom plates face sw, which the switch ties to vin in the 250 kHz range.
@@ -15,8 +19,10 @@ XCs5 v1 sw cap_cmim w=20.09u l=20.09u
 XCs6 v1 sw cap_cmim w=20.09u l=20.09u
 * Fraction covers 3 Cp1 plus four times the floating plate load. The open
 * switched part still hangs its bottom plate on v1 through 3.6 pF, so that
-* load counts as v1 parasitic in the 1 MHz range.
-XCfr v1 sw cap_cmim w=22u l=22u
+* load counts as v1 parasitic in the 1 MHz range. Raised from 22 um by the range ratio
+* of the extracted core (3.3% at tt), which carries more wiring on v1 than the estimates,
+* then less the 0.205 pF that XCq adds to the fixed part.
+XCfr v1 sw cap_cmim w=21.42u l=21.42u
 
 * RANGE SWITCH
 * Source sits at vin near 0.6 V, so VGS is only 0.38 V when slow and cold.

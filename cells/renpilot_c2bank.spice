@@ -1,4 +1,4 @@
-* C2 bank, 8 Cu fixed and 24 Cu plus a fraction switched in by range
+* C2 bank, 6 Cu and a fraction fixed, 24 Cu and a fraction switched in by range
 .subckt renpilot_c2bank voutf range init vss
 * FIXED PART
 * Bottom plates (minus, Metal5) sit on vss.
@@ -8,8 +8,7 @@ XCf3 voutf vss cap_cmim w=20.09u l=20.09u
 XCf4 voutf vss cap_cmim w=20.09u l=20.09u
 XCf5 voutf vss cap_cmim w=20.09u l=20.09u
 XCf6 voutf vss cap_cmim w=20.09u l=20.09u
-XCf7 voutf vss cap_cmim w=20.09u l=20.09u
-XCf8 voutf vss cap_cmim w=20.09u l=20.09u
+XCq voutf vss cap_cmim w=18.89u l=18.89u   $ 0.535 pF: 8 Cu less 0.675 pF, for Q of the 1 MHz range
 
 * SWITCHED PART
 * Bottom plates face sw, which the switch grounds in the 250 kHz range.
@@ -38,8 +37,9 @@ XCs22 voutf sw cap_cmim w=20.09u l=20.09u
 XCs23 voutf sw cap_cmim w=20.09u l=20.09u
 XCs24 voutf sw cap_cmim w=20.09u l=20.09u
 * Fraction covers 3 Cp2 plus four times the floating plate load on voutf
-* in the 1 MHz range.
-XCfr voutf sw cap_cmim w=37.39u l=37.39u
+* in the 1 MHz range. Raised from 37.39 um by the range ratio of the extracted core, and
+* by the 0.675 pF taken from the fixed part.
+XCfr voutf sw cap_cmim w=47.55u l=47.55u
 
 * RANGE SWITCH
 * Ron near 200 Ohm keeps Ron C2 at a few ns against 318 ns at 250 kHz. Minimum
