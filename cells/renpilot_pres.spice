@@ -1,8 +1,10 @@
 * back-to-back pseudo-resistor between the bias and a quasi-floating gate
 .subckt renpilot_pres a b vpr init vss
-* pass devices, minimum size keeps the hot leakage low
-XMa a p m m sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMb b p m m sg13_lv_pmos w=0.15u l=0.13u ng=1
+* PASS DEVICES
+* L = 0.5 um against the minimum: without the halo the pair is 6 times stronger when
+* slow and cold (21 against 130 GOhm at VSG = 0.19 V) and 3 times weaker when hot.
+XMa a p m m sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMb b p m m sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 * middle node and gates carry half the swing
 * The couplers hold the shared n-well near the midpoint and the gates follow it, so
@@ -17,11 +19,13 @@ XCp p m cap_cmim w=6u l=6u
 * Minimum switch on four times the coupling cap: a longer one put 3 fC on p at
 * release, which pulled the n-well below the ends and forward-biased them.
 XMr p init vpr vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-* The switch leakage alone let p drift when hot, which took the pseudo-resistor
-* down to 30 MOhm. The keeper, two devices with gate and n-well at their middle
-* node, holds p at VPR with its VSG = 0 leakage either way, so it does not rectify
-* p's swing, and p still follows m above about 100 kHz when hot.
-XMk1 p k k k sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMk2 vpr k k k sg13_lv_pmos w=0.15u l=0.13u ng=1
+* The keeper is two nMOS in series from p to VPR. Their VGS is VG - VPR, about
+* 0.19 V when slow and cold and below zero when hot, so p is held well above the
+* junction leakage and gmin when cold without loading it at 1 MHz when hot. A
+* device gated at VG alone rectifies p's swing, and one gated at m rectifies it the
+* other way. In series, with the VG-gated device twice as wide, p moves by under
+* 3 mV at full scale.
+XMk1 p m k vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ; L = 0.3 um, 2 GOhm cold, 0.3 GOhm hot
+XMk2 k a vpr vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 
 .ends renpilot_pres
