@@ -88,8 +88,9 @@ let c1_ratio = real(c1_range1[0])/real(c1_range0[3])
 let c2_ratio = real(c2_range1[0])/real(c2_range0[3])
 let c1_range0_pf = 1e12*real(c1_range0[3])
 let c2_range0_pf = 1e12*real(c2_range0[3])
+let g1_range0_ns = -1e9*real(i(Voff1v1))[3]
 let g2_range0_ns = -1e9*real(i(Voff2out))[3]
-print c1_ratio c2_ratio c1_range0_pf c2_range0_pf g2_range0_ns
+print c1_ratio c2_ratio c1_range0_pf c2_range0_pf g1_range0_ns g2_range0_ns
 
 * KICK
 tran 0.1n 2.2u 0 0.1n

@@ -26,12 +26,14 @@ XMs sw gate vin vss sg13_lv_nmos w=44u l=1u ng=8
 XRg range gate vss rppd w=0.5u l=96u b=0 ; 50 kOhm
 
 * KEEPER
-* Back-to-back off pMOS give the open sw node a DC path to vin. The shared well
-* saturates the current both ways, so the 1 MHz swing on sw is not rectified.
-* Gate tunnelling of the open switch still pulls sw 0.25 V below vin at tt and
-* 0.4 V when slow and cold. A stronger keeper would load v1 when hot.
-XMk1 sw keep keep keep sg13_lv_pmos w=0.15u l=0.13u ng=1 ; minimum, about 7 nS hot
-XMk2 vin keep keep keep sg13_lv_pmos w=0.15u l=0.13u ng=1
+* Gate tunnelling of the open switch (0.6 pA when slow and cold, 4 pA at tt,
+* 35 pA when hot) pulls sw down. A diode-connected nMOS from vin returns that
+* current, so sw settles below vin by the diode's drop at the tunnelling current:
+* about 0.25 V when slow and cold, 0.1 V at tt and 30 mV when hot. The diode
+* conducts only on the low peaks of sw, so sw's DC rises with the 1 MHz swing and
+* the mean current on v1 stays at the tunnelling current. Minimum length leaks
+* least hot because of the halo, about 1 nS at zero bias.
+XMk vin vin sw vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * PARASITIC ESTIMATES
 * Scaled by the kit's cap_cpara like extracted parasitics, so the range ratio
@@ -42,6 +44,5 @@ Cwv1 v1 vss {10e-15*cap_cpara} ; wires
 Cwin vin vss {10e-15*cap_cpara}
 Cwr range vss {10e-15*cap_cpara}
 Cwsw sw vss {2e-15*cap_cpara}
-Cwk keep vss {2e-15*cap_cpara}
 Cwg gate vss {2e-15*cap_cpara}
 .ends renpilot_c1bank
