@@ -25,15 +25,14 @@ XMs sw gate vin vss sg13_lv_nmos w=44u l=1u ng=8
 * Slow the gate to about 20 ns to avoid a 0.2 V spike on vin at each range edge.
 XRg range gate vss rppd w=0.5u l=96u b=0 ; 50 kOhm
 
-* KEEPER
-* Gate tunnelling of the open switch (0.6 pA when slow and cold, 4 pA at tt,
-* 35 pA when hot) pulls sw down. A diode-connected nMOS from vin returns that
-* current, so sw settles below vin by the diode's drop at the tunnelling current:
-* about 0.25 V when slow and cold, 0.1 V at tt and 30 mV when hot. The diode
-* conducts only on the low peaks of sw, so sw's DC rises with the 1 MHz swing and
-* the mean current on v1 stays at the tunnelling current. Minimum length leaks
-* least hot because of the halo, about 1 nS at zero bias.
-XMk vin vin sw vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* TIE
+* In the 1 MHz range a pMOS, on while the switch is off, ties sw to v1. Gate
+* tunnelling of the open switch (0.6 pA when slow and cold, 35 pA when hot) then
+* drops microvolts, and sw follows v1 through the switched part anyway, so the tie
+* carries no signal current. Its 0.4 to 6 MOhm is far above the 40 kOhm of the
+* switched part at 1 MHz, so it adds under 3 nS to v1. In the 250 kHz range its
+* gate is at VDD and it is off.
+XMt v1 gate sw sw sg13_lv_pmos w=0.15u l=2u ng=1
 
 * PARASITIC ESTIMATES
 * Scaled by the kit's cap_cpara like extracted parasitics, so the range ratio
@@ -44,5 +43,6 @@ Cwv1 v1 vss {10e-15*cap_cpara} ; wires
 Cwin vin vss {10e-15*cap_cpara}
 Cwr range vss {10e-15*cap_cpara}
 Cwsw sw vss {2e-15*cap_cpara}
+Cwt sw vss {4e-15*cap_cpara} ; n-well of the tie
 Cwg gate vss {2e-15*cap_cpara}
 .ends renpilot_c1bank

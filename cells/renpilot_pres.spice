@@ -2,17 +2,19 @@
 .subckt renpilot_pres a b vpr init vss
 * PASS DEVICES
 * L = 0.5 um against the minimum: without the halo the pair is 6 times stronger when
-* slow and cold (21 against 130 GOhm at VSG = 0.19 V) and 3 times weaker when hot.
-XMa a p m m sg13_lv_pmos w=0.15u l=0.5u ng=1
-XMb b p m m sg13_lv_pmos w=0.15u l=0.5u ng=1
+* slow and cold for the same VSG and 3 times weaker when hot. W = 0.5 um then brings
+* the gate error of the pair's gate current under 10 mV at tt and fast_hot, with the
+* high-pass corner still well below 2.5 kHz when hot.
+XMa a p m m sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMb b p m m sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * middle node and gates carry half the swing
 * The couplers hold the shared n-well near the midpoint and the gates follow it, so
-* the I-V stays odd at 1 MHz and the swing is not rectified. XCb is 10% larger than
-* XCa because the well, the plates and the keeper pull m towards VSS; at 5 um the
-* cycle-averaged current is then near zero at tt and fast_hot.
+* the I-V stays odd at 1 MHz and the swing is not rectified. Without the n-well's
+* capacitance to the substrate, which neither the MOS model nor the extraction
+* gives, m swings 0.56 of the gate with XCb at 5.5 um, so XCa and XCb are equal.
 XCa m a cap_cmim w=5u l=5u
-XCb m b cap_cmim w=5.5u l=5.5u
+XCb m b cap_cmim w=5u l=5u
 XCp p m cap_cmim w=6u l=6u
 
 * gate bias, set during INIT and held by a keeper
