@@ -38,20 +38,20 @@ print pres_gohm
 alter Vb dc = 0
 
 * 1 MHz swing, read once the middle node and the device gates have settled
-* Their DC drifts for about 150 us at tt and fast_hot after the swing starts, because
-* the 5 um couplers hang on gigaohm devices, so the last 5 us of a 300 us record are
-* compared with 5 us taken 100 us earlier.
+* Their DC drifts for a few hundred us at tt and fast_hot after the swing starts,
+* because the 5 um couplers hang on gigaohm devices, so the last 5 us of a 600 us
+* record are compared with 5 us taken 100 us earlier.
 save i(Vb)
-tran 5n 300u 0 5n
+tran 5n 600u 0 5n
 
 * Means are taken from the integral over whole periods on the 5 ns grid, because
 * meas avg is off by one sample of the 17 nA capacitive current, about 17 pA.
 linearize i(Vb)
 let charge = integ(i(Vb))
-let imean = (charge[60000] - charge[59000]) / 5u
-let iearly = (charge[40000] - charge[39000]) / 5u
-let iplus = i(Vb)[59850]
-let iminus = i(Vb)[59950]
+let imean = (charge[120000] - charge[119000]) / 5u
+let iearly = (charge[100000] - charge[99000]) / 5u
+let iplus = i(Vb)[119850]
+let iminus = i(Vb)[119950]
 let ratio = abs(iplus / iminus)
 let both = vector(2)
 let both[0] = ratio
@@ -59,7 +59,7 @@ let both[1] = 1 / ratio
 let ratio_worst = vecmax(both)
 let shift = abs(imean) * $rdc * 1e9 * 1e3
 let drift = abs(imean - iearly) * $rdc * 1e9 * 1e3
-let grid = abs(time[60000] - 300u)
+let grid = abs(time[120000] - 600u)
 if grid > 1n
   echo "pseudo-resistor: the record is not on the 5 ns grid, so no figure is given"
 else
