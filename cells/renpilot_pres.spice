@@ -2,11 +2,11 @@
 .subckt renpilot_pres a b vpr init vss
 * PASS DEVICES
 * L = 0.5 um against the minimum: without the halo the pair is 6 times stronger when
-* slow and cold for the same VSG and 3 times weaker when hot. W = 0.5 um then brings
+* slow and cold for the same VSG and 3 times weaker when hot. W = 1 um then brings
 * the gate error of the pair's gate current under 10 mV at tt and fast_hot, with the
 * high-pass corner still well below 2.5 kHz when hot.
-XMa a p m m sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMb b p m m sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMa a p m m sg13_lv_pmos w=1u l=0.5u ng=1
+XMb b p m m sg13_lv_pmos w=1u l=0.5u ng=1
 
 * middle node and gates carry half the swing
 * The couplers hold the shared n-well near the midpoint and the gates follow it, so
