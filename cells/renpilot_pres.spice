@@ -27,7 +27,7 @@ XMr p init vpr vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * device gated at VG alone rectifies p's swing, and one gated at m rectifies it the
 * other way. In series, with the VG-gated device twice as wide, p moves by under
 * 3 mV at full scale.
-XMk1 p m k vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ; L = 0.3 um, 2 GOhm cold, 0.3 GOhm hot
+XMk1 p m k vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ; L = 0.3 um, about 2 GOhm cold and above 0.3 GOhm hot
 XMk2 k a vpr vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 
 .ends renpilot_pres

@@ -6,7 +6,7 @@ In renpilot_pres the pass devices' gates (node p) took their DC from VPR through
 
 The keeper is now two nMOS in series from p to VPR, one gated by m and one by VG (node a). Their VGS is VG - VPR, which is 0.19 V at slow_cold, 0.07 V at tt and -0.11 V at fast_hot, so the keeper is strong exactly when cold (about 2 GOhm, against 1 TOhm for gmin) and weak when hot (about 1 GOhm). A single device gated by VG rectifies p's 67 mV swing, because its source swaps to p on the low half. A device gated by m rectifies it the other way. With the VG-gated device twice as wide, a subthreshold model gives under 3 mV of shift of p at full scale and every corner.
 
-With p held at VPR, the minimum pass devices gave 147 GOhm at slow_cold, which would put the 0.2 pA gate current 30 mV off. The pass devices are therefore 0.5 um wide and 0.5 um long. Without the halo of the minimum length, a device is six times stronger when slow and cold for the same VSG and three times weaker when hot.
+With p held at VPR, the minimum pass devices gave 147 GOhm at slow_cold, which would put the 0.2 pA gate current 30 mV off. The pass devices are therefore 1 um wide and 0.5 um long. Without the halo of the minimum length, a device is six times stronger when slow and cold for the same VSG and three times weaker when hot. The width then brings the hot gate error under 10 mV (qfg gate_op_mv 11.3 mV at 0.5 um, 7.7 mV at 1 um) while the hot high-pass corner stays near 0.3 kHz.
 
 The couplers were balanced earlier against n-well, plate and keeper estimates that the drawn cell no longer carries. Without them m swung 0.56 of the gate with XCb at 5.5 um, and the baseline cell missed the current ratio at tt (1.82) and the shift at tt (9.8 mV) and fast_hot (12.3 mV). XCa and XCb are now equal. The n-well's own capacitance to the substrate is neither in the MOS model nor in the extraction, so the balance must be checked again once it is modelled.
 
@@ -18,6 +18,7 @@ The couplers were balanced earlier against n-well, plate and keeper estimates th
 | Back-to-back pMOS keeper 2 um / 0.5 um | Holds p to 5 mV with gmin = 1e-15, but gmin = 1e-12 still pulls p 35 mV below VPR |
 | Series nMOS keeper (m and VG gates), pass 0.15 um / 0.5 um | DC independent of gmin. pres_gohm 23.5 (1e-12) and 23.7 (1e-15) at slow_cold, but 9.2 at tt and 3.9 at fast_hot, and qfg gate_op_mv 11.6 at tt and 16.5 at fast_hot |
 | Pass devices 0.5 um / 0.5 um | pres_gohm 3.6 at slow_cold, 2.8 at tt, 2.4 at fast_hot; shift 13 mV at fast_hot with XCb at 5.5 um |
-| XCb equal to XCa | Shift 2.7 mV at tt and 1.2 mV at fast_hot, read from a 600 us record |
+| XCb equal to XCa | Shift 2.7 mV at tt, 1.2 mV at fast_hot and 4.5 mV at slow_cold, read from a 600 us record; qfg gate_op_mv 11.3 at fast_hot |
+| Pass devices 1 um / 0.5 um (kept) | pres_gohm 1.76, 1.54 and 1.46 at slow_cold, tt and fast_hot; qfg gate_op_mv 2.2 at tt and 7.7 at fast_hot |
 
 The pres deck now records 600 us, because the 300 us record still drifted by about as much as it read at tt and fast_hot.
