@@ -37,14 +37,14 @@ Xoff1 off1v1 off1in off1range 0 renpilot_c1bank
 Rrange2 high on2range 1k
 Von2out on2out 0 dc 0.6 ac 1
 Cp2on on2out 0 200f
-Xon2 on2out on2range 0 renpilot_c2bank
+Xon2 on2out on2range 0 0 renpilot_c2bank
 Ion2 0 xon2.sw 10u
 
 * C2 BANK, RANGE LOW
 Rrange20 low off2range 1k
 Voff2out off2out 0 dc 0.6 ac 1
 Cp2off off2out 0 200f
-Xoff2 off2out off2range 0 renpilot_c2bank
+Xoff2 off2out off2range 0 0 renpilot_c2bank
 
 * RANGE KICK
 * OTA1 output is modelled by 8 MOhm to VCM, its Gm/go of 100 at 12.6 uS.
