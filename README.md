@@ -102,20 +102,23 @@ printed to its log while its row stayed open, because the row binds the extracte
 | VOUT | output | bandpass output, VCM +- 0.2 V into 2 pF |
 | IBIAS | input | 2 uA into the pin |
 | RANGE | input | 0: 1 MHz, 1: 250 kHz |
-| TRIM[2:0] | input | Gm about 0.77 x 1.078^k of nominal, chosen once per process at 27 C |
+| TRIM[2:0] | input | resistor ratio of the constant-gm loop, steps of 5 to 8% over 0.80 to 1.25 of nominal Gm, chosen once per process at 27 C |
 | INIT | input | high: every quasi-floating gate to VG |
 
-INIT must stay high from power-up until at least 20 us after the supply has settled,
-because the bias needs up to 14 us (startup row) and the gates take the VG present at
-release. It must be asserted again for about 10 us after every TRIM change, since VG
-follows the trim code while the released gates keep the old value for milliseconds (retrim
-bench). The control logic that will time INIT and READY is not built yet.
+INIT must stay high from power-up until 40 us after the supply has settled. The bias
+starts within 6 us of a 5 us or 1 ms ramp at every corner and crossing, and VG and VCM
+settle to 1 mV within 18.4 us at the worst crossing (ss, 1.08 V, 100 C), while the gates
+take the VG present at release. INIT must be asserted again for 40 us after every TRIM
+change, since VG follows the trim code while the released gates keep the old value for
+milliseconds (retrim bench). The control logic that will time INIT and READY is not built
+yet.
 
 ## Running it
 
 The project needs `signoff` (the sign-off command, installed on this machine), ngspice 45
 with the OSDI models of the IHP SG13G2 0.3.0 kit under `PDK_ROOT` (default /opt/pdk), and
-Python 3 with numpy and pytest. The last line of a sign-off run is its verdict: only
+Python 3 (the Makefile makes its own virtual environment with numpy and pytest under
+build/), Magic and KLayout's Python module ($PYTHON_EXE) for the layout. The last line of a sign-off run is its verdict: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -124,6 +127,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make pilot` | installs the Python packages, then runs the whole circuit at typical from a supply ramp with a 1 MHz pilot and a 125 kHz interferer, and prints gain, rejection and supply power |
 | `make test` | installs the Python packages, runs the measurement-code tests and `signoff run` on every configuration in `signoff/`; `.ci/run` installs the Debian packages it uses and then calls it |
 | `make corner BENCH=thd CORNER=slow_cold` | one bench at one corner while designing |
+| `make design BENCH=tune CORNER=tt` | the same on the schematic core |
+| `make layout` | draws renpilot_core into build/layout, runs Magic's DRC on it and our rule script (LU.b and wide-line spacing) |
+| `make aids` | the qfg, pres, ota and noise benches with a larger node shunt and a smaller gmin, and the figures that move |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make rectify` | a 2 ms record with 150 mVpp at f0 at fast_hot and slow_cold: the DC of V1, VOUTF and every gate |
 
 `.ci/run` took 7 min 34 s on 8 cores (signoff runs eight ngspice processes at once),
 of which `make test` took 452 s.
@@ -132,24 +140,28 @@ of which `make test` took 452 s.
 
 Every bench drives VIN through 1 kOhm, loads VOUT with 2 pF, drives RANGE, TRIM and INIT
 through 1 kOhm with logic highs from VDD, and feeds IBIAS from 2 uA with 20 MOhm beside it,
-both from VDD. Benches that depend on f0 first search the trim code at 27 C and 1.2 V on
-the corner's process without mismatch, minimising the worse error of the two ranges.
+both from VDD. INIT is held for 40 us after a 5 us supply ramp, twice the worst settling of
+VG and VCM to 1 mV. Benches that depend on f0 first search the trim code at 27 C and 1.2 V
+on the corner's process without mismatch, minimising the worse error of the two ranges.
 
-ngspice's own operating point fails at the slow process on the gigaohm gate nodes. Every
-bench that needs one therefore starts from the circuit's settled state after a supply ramp
-with INIT (tools/bench.py, tools/deckrun.py), and every node carries 1 TOhm to ground
-(rshunt) as a numerical aid. The design note doc/failures/operating-point.md gives the
-cause and the size of the error this adds.
+Every figure is read from a DC state (tools/bench.py). The circuit is first taken through
+the supply ramp with INIT. Where Newton, gmin or source stepping then reach the operating
+point, every analysis starts from it. Where they fail (slow and cold, on the gigaohm gate
+nodes), a 1 s DC record follows, and a bench whose record still moves by more than 0.1 mV
+over its last tenth fails. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids,
+and `make aids` lists the figures that move by more than 1% when either is changed
+(doc/failures/operating-point.md).
 
-tune and psr instantiate whatever renpilot_core the sign-off netlist holds and fail unless
-it is the extracted core, because their rows bind the extracted core. Until the core is
-drawn they print their schematic figures to their log and stay in `signoff/pending`.
+tune and psr fail unless the netlist holds the extracted renpilot_core, because their rows
+bind the extracted core. `make design BENCH=tune` runs them on the schematic core while
+designing.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file |
 | bench/ | plain ngspice decks and the command benches |
 | tools/ | measurement code (f0, Q, band limits, tones, THD, trim choice) and deck assembly |
-| tests/ | tests of the measurement code; tests/faults holds the planted start-up fault |
+| layout/ | the Magic Tcl script that draws renpilot_core, its DRC script, our rule script and the picture script |
+| tests/ | tests of the measurement code and the rule script; tests/cases makes the rule cases; tests/faults holds the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, device characterisation, design notes on each failure met |
