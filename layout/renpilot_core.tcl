@@ -3,28 +3,28 @@
 # w l for a cap_cmim, or w, total l and straight segments for an rppd. A device listed
 # in split is drawn as nf single-finger devices of w/nf.
 array set size {
-    tail      {pmos 8    3    2}
-    pair      {pmos 4    0.5  2}
-    couple    {cap  9    9}
-    shunt     {cap  14   14}
-    pass      {pmos 0.15 0.13 1}
-    coupler_a {cap  5    5}
-    coupler_b {cap  5.5  5.5}
-    gate_cap  {cap  6    6}
-    gate_sw   {nmos 0.15 0.13 1}
-    keeper    {pmos 0.15 0.13 1}
-    reset     {nmos 0.15 0.5  1}
-    mirror_n  {nmos 1.5  1.5  1}
-    casc_n    {nmos 2    1    2}
-    degen     {res  0.5  36   1}
-    casc_p    {pmos 8    1    2}
-    mirror_p  {pmos 2    1    1}
-    reference {pmos 6    3    2}
-    bias_p    {pmos 2    3    1}
-    bias_n    {nmos 1    1    1}
-    bias_res  {res  0.5  310  8}
-    bias_dp   {pmos 2    4    1}
-    bias_cap  {cap  5    5}
+    tail        {pmos 8    3    2}
+    pair        {pmos 4    0.5  2}
+    couple      {cap  9    9}
+    shunt       {cap  14   14}
+    pass        {pmos 1    0.5  1}
+    coupler     {cap  5    5}
+    gate_cap    {cap  6    6}
+    gate_sw     {nmos 0.15 0.13 1}
+    keeper_well {nmos 0.15 0.3  1}
+    keeper_bias {nmos 0.3  0.3  1}
+    reset       {nmos 0.15 0.5  1}
+    mirror_n    {nmos 1.5  1.5  1}
+    casc_n      {nmos 2    1    2}
+    degen       {res  0.5  36   1}
+    casc_p      {pmos 8    1    2}
+    mirror_p    {pmos 2    1    1}
+    reference   {pmos 6    3    2}
+    bias_p      {pmos 2    3    1}
+    bias_n      {nmos 1    1    1}
+    bias_res    {res  0.5  310  8}
+    bias_dp     {pmos 2    4    1}
+    bias_cap    {cap  5    5}
 }
 set split {tail pair reference}
 # Resistors are turned a quarter counterclockwise, so that they lie along the row.
@@ -32,7 +32,6 @@ set turned {degen bias_res}
 
 # DRAWING RULES
 set gap 2.0           ;# between neighbouring devices, NW.b1 between wells of two nets
-set pres_room 5.0     ;# beside each pseudo-resistor, for a DC path that may be added
 set stack_gap 0.6     ;# between the guard rings of stacked resistors
 set stack_shift 1.5   ;# keeps the stubs of a stacked resistor clear of those below
 set pitch 0.5         ;# track and trunk pitch
@@ -42,6 +41,9 @@ set foot_mos 0.6
 # The gate contacts are moved out from the default 0.22 um, so that every contact pad
 # can be grown to the Metal1 minimum area (M1.d) at w = 0.15 um.
 set poly_contact 0.36
+# At l = 0.3 um and w = 0.15 um the via on the top gate contact comes diagonally within
+# 0.135 um of the source and drain wires (M2.b), so that keeper's contacts go further out.
+array set poly_contact_of {keeper_well 0.46}
 set ports {vdd vss vcm v1 voutf vg vpr init icore}
 
 set root [file normalize [file dirname [info script]]/..]
@@ -67,12 +69,12 @@ proc qfg {o h d s in} {
     device ${o}${h}_cs    shunt    top $g bottom vss
     device ${o}${h}_ma    pass     d vg g $p s $m b $m
     device ${o}${h}_mb    pass     d $g g $p s $m b $m
-    device ${o}${h}_ca    coupler_a top $m bottom vg
-    device ${o}${h}_cb    coupler_b top $m bottom $g
+    device ${o}${h}_ca    coupler  top $m bottom vg
+    device ${o}${h}_cb    coupler  top $m bottom $g
     device ${o}${h}_cp    gate_cap top $p bottom $m
     device ${o}${h}_mr    gate_sw  d $p g init s vpr b vss
-    device ${o}${h}_mk1   keeper   d $p g $k s $k b $k
-    device ${o}${h}_mk2   keeper   d vpr g $k s $k b $k
+    device ${o}${h}_mk1   keeper_well d $p g $m s $k b vss
+    device ${o}${h}_mk2   keeper_bias d $k g vg s vpr b vss
     device ${o}${h}_mi    reset    d $g g init s vg b vss
 }
 
@@ -122,9 +124,7 @@ proc pair_row {o} {
 proc pres_row {o} {
     set row {}
     foreach h {x1 x2} {
-        foreach part {ma mb} {lappend row ${o}${h}_$part}
-        lappend row $::pres_room
-        foreach part {mk1 mk2 mr mi ca cb cp} {lappend row ${o}${h}_$part}
+        foreach part {ma mb mk1 mk2 mr mi ca cb cp} {lappend row ${o}${h}_$part}
     }
     return $row
 }
@@ -253,8 +253,12 @@ foreach row $rows {
             # The table's w is the total width, the generator's is the width of a finger.
             set w [expr {double($w) / $nf}]
             set fingers [expr {[lsearch $split $kind_of($name)] >= 0 ? 1 : $nf}]
+            set contact $poly_contact
+            if {[info exists poly_contact_of($kind_of($name))]} {
+                set contact $poly_contact_of($kind_of($name))
+            }
             magic::gencell sg13g2::sg13_lv_$type $inst w $w l $l nf $fingers guard 1 \
-                viagate 0 gate_to_polycont $poly_contact
+                viagate 0 gate_to_polycont $contact
         }
         select cell $inst
         set drawn_height($inst) [lindex [box size] 1]
@@ -496,8 +500,9 @@ foreach inst [array names origin] {
     lassign $origin($inst) x0 y0
     set r $row_of($inst)
     set tiny 0
-    if {$type_of($inst) ne "cap"} {
-        set tiny [expr {[lindex $size($kind_of($device_of($inst))) 1] < 0.3}]
+    if {$type_of($inst) in {pmos nmos}} {
+        lassign $size($kind_of($device_of($inst))) type w l nf
+        set tiny [expr {double($w) / $nf < 0.4}]
     }
     foreach terminal [terminals $inst] {
         lassign $terminal net side rx ry
