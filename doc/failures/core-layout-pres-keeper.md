@@ -4,7 +4,8 @@ The redesigned pseudo-resistor holds its gate node p with two nMOS in series to 
 0.15/0.3 um gated at m and 0.3/0.3 um gated at VG, each in its own substrate ring from
 the kit's generator. Its pass devices grew to 1/0.5 um. The keepers now take the room
 that was left beside each pseudo-resistor, and the core grew from 148.4 x 175.3 um to
-148.4 x 176.32 um, because the taller pass devices set the height of the row.
+148.4 x 176.32 um (26,166 um2), mostly because the keeper's gates at m and VG add a
+gate track over each pseudo-resistor row.
 
 The first build gave 40 Magic DRC errors at the keepers.
 
