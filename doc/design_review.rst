@@ -184,7 +184,8 @@ README results table.
        current, so the cold gate figure was set by the shunt.
      - major
      - The shunt is 1e15 Ohm. The figures that a simulator aid sets are listed by a run
-       with the shunt at 1e17 Ohm and another with gmin at 1e-15 S.
+       with the shunt at 1e17 Ohm and another with gmin at 1e-15 S. That run found the cold
+       gate DC set by gmin, which the keeper of F10 mends.
      - make aids, recorded in the README.
    * - F7
      - Output noise 419 uV rms at fast_hot against 400. The OTA's excess noise factor was
@@ -214,8 +215,11 @@ README results table.
        capacitance to substrate was not modelled, so the middle node carried too little of
        the swing and the gate shifted 25 mV at fast_hot.
      - major
-     - Larger couplers and a well-capacitance estimate in the schematic (renpilot_pres).
-     - pres bench, pres_shift_mv, goal at most 5 mV at every corner.
+     - Larger, equal couplers; pass devices of 1 um by 0.5 um; and a keeper of two nMOS in
+       series, gated by VG and by the middle node, that holds the gate node p against the
+       leakage when cold (renpilot_pres). The drawn core's wells come from extraction.
+     - pres bench, pres_shift_mv, goal at most 5 mV at every corner; qfg gate_op_mv; make
+       aids for the cold gate DC.
    * - F11
      - On a fresh Debian machine `pip install` into the system Python stops
        (externally-managed-environment).
