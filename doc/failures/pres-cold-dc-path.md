@@ -22,3 +22,7 @@ The couplers were balanced earlier against n-well, plate and keeper estimates th
 | Pass devices 1 um / 0.5 um (kept) | pres_gohm 1.76, 1.54 and 1.46 at slow_cold, tt and fast_hot; qfg gate_op_mv 2.2 at tt and 7.7 at fast_hot |
 
 The pres deck now records 600 us, because the 300 us record still drifted by about as much as it read at tt and fast_hot.
+
+## Open
+
+At slow_cold the whole-circuit qfg bench gives no figure. Newton, gmin and source stepping fail on the DC circuit, and the 1 s DC record then stops at its first point with "timestep too small" (trouble with node ibias, every node NaN). Before these changes the same bench stopped one step earlier, in the transient operating point. The pres bench's DC state at slow_cold is found by Newton and is the same with gmin at 1e-12 and 1e-15 (p within 0.02 mV of VPR, m within 0.02 mV of VG), but the gate error of the whole circuit at slow_cold is not shown yet.
