@@ -20,7 +20,7 @@ def test_circuits_ramp_the_supply_and_hold_init_low_at_dc():
     _, body = deckrun.body_of_text(DECK)
     ramp, steady = deckrun.circuits(body)
     assert "Vdd vdd 0 pwl(0 0 5e-06 {vdd})" in ramp
-    assert "Vinit initd 0 pwl(0 0 5e-06 {vdd} 2.5e-05 {vdd} 2.5001e-05 0)" in ramp
+    assert "Vinit initd 0 pwl(0 0 5e-06 {vdd} 4.5e-05 {vdd} 4.5001e-05 0)" in ramp
     assert "Vinit initd 0 0\n" in steady
     assert "Vdd vdd 0 {vdd}" in steady
     assert "Vd inpd inp dc 0 ac 1\n" in steady and "sin(0 0.15 1meg)" in ramp

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,10 +10,6 @@ import pytest
 DECK = Path(__file__).resolve().parents[1] / "bench" / "ota.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not (KIT / "osdi").is_dir(),
-                                reason="ngspice or the kit's models are not installed")
-
 
 def reading():
     """The deck's own lines from the mirror VDS to the end of its control section."""

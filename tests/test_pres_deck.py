@@ -1,16 +1,12 @@
 """The pres deck's reading of the cycle-averaged current, run on sources with a known answer."""
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 DECK = Path(__file__).resolve().parents[1] / "bench" / "pres.sp"
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 
 def reading():
     """The deck's own lines from the 1 MHz record to the end of its control section."""
@@ -62,15 +58,15 @@ def test_ratio_is_the_worse_peak_in_both_orders(tmp_path):
 
 
 def test_drifting_current_gives_no_figure(tmp_path):
-    figures = run(tmp_path, "pwl(0 0 300u 20p)")
+    figures = run(tmp_path, "pwl(0 0 500u 0 600u 20p)")
     assert "pres_shift_mv" not in figures
 
 
 def test_short_record_gives_no_figure(tmp_path):
-    block = reading().replace("tran 5n 300u 0 5n", "tran 5n 200u 0 5n")
+    block = reading().replace("tran 5n 600u 0 5n", "tran 5n 400u 0 5n")
     assert "pres_shift_mv" not in run(tmp_path, "dc 5p", block=block)
 
 
 def test_other_grid_gives_no_figure(tmp_path):
-    block = reading().replace("tran 5n 300u 0 5n", "tran 4n 300u 0 4n")
+    block = reading().replace("tran 5n 600u 0 5n", "tran 4n 600u 0 4n")
     assert "pres_shift_mv" not in run(tmp_path, "dc 5p", block=block)
