@@ -39,7 +39,7 @@ design: setup
 
 # rectification of the gate swing: 2 ms with 150 mVpp at f0, too long for CI
 rectify: setup
-	signoff sim signoff/renpilotfilter.toml rectify --corner fast_hot,slow_cold --samples 0 --out build/rectify
+	signoff sim signoff/renpilotfilter.toml rectify --corner fast_hot,slow_cold --samples 0 -j 2 --out build/rectify
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 CROSS_BENCHES ?= startup bias ota pres qfg buffer switch

@@ -93,6 +93,30 @@ printed to its log while its row stayed open, because the row binds the extracte
 | Largest VDD-to-output gain, 250 kHz range | at most -25 dB (extracted core) | -40.2 dB | -39.3 dB | -40.0 dB | schematic, log |
 | VDD-to-output gain at 1 MHz (stretch) | at most -35 dB | -37.7 dB | -39.7 dB | -38.1 dB | schematic, log |
 
+## Crossings
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, on the
+schematic, outside CI (`signoff sim bench/crossings.toml startup bias ota pres qfg switch
+--corner CORNER [--at ...] --schematic`, as `make crossings` does). The buffer bench ran in a run
+of its own at commit 337e21b, before the pseudo-resistor keeper was added; the other benches at 3008692. ss at 1.08 V and -20 C is the slow_cold corner itself. A figure in bold misses
+its limit or goal; each miss is listed in `signoff/pending`.
+
+| Figure (limit or goal) | ss, 1.08 V, 100 C | ff, 1.08 V, 100 C | ss, res and cap bcs, 27 C | ff, res and cap wcs, 27 C |
+|---|---|---|---|---|
+| Bias settling after a 5 us ramp, codes 0 and 7 (20 us) | 4.26 us | 0 us | 4.02 us | 2.80 us |
+| VG / VCM settling to 1 mV | 12.6 / 18.4 us | 4.5 / 8.5 us | 7.8 / 11.7 us | 10.5 / 16.3 us |
+| VDD to VCM, 10 kHz to 2 MHz (-40 dB) | **-35.3 dB** | **-37.1 dB** | -40.8 dB | -41.5 dB |
+| OTA least cascode margin at the V1 peak (0 mV) | **-69 mV** | **-37 mV** | 67 mV | 35 mV |
+| OTA non-dominant pole (40 MHz) | **38.2 MHz** | 42.4 MHz | **38.0 MHz** | 46.6 MHz |
+| OTA output HD3 estimate (-43 dBc) | -43.0 dBc | -43.7 dBc | **-39.5 dBc** | **-41.5 dBc** |
+| Pseudo-resistor current ratio (1.5) | 1.06 | 1.03 | 1.05 | 1.19 |
+| Cycle-averaged gate shift (5 mV) | 2.0 mV | 1.2 mV | 3.4 mV | **8.0 mV** |
+| Gate error at the operating point (10 mV) | 0.59 mV | 6.0 mV | 0.21 mV | **20.8 mV** |
+| Highest QFG corner (2.5 kHz) | 0.34 kHz | 0.41 kHz | 1.10 kHz | 0.08 kHz |
+| Largest junction forward bias (200 mV) | 56 mV | 78 mV | 106 mV | 10 mV |
+| C1 switch Ron (5 kOhm) | 1.41 kOhm | 0.63 kOhm | 0.51 kOhm | 0.28 kOhm |
+| Buffer phase margin (50 deg) | 66.2 deg | 61.6 deg | 63.0 deg | 67.4 deg |
+
 ## Ports
 
 | Port | Direction | Function |
