@@ -2,17 +2,17 @@
 .subckt renpilot_c2bank voutf range init vss
 * FIXED PART
 * Bottom plates (minus, Metal5) sit on vss.
-XCf1 voutf vss cap_cmim w=20.09u l=20.09u ; Cu = 0.605 pF for the OTA Gm of 16.5 uS
+XCf1 voutf vss cap_cmim w=20.09u l=20.09u             $ Cu = 0.605 pF for the OTA Gm of 16.5 uS
 XCf2 voutf vss cap_cmim w=20.09u l=20.09u
 XCf3 voutf vss cap_cmim w=20.09u l=20.09u
 XCf4 voutf vss cap_cmim w=20.09u l=20.09u
 XCf5 voutf vss cap_cmim w=20.09u l=20.09u
 XCf6 voutf vss cap_cmim w=20.09u l=20.09u
-XCq voutf vss cap_cmim w=18.89u l=18.89u   $ 0.535 pF: 8 Cu less 0.675 pF, for Q of the 1 MHz range
+XCq voutf vss cap_cmim w=18.89u l=18.89u              $ fixed part 8 Cu less 0.675 pF, for Q
 
 * SWITCHED PART
 * Bottom plates face sw, which the switch grounds in the 250 kHz range.
-XCs1 voutf sw cap_cmim w=20.09u l=20.09u
+XCs1 voutf sw cap_cmim w=20.09u l=20.09u              $ one Cu, as the 23 below
 XCs2 voutf sw cap_cmim w=20.09u l=20.09u
 XCs3 voutf sw cap_cmim w=20.09u l=20.09u
 XCs4 voutf sw cap_cmim w=20.09u l=20.09u
@@ -39,22 +39,22 @@ XCs24 voutf sw cap_cmim w=20.09u l=20.09u
 * Fraction covers 3 Cp2 plus four times the floating plate load on voutf
 * in the 1 MHz range. Raised from 37.39 um by the range ratio of the extracted core, and
 * by the 0.675 pF taken from the fixed part.
-XCfr voutf sw cap_cmim w=47.55u l=47.55u
+XCfr voutf sw cap_cmim w=47.55u l=47.55u              $ fraction that keeps the range ratio at 4
 
 * RANGE SWITCH
 * Ron near 200 Ohm keeps Ron C2 at a few ns against 318 ns at 250 kHz. Minimum
 * L and small W keep the hot off leakage, which loads voutf in the 1 MHz range, low.
-XMs sw range vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMs sw range vss vss sg13_lv_nmos w=4u l=0.13u ng=2   $ minimum L, Ron near 200 Ohm
 
 * OPEN NODE RESET
 * In the 1 MHz range only leakage sets sw, which took it from 0.3 V towards VSS by 20 mV
 * every 100 ms when cold. INIT grounds it, so it starts where the leakage holds it.
-XMr sw init vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ small, its junction adds to sw only
+XMr sw init vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ small, its junction adds to sw only
 
 * PARASITIC ESTIMATES
 * Scaled by the kit's cap_cpara like extracted parasitics.
-Cbs sw vss {334e-15*cap_cpara} ; switched bottom plates, 2%
-Cwo voutf vss {10e-15*cap_cpara} ; wires
+Cbs sw vss {334e-15*cap_cpara}                        $ switched bottom plates, 2%
+Cwo voutf vss {10e-15*cap_cpara}                      $ wires, 10 fF on the nets leaving the block
 Cwr range vss {10e-15*cap_cpara}
-Cwsw sw vss {2e-15*cap_cpara}
+Cwsw sw vss {2e-15*cap_cpara}                         $ local net
 .ends renpilot_c2bank

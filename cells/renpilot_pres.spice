@@ -5,29 +5,30 @@
 * slow and cold for the same VSG and 3 times weaker when hot. W = 1 um then brings
 * the gate error of the pair's gate current under 10 mV at tt and fast_hot, with the
 * high-pass corner still well below 2.5 kHz when hot.
-XMa a p m m sg13_lv_pmos w=1u l=0.5u ng=1
-XMb b p m m sg13_lv_pmos w=1u l=0.5u ng=1
+XMa a p m m sg13_lv_pmos w=1u l=0.5u ng=1             $ L avoids the halo, W for the hot gate error
+XMb b p m m sg13_lv_pmos w=1u l=0.5u ng=1             $ matches XMa, so the I-V stays odd
 
-* middle node and gates carry half the swing
+* HALF-SWING COUPLERS
 * The couplers hold the shared n-well near the midpoint and the gates follow it, so
 * the I-V stays odd at 1 MHz and the swing is not rectified. Without the n-well's
 * capacitance to the substrate, which neither the MOS model nor the extraction
 * gives, m swings 0.56 of the gate with XCb at 5.5 um, so XCa and XCb are equal.
-XCa m a cap_cmim w=5u l=5u
-XCb m b cap_cmim w=5u l=5u
-XCp p m cap_cmim w=6u l=6u
+XCa m a cap_cmim w=5u l=5u                            $ equal to XCb, m at the midpoint
+XCb m b cap_cmim w=5u l=5u                            $ equal to XCa
+XCp p m cap_cmim w=6u l=6u                            $ holds p against the switch release charge
 
-* gate bias, set during INIT and held by a keeper
+* GATE BIAS AND KEEPER
+* The gate bias is set during INIT and held by a keeper.
 * Minimum switch on four times the coupling cap: a longer one put 3 fC on p at
 * release, which pulled the n-well below the ends and forward-biased them.
-XMr p init vpr vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMr p init vpr vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum, for little charge at release
 * The keeper is two nMOS in series from p to VPR. Their VGS is VG - VPR, about
 * 0.19 V when slow and cold and below zero when hot, so p is held well above the
 * junction leakage and gmin when cold without loading it at 1 MHz when hot. A
 * device gated at VG alone rectifies p's swing, and one gated at m rectifies it the
 * other way. In series, with the VG-gated device twice as wide, p moves by under
 * 3 mV at full scale.
-XMk1 p m k vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ; L = 0.3 um, about 2 GOhm cold and above 0.3 GOhm hot
-XMk2 k a vpr vss sg13_lv_nmos w=0.3u l=0.3u ng=1
+XMk1 p m k vss sg13_lv_nmos w=0.15u l=0.3u ng=1       $ L = 0.3 um, about 2 GOhm cold and above 0.3 GOhm hot
+XMk2 k a vpr vss sg13_lv_nmos w=0.3u l=0.3u ng=1      $ VG-gated, twice as wide as XMk1
 
 .ends renpilot_pres
