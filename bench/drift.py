@@ -10,7 +10,6 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 import temperature  # noqa: E402
 
-EXTRACTED = "renpilot_core.ext"
 TEMPS = {"cold": -20, "typical": 27, "hot": 100}
 
 
@@ -32,7 +31,7 @@ def main():
     try:
         env = spice.environment()
         folder = Path(env["SIGNOFF_DIR"])
-        extracted = EXTRACTED in Path(env["SIGNOFF_NETLIST"]).read_text()
+        extracted = spice.extracted_core(Path(env["SIGNOFF_NETLIST"]).read_text())
 
         code, _, _, _, _ = bench.trim_search(env, folder / "search")
         f0 = {name: centre(env, folder / name, code, temp) for name, temp in TEMPS.items()}

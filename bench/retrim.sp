@@ -1,6 +1,4 @@
 * trim load after INIT: quasi-floating gates against the new VG
-.option method=gear reltol=1e-4
-.include $ROOT/cells/renpilot_analog.spice
 
 * SUPPLY RAMP AND REFERENCE
 Vdd vdd 0 pwl(0 0 5u {vdd})

@@ -26,19 +26,21 @@ XMcqn ncq vn vss vss sg13_lv_nmos w=1u l=8u              $ one unit
 
 * LOOP RESISTORS AND TRIM
 * R1 (vdd to vs1) and R2 (vs1 to vr) in the ratio (1 - k) / 2.125 to k, trimmed
-* together. A set bit shorts one segment of each, so the code raises Gm in steps
-* near 7%. The six segment switches are equal.
-XR1 vdd r1a vss rppd w=1u l=122.6u b=0                   $ fixed part, all that is left at code 7
-XR1a r1a r1b vss rppd w=1u l=12.6u b=0                   $ bit 0, length fitted to the measured f0 law
-XR1b r1b r1c vss rppd w=1u l=23.2u b=0                   $ bit 1, fitted as XR1a
-XR1c r1c vs1 vss rppd w=1u l=44.4u b=0                   $ bit 2, fitted as XR1a
-XMs1a r1a t0b r1b vdd sg13_lv_pmos w=4u l=0.13u ng=2     $ on, about 1.5% of the string each
+* together. A set bit shorts one segment of each, so the code raises Gm. The
+* segments are binary in length, so the steps grow from 5% to 11% up the code.
+* Typical process lands at code 4, and code 7 still reaches slow_cold.
+* The six segment switches are equal.
+XR1 vdd r1a vss rppd w=1u l=92.8u b=0                    $ fixed part, all that is left at code 7
+XR1a r1a r1b vss rppd w=1u l=15.4u b=0                   $ bit 0, length fitted to the measured f0 law
+XR1b r1b r1c vss rppd w=1u l=30.7u b=0                   $ bit 1, fitted as XR1a
+XR1c r1c vs1 vss rppd w=1u l=61.4u b=0                   $ bit 2, fitted as XR1a
+XMs1a r1a t0b r1b vdd sg13_lv_pmos w=4u l=0.13u ng=2     $ on, small against the shortest segment
 XMs1b r1b t1b r1c vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMs1c r1c t2b vs1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XR2 vs1 r2a vss rppd w=1u l=106.4u b=0                   $ XR1 scaled to the tap ratio k
-XR2a r2a r2b vss rppd w=1u l=10.9u b=0                   $ XR1a scaled alike, so k holds at every code
-XR2b r2b r2c vss rppd w=1u l=20.1u b=0                   $ XR1b scaled alike
-XR2c r2c vr vss rppd w=1u l=38.5u b=0                    $ XR1c scaled alike
+XR2 vs1 r2a vss rppd w=1u l=80.5u b=0                    $ XR1 scaled to the tap ratio k
+XR2a r2a r2b vss rppd w=1u l=13.4u b=0                   $ XR1a scaled alike, so k holds at every code
+XR2b r2b r2c vss rppd w=1u l=26.6u b=0                   $ XR1b scaled alike
+XR2c r2c vr vss rppd w=1u l=53.3u b=0                    $ XR1c scaled alike
 XMs2a r2a t0b r2b vdd sg13_lv_pmos w=4u l=0.13u ng=2     $ as XMs1a
 XMs2b r2b t1b r2c vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMs2c r2c t2b vr vdd sg13_lv_pmos w=4u l=0.13u ng=2

@@ -40,7 +40,7 @@ First review
        sized for the hot corner is near 4e13 Ohm, so the gate rises about 0.3 V.
      - serious
      - Gate current and pseudo-resistor I-V characterised at every corner before sizing
-       (doc/device_characterisation.md). Small gate area, and VPR from a replica in the
+       (note "Pair gate current and pseudo-resistor I-V"). Small gate area, and VPR from a replica in the
        bias so the pseudo-resistor current is set by a current, not a fixed voltage.
      - devices deck; qfg bench, gate_op_mv, goal at most 10 mV (44 mV at slow_cold,
        listed); rows qfg_corner and junction_forward_bias, both met.

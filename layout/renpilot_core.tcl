@@ -364,18 +364,31 @@ proc terminals {inst} {
 # Channel 2r lies under row r and takes its drains, sources, bulks and plates; channel
 # 2r+1 lies over it and takes its gates. Every quasi-floating gate track has a VSS track
 # on each side, to keep it away from drain and bias lines.
+# Nets that follow VDD (the pMOS mirror gates and drains, their cascode bias and the
+# tail reference) lie beyond a VDD track, away from the nets that follow VSS. A VDD
+# follower beside a VSS-referred track drew a supply current into the mirror diodes
+# that reached V1 (design note "Supply coupling through the drawn core's routing").
+proc follows_vdd {net} {
+    return [expr {$net in {icore vbcp} || [string match *_d7 $net] ||
+                  [string match *_n7 $net] || [string match *_n8 $net]}]
+}
+
 proc track_order {used} {
     set gates [lsort [lsearch -all -inline $used *_g]]
     set rest [lsort [lsearch -all -inline -not $used *_g]]
-    if {$gates eq ""} {
-        if {[lsearch $rest vss] >= 0} {
-            set rest [concat vss [lsearch -all -inline -not $rest vss]]
-        }
-        return $rest
+    set low {}
+    set high {}
+    foreach net $rest {
+        if {$net in {vss vdd}} continue
+        if {[follows_vdd $net]} {lappend high $net} else {lappend low $net}
     }
-    set order {vss}
+    if {$high ne "" || [lsearch $rest vdd] >= 0} {
+        set high [concat vdd $high]
+    }
+    set order {}
+    if {[lsearch $rest vss] >= 0 || $gates ne ""} {lappend order vss}
     foreach gate $gates {lappend order $gate vss}
-    return [concat $order [lsearch -all -inline -not $rest vss]]
+    return [concat $order $low $high]
 }
 
 set row_index 0

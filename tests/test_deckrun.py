@@ -36,3 +36,17 @@ def test_flat_probes_rename_core_nets_once_extracted():
     assert deckrun.flat_probes(line, False) == line
     core = deckrun.flat_probes("v(xdut.xota1.x1.g) v(vg)", True, "xdut")
     assert core == "v(xdut.xota1_x1_g) v(vg)"
+
+
+def test_flat_probes_of_two_cores_and_a_deck_from_power_up():
+    deck = "* two circuits\nVdd vdd 0 pwl(0 0 5u {vdd})\n.control\ntran 1n 1u\nwrdata a.txt v(xdut1.xcore.xota1.x1.g) v(xdut2.xcore.xota2.x2.g)\n.endc\n"
+    _, body = deckrun.body_of_text(deck, ramp=False)
+    for core in ("xdut1.xcore", "xdut2.xcore"):
+        body = deckrun.flat_probes(body, True, core)
+    assert "v(xdut1.xcore.xota1_x1_g) v(xdut2.xcore.xota2_x2_g)" in body
+    try:
+        deckrun.body_of_text(deck)
+    except deckrun.spice.SpiceError as error:
+        assert "to ramp" in str(error)
+    else:
+        raise AssertionError("a deck without a DC supply must need --from-power-up")

@@ -6,6 +6,7 @@ is therefore first taken from a supply ramp with INIT to a DC state (bench.settl
 and the deck then runs as written with that state as its .nodeset. The deck must feed the
 circuit from a source `Vdd vdd 0 {vdd}` (an AC value may follow); where it has an INIT
 driver `Vinit NODE 0 ...`, INIT is held during the ramp and low in the DC state.
+A deck that is its own record from power-up runs as written with --from-power-up.
 """
 
 import argparse
@@ -27,18 +28,18 @@ WAVE = re.compile(r"^([VI]\S*\s+\S+\s+\S+\s.*?)\s+(sin|pulse|pwl|exp|sffm|am)\s*
 CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/\S+\s*$", re.MULTILINE | re.IGNORECASE)
 
 
-def body_of(path):
-    return body_of_text(Path(path).read_text(), path)
+def body_of(path, ramp=True):
+    return body_of_text(Path(path).read_text(), path, ramp)
 
 
-def body_of_text(text, path="deck"):
+def body_of_text(text, path="deck", ramp=True):
     lines = text.splitlines()
     if not lines or lines[0].startswith("."):
         raise spice.SpiceError(f"{path}: a deck starts with its title line")
     body = "\n".join(lines[1:])
     body = CELL_INCLUDE.sub("", body)
     body = re.sub(r"^\.end\s*$", "", body, flags=re.MULTILINE | re.IGNORECASE)
-    if not SUPPLY.search(body):
+    if ramp and not SUPPLY.search(body):
         raise spice.SpiceError(f"{path}: no source 'Vdd vdd 0 {{vdd}}' to ramp")
     if len(CONTROL.findall(body)) != 1:
         raise spice.SpiceError(f"{path}: expected one .control section")
@@ -74,21 +75,27 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--post", help="script that reads the tables the deck wrote")
-    parser.add_argument("--core", default="xdut.xcore", help="instance path of renpilot_core in the deck")
+    parser.add_argument("--core", action="append",
+                        help="instance path of renpilot_core in the deck (default xdut.xcore)")
+    parser.add_argument("--from-power-up", action="store_true",
+                        help="the deck records from its own supply ramp: no DC start")
     parser.add_argument("--include", action="append", default=[],
                         help="a cell of cells/ that the configuration does not list, by name")
     args = parser.parse_args()
     try:
         env = spice.environment()
         folder = Path(env["SIGNOFF_DIR"])
-        title, body = body_of(args.deck)
+        title, body = body_of(args.deck, ramp=not args.from_power_up)
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-        if re.search(rf"\b{re.escape(args.core)}\.", body):
-            body = flat_probes(body, spice.extracted_core(netlist), args.core)
+        for core in args.core or ["xdut.xcore"]:
+            if re.search(rf"\b{re.escape(core)}\.", body):
+                body = flat_probes(body, spice.extracted_core(netlist), core)
         body = "".join(f".include {spice.ROOT / 'cells' / (name + '.spice')}\n" for name in args.include) + body
-        ramp, steady = circuits(body)
-        start = bench.settled_state(env, folder / "settle", ramp, steady, title)
-        figures = spice.run("run", spice.deck(title, from_state(body, start), env), folder)
+        if not args.from_power_up:
+            ramp, steady = circuits(body)
+            start = bench.settled_state(env, folder / "settle", ramp, steady, title)
+            body = from_state(body, start)
+        figures = spice.run("run", spice.deck(title, body, env), folder)
     except (spice.SpiceError, OSError) as error:
         spice.fail(str(error))
     for name, value in figures.items():

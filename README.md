@@ -174,7 +174,7 @@ point, every analysis starts from it. Where they fail (slow and cold, on the gig
 nodes), a 1 s DC record follows, and a bench whose record still moves by more than 0.1 mV
 over its last tenth fails. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids,
 and `make aids` lists the figures that move by more than 1% when either is changed
-(doc/failures/operating-point.md).
+(design note "Operating point at the slow corner").
 
 tune and psr fail unless the netlist holds the extracted renpilot_core, because their rows
 bind the extracted core. `make design BENCH=tune` runs them on the schematic core while

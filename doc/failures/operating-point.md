@@ -27,4 +27,4 @@ chooses the code; every figure is read from a settled state.
 The record costs about 2 minutes for the whole circuit at slow_cold, against seconds where
 Newton converges. Where a pseudo-resistor is near 1e12 Ohm cold, gmin (1e-12 S across the
 junctions) sets the gate DC in that record, so `make aids` is the check that tells a design
-figure from a simulator's (doc/failures/slow-cold-gate-dc.md).
+figure from a simulator's (note "Gate DC at slow_cold set by gmin").
