@@ -96,16 +96,18 @@ printed to its log while its row stayed open, because the row binds the extracte
 ## Crossings
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, on the
-schematic, outside CI (`signoff sim bench/crossings.toml startup bias ota pres qfg switch
---corner CORNER [--at ...] --schematic`, as `make crossings` does). The buffer bench ran in a run
-of its own at commit 337e21b, before the pseudo-resistor keeper was added; the other benches at 3008692. ss at 1.08 V and -20 C is the slow_cold corner itself. A figure in bold misses
-its limit or goal; each miss is listed in `signoff/pending`.
+schematic, outside CI (`make crossings`, which runs `signoff sim bench/crossings.toml BENCHES
+--corner CORNER [--at ...] --samples 0`). The ota, pres, qfg and switch benches ran at commit
+3008692 and the buffer bench at 337e21b, before the pseudo-resistor keeper was added. The
+startup and bias benches ran again at commit 4f6d844, after the trim string was re-centred.
+ss at 1.08 V and -20 C is the slow_cold corner itself. A figure in bold misses its limit or
+goal, and each miss is listed in `signoff/pending`.
 
 | Figure (limit or goal) | ss, 1.08 V, 100 C | ff, 1.08 V, 100 C | ss, res and cap bcs, 27 C | ff, res and cap wcs, 27 C |
 |---|---|---|---|---|
-| Bias settling after a 5 us ramp, codes 0 and 7 (20 us) | 4.26 us | 0 us | 4.02 us | 2.80 us |
-| VG / VCM settling to 1 mV | 12.6 / 18.4 us | 4.5 / 8.5 us | 7.8 / 11.7 us | 10.5 / 16.3 us |
-| VDD to VCM, 10 kHz to 2 MHz (-40 dB) | **-35.3 dB** | **-37.1 dB** | -40.8 dB | -41.5 dB |
+| Bias settling after a 5 us ramp, codes 0 and 7 (20 us) | 4.26 us | 0 us | 4.00 us | 2.78 us |
+| VG / VCM settling to 1 mV (20 us) | 12.6 / 18.4 us | 4.5 / 8.6 us | 7.8 / 11.7 us | 10.5 / 16.3 us |
+| VDD to VCM, 10 kHz to 2 MHz (-40 dB) | **-33.3 dB** | **-36.0 dB** | -40.7 dB | -41.0 dB |
 | OTA least cascode margin at the V1 peak (0 mV) | **-69 mV** | **-37 mV** | 67 mV | 35 mV |
 | OTA non-dominant pole (40 MHz) | **38.2 MHz** | 42.4 MHz | **38.0 MHz** | 46.6 MHz |
 | OTA output HD3 estimate (-43 dBc) | -43.0 dBc | -43.7 dBc | **-39.5 dBc** | **-41.5 dBc** |
@@ -116,6 +118,25 @@ its limit or goal; each miss is listed in `signoff/pending`.
 | Largest junction forward bias (200 mV) | 56 mV | 78 mV | 106 mV | 10 mV |
 | C1 switch Ron (5 kOhm) | 1.41 kOhm | 0.63 kOhm | 0.51 kOhm | 0.28 kOhm |
 | Buffer phase margin (50 deg) | 66.2 deg | 61.6 deg | 63.0 deg | 67.4 deg |
+
+## Rectification record
+
+`make rectify` drives 150 mVpp at f0 into the 1 MHz range for 2 ms from the settled state and
+logs the period mean of V1, VOUTF and every quasi-floating gate against its value at the start.
+It ran at commit 019250a on the extracted core, before the trim string was re-centred (codes
+2 and 7 then), outside CI.
+
+| Figure | fast_hot | slow_cold |
+|---|---|---|
+| Trim code, f0 | 2, 1043 kHz | 7, 862 kHz |
+| DC shift of V1 after 2 ms | 20.5 mV | 23.6 mV |
+| DC shift of VOUTF after 2 ms | 12.7 mV | 12.7 mV |
+| Largest DC shift of a gate against VG after 2 ms | 2.20 mV | 2.28 mV |
+
+The gates stay within 2.3 mV of VG at both corners, under the 5 mV goal of the cycle-averaged
+shift. V1 and VOUTF still creep at the end of the record, by 0.16 to 0.33 mV (V1) and 0.04 to 0.08 mV
+(VOUTF) per 100 us, so their final shift is larger than the table shows. The record does not
+reach the gates' cold time constant (about 38 ms), and a longer record was not run.
 
 ## Ports
 
