@@ -5,7 +5,7 @@ tone of an optical transceiver's monitor-photodiode signal. It is a second-order
 bandpass at 1 MHz or 250 kHz (RANGE), with Q = 2, built from two bulk-driven
 quasi-floating-gate (BDQFG) transconductors, switched cap_cmim banks and a unity-gain
 buffer that drives a 2 pF ADC input. It runs from one supply of 1.08 to 1.32 V over
--20 to 100 C and takes about 72 uW at typical.
+-20 to 100 C and takes about 83 uW at typical (extracted core, sign-off run of the Results).
 
 Every block is a hand-written schematic. The filter core (renpilot_core: both
 transconductors with their quasi-floating gates and the bias mirror) is also drawn in Magic
@@ -51,47 +51,74 @@ follow half the gate swing, so the swing is not rectified.
 
 ## Results
 
-Schematic figures from `.ci/run` (`signoff run signoff/renpilotfilter.toml`) on a clean clone
-at commit 91eb302.
-The three corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, res/cap wcs) and
-fast_hot (ff, 1.32 V, 100 C, res/cap bcs). "schematic, log" marks a figure that the bench
-printed to its log while its row stayed open, because the row binds the extracted core.
+Two runs of commit 4f6d844 give the figures. The sign-off run (`signoff run
+signoff/renpilotfilter.toml`) simulates the extracted renpilot_core in every whole-circuit
+bench. The design run (`RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml
+tune psr noise thd pilot qfg --corner tt,slow_cold,fast_hot --samples 0 --schematic`, as
+`make design` does for one bench) simulates the schematic core. In the first table each cell
+gives the schematic figure, then the extracted one. The other blocks are simulated from their
+schematics in both runs. The three corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
+-20 C, res and cap wcs) and fast_hot (ff, 1.32 V, 100 C, res and cap bcs). A figure in bold
+misses its limit or goal. `signoff/pending` lists every miss of the sign-off run, and a miss of
+the design run alone is not a sign-off figure.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 370 uV rms | 338 uV rms | 419 uV rms | schematic, signoff |
-| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc | -40.8 dBc | -39.7 dBc | -40.9 dBc | schematic, signoff |
-| Buffer phase margin into 2 pF | at least 50 deg | 66.3 deg | 69.8 deg | 61 deg | schematic, signoff |
-| Supply power, IBIAS counted | at most 90 uW (typical) | 66.4 uW | - | - | schematic, signoff |
-| Highest QFG high-pass corner | at most 2.5 kHz | 0.14 kHz | 0.0042 kHz | 0.342 kHz | schematic, signoff |
-| Largest bulk-source forward bias | at most 200 mV | 54.8 mV | 33.9 mV | 79.7 mV | schematic, signoff |
-| Bias settling after a 5 us ramp | at most 20 us | 9.99 us | 14.2 us | 8.11 us | schematic, signoff |
-| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.64 dB | -3.51 dB | -2.18 dB | schematic, signoff |
-| 125 kHz interferer against the pilot | at most -18 dB | -23.4 dB | -20.3 dB | -24.3 dB | schematic, signoff |
-| Gain at 250 kHz after a RANGE change | -3 to 1 dB (typical) | -0.514 dB | - | - | schematic, signoff |
-| Gate error at INIT release (R1) | at most 5 mV | 0.227 mV | 1.55 mV | 0.478 mV | schematic, signoff |
-| Pseudo-resistor current ratio, 134 mV at 1 MHz (R2) | at most 1.5 | 1.2 | 1.37 | 1.16 | schematic, signoff |
-| Cycle-averaged gate shift at full scale | at most 5 mV | 4.92 mV | 1.88 mV | 25.1 mV | schematic, signoff |
-| Gate error at the operating point (R3) | at most 10 mV | 0.2 mV | 44 mV | 2.82 mV | schematic, signoff |
-| Pair-half gate current (R3) | (characterisation) | 1.47 pA | 0.201 pA | 4.74 pA | schematic, signoff |
-| C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm | 0.365 kOhm | 3.83 kOhm | 0.231 kOhm | schematic, signoff |
-| VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB | -42.2 dB | -43.2 dB | -41.5 dB | schematic, signoff |
-| Output HD3 estimate from the OTA (R8) | -43 dBc budget | -41.2 dBc | -38.1 dBc | -45.2 dBc | schematic, signoff |
-| Trim code (R9) | 1 to 6 | 4 | 7 | 0 | schematic, signoff |
-| OTA Gm/go | at least 100 | 261 | 346 | 233 | schematic, signoff |
-| OTA non-dominant pole | at least 40 MHz | 52.7 MHz | 51.6 MHz | 51.8 MHz | schematic, signoff |
-| Buffer unity-gain bandwidth | at least 10 MHz | 14.5 MHz | 16.5 MHz | 12.7 MHz | schematic, signoff |
-| Gate error after a TRIM load, INIT again | at most 5 mV | 2.19 mV | 4.83 mV | 0.202 mV | schematic, signoff |
-| Gate error after a TRIM load, no INIT | (the case the logic must avoid) | 13.2 mV | 13.2 mV | 36.4 mV | schematic, signoff |
-| Centre frequency error, 1 MHz range | at most 12% (extracted core) | 4.0% (code 4) | 16.8% (code 7) | 10.9% (code 0) | schematic, log |
-| Centre frequency error, 250 kHz range | at most 12% (extracted core) | 1.1% | 14.4% | 14.2% | schematic, log |
-| Q, 1 MHz range | 1.6 to 2.4 | 2.03 | 2.02 | 2.03 | schematic, log |
-| Q, 250 kHz range | 1.6 to 2.4 | 1.92 | 1.91 | 1.91 | schematic, log |
-| Q, 1 MHz range, 0 Ohm source (R7) | (beside the 1 kOhm figure) | 2.05 | - | - | schematic, log |
-| f0_high / (4 f0_low) error (R5) | at most 1% | 3.0% | 2.7% | 2.9% | schematic, log |
-| Largest VDD-to-output gain, 1 MHz range | at most -25 dB (extracted core) | -37.5 dB | -37.1 dB | -37.7 dB | schematic, log |
-| Largest VDD-to-output gain, 250 kHz range | at most -25 dB (extracted core) | -40.2 dB | -39.3 dB | -40.0 dB | schematic, log |
-| VDD-to-output gain at 1 MHz (stretch) | at most -35 dB | -37.7 dB | -39.7 dB | -38.1 dB | schematic, log |
+The Q pre-distortion of the banks is sized for the extracted core, which is why Q of the
+1 MHz range is 1.78 on the schematic core and 1.94 to 2.05 on the extracted one.
+
+| Figure | Limit or goal | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Trim code chosen at 27 C | 1 to 6 (goal) | 3 / 4 | 5 / 6 | **0** / 2 |
+| Centre frequency error, 1 MHz range | at most 12% | 1.45% / 1.85% | 2.36% / 4.07% | 9.88% / 8.70% |
+| Centre frequency error, 250 kHz range | at most 12% | 0.16% / 1.12% | 3.77% / 3.66% | 8.41% / 9.84% |
+| Q, 1 MHz range | 1.6 to 2.4 | 1.79 / 1.98 | 1.77 / 1.94 | 1.80 / 2.05 |
+| Q, 250 kHz range | 1.6 to 2.4 | 1.90 / 1.98 | 1.89 / 1.96 | 1.90 / 1.99 |
+| Q, 1 MHz range, 0 Ohm source (R7) | beside the 1 kOhm figure | 1.81 / 2.01 | - | - |
+| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | **1.29%** / 0.73% | **1.47%** / 0.43% | **1.36%** / **1.04%** |
+| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -40.3 / -34.2 dB | -37.9 / -34.1 dB | -39.7 / -33.6 dB |
+| Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -40.3 / -39.3 dB | -37.9 / -35.3 dB | -39.7 / -38.6 dB |
+| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -43.1 / **-34.3** dB | -42.2 / **-34.1** dB | -42.0 / -35.2 dB |
+| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 339 / 368 uV | 302 / 326 uV | 368 / **404** uV |
+| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -47.6 / -47.9 dBc | -46.5 / -48.3 dBc | -46.3 / -45.5 dBc |
+| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.04 / -0.30 dB | -1.18 / -0.58 dB | -1.34 / -0.40 dB |
+| 125 kHz interferer against the pilot | at most -18 dB | -23.0 / -23.5 dB | -22.5 / -23.0 dB | -23.4 / -24.4 dB |
+| Supply power, IBIAS counted | at most 90 uW at typical | 76.8 / 82.7 uW | 68.2 / 74.2 uW | 89.0 / 98.9 uW |
+| Highest QFG high-pass corner | at most 2.5 kHz | 0.56 / 0.55 kHz | 0.27 / 0.27 kHz | 0.51 / 0.48 kHz |
+| Largest bulk-source forward bias | at most 200 mV | 61.6 / 65.4 mV | 39.0 / 42.8 mV | 91.0 / 94.0 mV |
+| Gate error at the operating point (R3) | at most 10 mV (goal) | 1.00 / 0.78 mV | 0.55 / 0.50 mV | 4.94 / 3.78 mV |
+| Gate error at INIT release (R1) | at most 5 mV (goal) | 0.42 / 1.60 mV | 0.75 / 3.15 mV | 0.56 / 1.57 mV |
+
+Figures of the extracted core alone, from the sign-off run:
+
+| Figure | Limit or goal | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Centre frequency error, 1 MHz range, 20 mismatch samples, worst | at most 12% | 7.03% | - | - |
+| Q, 1 MHz range, 20 mismatch samples, farthest from 2 | 1.6 to 2.4 | 1.96 | - | - |
+| sigma/mean of f0, 1 MHz range, 20 samples | at most 1.5% (goal) | **2.37%** | - | - |
+| f0 drift with the 27 C code held, to -20 C and to 100 C | at most 3% each way (goal) | -0.76% / **+3.62%** | - | - |
+| Gain at 250 kHz after a RANGE change | -3 to 1 dB (typical) | -0.10 dB | - | - |
+| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | **6.77 mV** | **6.38 mV** | **8.01 mV** |
+| Gate error after a TRIM load, no INIT | the case the logic must prevent | 13.9 mV | 11.9 mV | 52.4 mV |
+| Core area, drawn | | 26,388 um2 | | |
+
+Block figures, from the block benches of the sign-off run (schematic):
+
+| Figure | Limit or goal | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Bias settling after a 5 us ramp, codes 0 and 7 | at most 20 us | 3.52 us | 5.24 us | 0 us |
+| VG / VCM settling to 1 mV | at most 20 us (goal) | 6.6 / 11.9 us | 9.4 / 15.1 us | 4.1 / 8.3 us |
+| VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB (goal) | -40.8 dB | **-39.0 dB** | **-39.2 dB** |
+| OTA Gm | | 18.1 uS | 16.2 uS | 21.3 uS |
+| OTA Gm/go | at least 100 (goal) | 302 | 283 | 284 |
+| OTA non-dominant pole | at least 40 MHz (goal) | 44.1 MHz | 46.4 MHz | 44.5 MHz |
+| OTA output HD3 estimate (R8) | -43 dBc budget (goal) | **-42.5 dBc** | **-39.8 dBc** | -45.1 dBc |
+| OTA least cascode margin at the V1 peak | at least 0 mV (goal) | 77 mV | 37 mV | **-50 mV** |
+| OTA mirror VDS difference | at most 50 mV (goal) | 9.4 mV | 6.3 mV | 20.2 mV |
+| Pseudo-resistor current ratio, 134 mV at 1 MHz (R2) | at most 1.5 (goal) | 1.01 | 1.06 | 1.02 |
+| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 2.66 mV | 4.00 mV | 1.38 mV |
+| Pair-half gate current (R3) | at most 10 pA (goal) | 1.47 pA | 0.47 pA | 4.74 pA |
+| C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm (goal) | 0.36 kOhm | 3.83 kOhm | 0.23 kOhm |
+| Buffer phase margin into 2 pF | at least 50 deg | 66.8 deg | 70.2 deg | 61.2 deg |
+| Buffer unity-gain bandwidth | at least 10 MHz (goal) | 14.1 MHz | 16.0 MHz | 12.9 MHz |
 
 ## Crossings
 
