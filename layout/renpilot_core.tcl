@@ -363,7 +363,8 @@ proc terminals {inst} {
 # CHANNELS AND TRUNKS
 # Channel 2r lies under row r and takes its drains, sources, bulks and plates; channel
 # 2r+1 lies over it and takes its gates. Every quasi-floating gate track has a VSS track
-# on each side, to keep it away from drain and bias lines.
+# on each side, to keep it away from drain and bias lines, and so has INIT, whose edge
+# otherwise reached the gates through the pseudo-resistors' middle nodes.
 # Nets that follow VDD (the pMOS mirror gates and drains, their cascode bias and the
 # tail reference) lie beyond a VDD track, away from the nets that follow VSS. A VDD
 # follower beside a VSS-referred track drew a supply current into the mirror diodes
@@ -376,6 +377,10 @@ proc follows_vdd {net} {
 proc track_order {used} {
     set gates [lsort [lsearch -all -inline $used *_g]]
     set rest [lsort [lsearch -all -inline -not $used *_g]]
+    if {"init" in $rest} {
+        lappend gates init
+        set rest [lsearch -all -inline -not $rest init]
+    }
     set low {}
     set high {}
     foreach net $rest {
