@@ -37,9 +37,10 @@ XCs22 voutf sw cap_cmim w=20.09u l=20.09u
 XCs23 voutf sw cap_cmim w=20.09u l=20.09u
 XCs24 voutf sw cap_cmim w=20.09u l=20.09u
 * Fraction covers 3 Cp2 plus four times the floating plate load on voutf
-* in the 1 MHz range. Raised from 37.39 um by the range ratio of the extracted core, and
-* by the 0.675 pF taken from the fixed part.
-XCfr voutf sw cap_cmim w=47.55u l=47.55u              $ fraction that keeps the range ratio at 4
+* in the 1 MHz range. Raised from 37.39 um by the range ratio of the extracted core, by
+* the 0.675 pF taken from the fixed part, and by 0.33 pF for the range ratio of the
+* rerouted core (f0_high / 4 f0_low was 0.7% low at tt).
+XCfr voutf sw cap_cmim w=49.78u l=49.78u              $ fraction that keeps the range ratio at 4
 
 * RANGE SWITCH
 * Ron near 200 Ohm keeps Ron C2 at a few ns against 318 ns at 250 kHz. Minimum

@@ -150,20 +150,19 @@ goal, and each miss is listed in `signoff/pending`.
 
 `make rectify` drives 150 mVpp at f0 into the 1 MHz range for 2 ms from the settled state and
 logs the period mean of V1, VOUTF and every quasi-floating gate against its value at the start.
-It ran at commit 019250a on the extracted core, before the trim string was re-centred (codes
-2 and 7 then), outside CI.
+It ran at commit 4f6d844 on the extracted core, outside CI.
 
 | Figure | fast_hot | slow_cold |
 |---|---|---|
-| Trim code, f0 | 2, 1043 kHz | 7, 862 kHz |
-| DC shift of V1 after 2 ms | 20.5 mV | 23.6 mV |
-| DC shift of VOUTF after 2 ms | 12.7 mV | 12.7 mV |
-| Largest DC shift of a gate against VG after 2 ms | 2.20 mV | 2.28 mV |
+| Trim code, f0 | 2, 1087 kHz | 6, 959 kHz |
+| DC shift of V1 after 2 ms | 20.5 mV | 23.1 mV |
+| DC shift of VOUTF after 2 ms | 12.6 mV | 12.7 mV |
+| Largest DC shift of a gate against VG after 2 ms | 2.17 mV | 2.33 mV |
 
-The gates stay within 2.3 mV of VG at both corners, under the 5 mV goal of the cycle-averaged
-shift. V1 and VOUTF still creep at the end of the record, by 0.16 to 0.33 mV (V1) and 0.04 to 0.08 mV
-(VOUTF) per 100 us, so their final shift is larger than the table shows. The record does not
-reach the gates' cold time constant (about 38 ms), and a longer record was not run.
+The gates stay within 2.4 mV of VG at both corners, under the 5 mV goal of the cycle-averaged
+shift. V1 and VOUTF still creep at the end of the record, by 0.16 to 0.32 mV (V1) and 0.04 to
+0.08 mV (VOUTF) per 100 us, so their final shift is larger than the table shows. The record
+does not reach the gates' cold time constant (about 38 ms), and a longer record was not run.
 
 ## Ports
 
