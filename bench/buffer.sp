@@ -33,17 +33,21 @@ Vprobe inn out dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
 
 .control
-save inp inn out vg vprobe#branch @vddbuf[i] xbuf.xinp1.g xbuf.xinp2.g xbuf.xinn1.g xbuf.xinn2.g
+save inp inn out vg vprobe#branch @vddbuf[i] xbuf.xinp1.g xbuf.xinp2.g xbuf.xinp3.g xbuf.xinp4.g xbuf.xinn1.g xbuf.xinn2.g xbuf.xinn3.g xbuf.xinn4.g
 
 * OPERATING POINT
 op
 let supply_ua = -@vddbuf[i]*1e6
 let offset_mv = (v(out) - v(inp))*1e3
-let gates = vector(4)
+let gates = vector(8)
 let gates[0] = v(xbuf.xinp1.g)
 let gates[1] = v(xbuf.xinp2.g)
-let gates[2] = v(xbuf.xinn1.g)
-let gates[3] = v(xbuf.xinn2.g)
+let gates[2] = v(xbuf.xinp3.g)
+let gates[3] = v(xbuf.xinp4.g)
+let gates[4] = v(xbuf.xinn1.g)
+let gates[5] = v(xbuf.xinn2.g)
+let gates[6] = v(xbuf.xinn3.g)
+let gates[7] = v(xbuf.xinn4.g)
 let gate_error_mv = 1e3*vecmax(abs(gates - v(vg)))
 print supply_ua offset_mv gate_error_mv
 

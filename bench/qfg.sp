@@ -31,6 +31,10 @@ Ip4 0 xdut.xbuf.xinp1.g dc 0 ac 0
 Ip5 0 xdut.xbuf.xinp2.g dc 0 ac 0
 Ip6 0 xdut.xbuf.xinn1.g dc 0 ac 0
 Ip7 0 xdut.xbuf.xinn2.g dc 0 ac 0
+Ip8 0 xdut.xbuf.xinp3.g dc 0 ac 0
+Ip9 0 xdut.xbuf.xinp4.g dc 0 ac 0
+Ip10 0 xdut.xbuf.xinn3.g dc 0 ac 0
+Ip11 0 xdut.xbuf.xinn4.g dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -38,13 +42,13 @@ set wr_singlescale
 * OPERATING POINT
 op
 let vg = v(xdut.vg)
-wrdata op_gates.txt v(xdut.xcore.xota1.x1.g)-vg v(xdut.xcore.xota1.x2.g)-vg v(xdut.xcore.xota2.x1.g)-vg v(xdut.xcore.xota2.x2.g)-vg v(xdut.xbuf.xinp1.g)-vg v(xdut.xbuf.xinp2.g)-vg v(xdut.xbuf.xinn1.g)-vg v(xdut.xbuf.xinn2.g)-vg
+wrdata op_gates.txt v(xdut.xcore.xota1.x1.g)-vg v(xdut.xcore.xota1.x2.g)-vg v(xdut.xcore.xota2.x1.g)-vg v(xdut.xcore.xota2.x2.g)-vg v(xdut.xbuf.xinp1.g)-vg v(xdut.xbuf.xinp2.g)-vg v(xdut.xbuf.xinn1.g)-vg v(xdut.xbuf.xinn2.g)-vg v(xdut.xbuf.xinp3.g)-vg v(xdut.xbuf.xinp4.g)-vg v(xdut.xbuf.xinn3.g)-vg v(xdut.xbuf.xinn4.g)-vg
 
 * RESET, RELEASE AND SETTLED BIAS
 tran 10n 30u 0 10n
 linearize
 let vg = v(xdut.vg)
-wrdata tran_gates.txt v(xdut.xcore.xota1.x1.g)-vg v(xdut.xcore.xota1.x2.g)-vg v(xdut.xcore.xota2.x1.g)-vg v(xdut.xcore.xota2.x2.g)-vg v(xdut.xbuf.xinp1.g)-vg v(xdut.xbuf.xinp2.g)-vg v(xdut.xbuf.xinn1.g)-vg v(xdut.xbuf.xinn2.g)-vg
+wrdata tran_gates.txt v(xdut.xcore.xota1.x1.g)-vg v(xdut.xcore.xota1.x2.g)-vg v(xdut.xcore.xota2.x1.g)-vg v(xdut.xcore.xota2.x2.g)-vg v(xdut.xbuf.xinp1.g)-vg v(xdut.xbuf.xinp2.g)-vg v(xdut.xbuf.xinn1.g)-vg v(xdut.xbuf.xinn2.g)-vg v(xdut.xbuf.xinp3.g)-vg v(xdut.xbuf.xinp4.g)-vg v(xdut.xbuf.xinn3.g)-vg v(xdut.xbuf.xinn4.g)-vg
 let s1 = v(xdut.xcore.xota1.s)
 let s2 = v(xdut.xcore.xota2.s)
 let s3 = v(xdut.xbuf.tail)
@@ -83,5 +87,21 @@ alter Ip7 ac = 1
 ac dec 20 1 10meg
 wrdata ac_7.txt 180/pi*cph(v(xdut.xbuf.xinn2.g))
 alter Ip7 ac = 0
+alter Ip8 ac = 1
+ac dec 20 1 10meg
+wrdata ac_8.txt 180/pi*cph(v(xdut.xbuf.xinp3.g))
+alter Ip8 ac = 0
+alter Ip9 ac = 1
+ac dec 20 1 10meg
+wrdata ac_9.txt 180/pi*cph(v(xdut.xbuf.xinp4.g))
+alter Ip9 ac = 0
+alter Ip10 ac = 1
+ac dec 20 1 10meg
+wrdata ac_10.txt 180/pi*cph(v(xdut.xbuf.xinn3.g))
+alter Ip10 ac = 0
+alter Ip11 ac = 1
+ac dec 20 1 10meg
+wrdata ac_11.txt 180/pi*cph(v(xdut.xbuf.xinn4.g))
+alter Ip11 ac = 0
 .endc
 .end

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import measure  # noqa: E402
 
-GATES = 8
+GATES = 12
 RELEASE = 11.5e-6
 
 

@@ -14,7 +14,8 @@ RECORD = 2e-3
 POINTS = 64
 REPORT = 100e-6
 GATES = ["xcore.xota1.x1", "xcore.xota1.x2", "xcore.xota2.x1", "xcore.xota2.x2",
-         "xbuf.xinp1", "xbuf.xinp2", "xbuf.xinn1", "xbuf.xinn2"]
+         "xbuf.xinp1", "xbuf.xinp2", "xbuf.xinp3", "xbuf.xinp4",
+         "xbuf.xinn1", "xbuf.xinn2", "xbuf.xinn3", "xbuf.xinn4"]
 NODES = ["v1", "voutf"] + [f"{gate}.g" for gate in GATES]
 
 

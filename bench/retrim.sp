@@ -34,7 +34,7 @@ Xdut2 vin2 vout2 ibias2 range trim0 trim1 trim2 init2 vdd 0 renpilot_analog
 set wr_singlescale
 tran 20n 130u 0 20n
 linearize
-wrdata once.txt v(xdut1.xcore.xota1.x1.g)-v(xdut1.vg) v(xdut1.xcore.xota1.x2.g)-v(xdut1.vg) v(xdut1.xcore.xota2.x1.g)-v(xdut1.vg) v(xdut1.xcore.xota2.x2.g)-v(xdut1.vg) v(xdut1.xbuf.xinp1.g)-v(xdut1.vg) v(xdut1.xbuf.xinp2.g)-v(xdut1.vg) v(xdut1.xbuf.xinn1.g)-v(xdut1.vg) v(xdut1.xbuf.xinn2.g)-v(xdut1.vg)
-wrdata again.txt v(xdut2.xcore.xota1.x1.g)-v(xdut2.vg) v(xdut2.xcore.xota1.x2.g)-v(xdut2.vg) v(xdut2.xcore.xota2.x1.g)-v(xdut2.vg) v(xdut2.xcore.xota2.x2.g)-v(xdut2.vg) v(xdut2.xbuf.xinp1.g)-v(xdut2.vg) v(xdut2.xbuf.xinp2.g)-v(xdut2.vg) v(xdut2.xbuf.xinn1.g)-v(xdut2.vg) v(xdut2.xbuf.xinn2.g)-v(xdut2.vg)
+wrdata once.txt v(xdut1.xcore.xota1.x1.g)-v(xdut1.vg) v(xdut1.xcore.xota1.x2.g)-v(xdut1.vg) v(xdut1.xcore.xota2.x1.g)-v(xdut1.vg) v(xdut1.xcore.xota2.x2.g)-v(xdut1.vg) v(xdut1.xbuf.xinp1.g)-v(xdut1.vg) v(xdut1.xbuf.xinp2.g)-v(xdut1.vg) v(xdut1.xbuf.xinn1.g)-v(xdut1.vg) v(xdut1.xbuf.xinn2.g)-v(xdut1.vg) v(xdut1.xbuf.xinp3.g)-v(xdut1.vg) v(xdut1.xbuf.xinp4.g)-v(xdut1.vg) v(xdut1.xbuf.xinn3.g)-v(xdut1.vg) v(xdut1.xbuf.xinn4.g)-v(xdut1.vg)
+wrdata again.txt v(xdut2.xcore.xota1.x1.g)-v(xdut2.vg) v(xdut2.xcore.xota1.x2.g)-v(xdut2.vg) v(xdut2.xcore.xota2.x1.g)-v(xdut2.vg) v(xdut2.xcore.xota2.x2.g)-v(xdut2.vg) v(xdut2.xbuf.xinp1.g)-v(xdut2.vg) v(xdut2.xbuf.xinp2.g)-v(xdut2.vg) v(xdut2.xbuf.xinn1.g)-v(xdut2.vg) v(xdut2.xbuf.xinn2.g)-v(xdut2.vg) v(xdut2.xbuf.xinp3.g)-v(xdut2.vg) v(xdut2.xbuf.xinp4.g)-v(xdut2.vg) v(xdut2.xbuf.xinn3.g)-v(xdut2.vg) v(xdut2.xbuf.xinn4.g)-v(xdut2.vg)
 .endc
 .end

@@ -11,8 +11,8 @@ import measure  # noqa: E402
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        once = measure.read_table(folder / "once.txt", 9)
-        again = measure.read_table(folder / "again.txt", 9)
+        once = measure.read_table(folder / "once.txt", 13)
+        again = measure.read_table(folder / "again.txt", 13)
         if once[-1, 0] < 129e-6 or again[-1, 0] < 129e-6:
             raise measure.MeasureError("transient ends early")
     except (KeyError, measure.MeasureError) as error:

@@ -8,7 +8,8 @@ XCf3 voutf vss cap_cmim w=20.09u l=20.09u
 XCf4 voutf vss cap_cmim w=20.09u l=20.09u
 XCf5 voutf vss cap_cmim w=20.09u l=20.09u
 XCf6 voutf vss cap_cmim w=20.09u l=20.09u
-XCq voutf vss cap_cmim w=18.89u l=18.89u              $ fixed part 8 Cu less 0.675 pF, for Q
+* XCq also gives back the 0.2 pF that the buffer's third and fourth pair halves add on voutf.
+XCq voutf vss cap_cmim w=14.92u l=14.92u              $ 8 Cu less 0.675 pF for Q and 0.2 pF
 
 * SWITCHED PART
 * Bottom plates face sw, which the switch grounds in the 250 kHz range.
