@@ -191,7 +191,9 @@ README results table.
      - Output noise 419 uV rms at fast_hot against 400. The OTA's excess noise factor was
        near 16, mostly from its mirrors.
      - binding row
-     - Quieter mirrors (renpilot_ota), aiming at 360 uV at every corner.
+     - Quieter mirrors (renpilot_ota), aiming at 360 uV at every corner, and a buffer
+       with four pair halves a side (renpilot_buffer), whose noise held 22% of the
+       output noise power at fast_hot.
      - output_noise row at every corner.
    * - F8
      - At slow_cold the output cascode went into triode at the V1 peak, and the mirrors ran

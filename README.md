@@ -46,12 +46,12 @@ follow half the gate swing, so the swing is not rectified.
 | renpilot_pres | back-to-back pseudo-resistor with its gate keeper |
 | renpilot_core | OTA1, OTA2 and the bias mirror; the drawn block (layout/renpilot_core.tcl) |
 | renpilot_c1bank, renpilot_c2bank | 2 + 6 and 8 + 24 units of 0.605 pF, each switched part 3 (C + Cp) of its node |
-| renpilot_buffer | two-stage Miller op-amp with the same BDQFG pair, rsil nulling resistor |
+| renpilot_buffer | two-stage Miller op-amp with four BDQFG pair halves a side, rsil nulling resistor |
 | renpilot_analog | the blocks wired (included by the benches, not a listed cell) |
 
 ## Results
 
-Two runs of commit 4f6d844 give the figures. The sign-off run (`signoff run
+Two runs of commit 3216033 give the figures. The sign-off run (`signoff run
 signoff/renpilotfilter.toml`) simulates the extracted renpilot_core in every whole-circuit
 bench. The design run (`RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml
 tune psr noise thd pilot qfg --corner tt,slow_cold,fast_hot --samples 0 --schematic`, as
@@ -63,42 +63,42 @@ misses its limit or goal. `signoff/pending` lists every miss of the sign-off run
 the design run alone is not a sign-off figure.
 
 The Q pre-distortion of the banks is sized for the extracted core, which is why Q of the
-1 MHz range is 1.78 on the schematic core and 1.94 to 2.05 on the extracted one.
+1 MHz range is 1.79 on the schematic core and 1.95 to 2.05 on the extracted one.
 
 | Figure | Limit or goal | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Trim code chosen at 27 C | 1 to 6 (goal) | 3 / 4 | 5 / 6 | **0** / 2 |
-| Centre frequency error, 1 MHz range | at most 12% | 1.45% / 1.85% | 2.36% / 4.07% | 9.88% / 8.70% |
-| Centre frequency error, 250 kHz range | at most 12% | 0.16% / 1.12% | 3.77% / 3.66% | 8.41% / 9.84% |
-| Q, 1 MHz range | 1.6 to 2.4 | 1.79 / 1.98 | 1.77 / 1.94 | 1.80 / 2.05 |
-| Q, 250 kHz range | 1.6 to 2.4 | 1.90 / 1.98 | 1.89 / 1.96 | 1.90 / 1.99 |
+| Centre frequency error, 1 MHz range | at most 12% | 1.43% / 1.94% | 2.36% / 4.14% | 9.82% / 8.56% |
+| Centre frequency error, 250 kHz range | at most 12% | 0.55% / 1.92% | 4.45% / 4.40% | 7.62% / 8.93% |
+| Q, 1 MHz range | 1.6 to 2.4 | 1.79 / 1.98 | 1.77 / 1.95 | 1.80 / 2.05 |
+| Q, 250 kHz range | 1.6 to 2.4 | 1.92 / 1.99 | 1.91 / 1.97 | 1.91 / 2.01 |
 | Q, 1 MHz range, 0 Ohm source (R7) | beside the 1 kOhm figure | 1.81 / 2.01 | - | - |
-| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | **1.29%** / 0.73% | **1.47%** / 0.43% | **1.36%** / **1.04%** |
-| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -40.3 / -34.2 dB | -37.9 / -34.1 dB | -39.7 / -33.6 dB |
+| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | **1.98%** / 0.03% | **2.18%** / 0.28% | **2.04%** / 0.34% |
+| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -40.3 / -34.1 dB | -37.9 / -33.9 dB | -39.7 / -33.4 dB |
 | Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -40.3 / -39.3 dB | -37.9 / -35.3 dB | -39.7 / -38.6 dB |
-| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -43.1 / **-34.3** dB | -42.2 / **-34.1** dB | -42.0 / -35.2 dB |
-| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 339 / 368 uV | 302 / 326 uV | 368 / **404** uV |
-| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -47.6 / -47.9 dBc | -46.5 / -48.3 dBc | -46.3 / -45.5 dBc |
-| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.04 / -0.30 dB | -1.18 / -0.58 dB | -1.34 / -0.40 dB |
+| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -43.0 / **-34.2** dB | -42.2 / **-33.9** dB | -41.9 / -35.0 dB |
+| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 314 / 345 uV | 280 / 306 uV | 341 / 380 uV |
+| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -47.7 / -48.3 dBc | -46.6 / -48.5 dBc | -46.5 / -46.0 dBc |
+| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.05 / -0.30 dB | -1.19 / -0.58 dB | -1.35 / -0.37 dB |
 | 125 kHz interferer against the pilot | at most -18 dB | -23.0 / -23.5 dB | -22.5 / -23.0 dB | -23.4 / -24.4 dB |
-| Supply power, IBIAS counted | at most 90 uW at typical | 76.8 / 82.7 uW | 68.2 / 74.2 uW | 89.0 / 98.9 uW |
+| Supply power, IBIAS counted | at most 90 uW at typical | 76.7 / 82.7 uW | 68.2 / 74.2 uW | 89.0 / 98.9 uW |
 | Highest QFG high-pass corner | at most 2.5 kHz | 0.56 / 0.55 kHz | 0.27 / 0.27 kHz | 0.51 / 0.48 kHz |
-| Largest bulk-source forward bias | at most 200 mV | 61.6 / 65.4 mV | 39.0 / 42.8 mV | 91.0 / 94.0 mV |
-| Gate error at the operating point (R3) | at most 10 mV (goal) | 1.00 / 0.78 mV | 0.55 / 0.50 mV | 4.94 / 3.78 mV |
-| Gate error at INIT release (R1) | at most 5 mV (goal) | 0.42 / 1.60 mV | 0.75 / 3.15 mV | 0.56 / 1.57 mV |
+| Largest bulk-source forward bias | at most 200 mV | 61.7 / 61.6 mV | 39.1 / 39.2 mV | 91.3 / 91.3 mV |
+| Gate error at the operating point (R3) | at most 10 mV (goal) | 1.00 / 0.78 mV | 0.55 / 0.50 mV | 4.94 / 3.77 mV |
+| Gate error at INIT release (R1) | at most 5 mV (goal) | 1.36 / 1.88 mV | 1.57 / 1.91 mV | 1.84 / 2.39 mV |
 
 Figures of the extracted core alone, from the sign-off run:
 
 | Figure | Limit or goal | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Centre frequency error, 1 MHz range, 20 mismatch samples, worst | at most 12% | 7.03% | - | - |
-| Q, 1 MHz range, 20 mismatch samples, farthest from 2 | 1.6 to 2.4 | 1.96 | - | - |
-| sigma/mean of f0, 1 MHz range, 20 samples | at most 1.5% (goal) | **2.37%** | - | - |
-| f0 drift with the 27 C code held, to -20 C and to 100 C | at most 3% each way (goal) | -0.76% / **+3.62%** | - | - |
-| Gain at 250 kHz after a RANGE change | -3 to 1 dB (typical) | -0.10 dB | - | - |
-| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | **6.77 mV** | **6.38 mV** | **8.01 mV** |
-| Gate error after a TRIM load, no INIT | the case the logic must prevent | 13.9 mV | 11.9 mV | 52.4 mV |
-| Core area, drawn | | 26,388 um2 | | |
+| Centre frequency error, 1 MHz range, 20 mismatch samples | at most 12% | 0.22% to 6.28% | - | - |
+| Q, 1 MHz range, 20 mismatch samples | 1.6 to 2.4 | 1.95 to 2.00 | - | - |
+| sigma/mean of f0, 1 MHz range, 20 samples | at most 1.5% (goal) | **2.23%** | - | - |
+| f0 drift with the 27 C code held, to -20 C and to 100 C | at most 3% each way (goal) | -0.76% / **+3.61%** | - | - |
+| Gain at 250 kHz after a RANGE change | -3 to 1 dB (typical) | -0.13 dB | - | - |
+| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | 0.87 mV | 1.50 mV | 0.74 mV |
+| Gate error after a TRIM load, no INIT | the case the logic must prevent | 9.6 mV | 14.4 mV | 45.9 mV |
+| Core area, drawn (`signoff run signoff/renpilot_core.toml`) | | 26,924 um2 | | |
 
 Block figures, from the block benches of the sign-off run (schematic):
 
@@ -117,16 +117,17 @@ Block figures, from the block benches of the sign-off run (schematic):
 | Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 2.66 mV | 4.00 mV | 1.38 mV |
 | Pair-half gate current (R3) | at most 10 pA (goal) | 1.47 pA | 0.47 pA | 4.74 pA |
 | C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm (goal) | 0.36 kOhm | 3.83 kOhm | 0.23 kOhm |
-| Buffer phase margin into 2 pF | at least 50 deg | 66.8 deg | 70.2 deg | 61.2 deg |
-| Buffer unity-gain bandwidth | at least 10 MHz (goal) | 14.1 MHz | 16.0 MHz | 12.9 MHz |
+| Buffer phase margin into 2 pF | at least 50 deg | 65.1 deg | 65.1 deg | 62.1 deg |
+| Buffer unity-gain bandwidth | at least 10 MHz (goal) | 15.4 MHz | 18.1 MHz | 13.6 MHz |
+| Buffer input noise at 1 MHz | | 54.7 nV/rtHz | 49.6 nV/rtHz | 59.9 nV/rtHz |
 
 ## Crossings
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, on the
 schematic, outside CI (`make crossings`, which runs `signoff sim bench/crossings.toml BENCHES
 --corner CORNER [--at ...] --samples 0`). The ota, pres, qfg and switch benches ran at commit
-3008692 and the buffer bench at 337e21b, before the pseudo-resistor keeper was added. The
-startup and bias benches ran again at commit 4f6d844, after the trim string was re-centred.
+3008692. The startup and bias benches ran again at commit 4f6d844, after the trim string was
+re-centred, and the buffer bench at cea8e9d, after the buffer was redesigned for noise.
 ss at 1.08 V and -20 C is the slow_cold corner itself. A figure in bold misses its limit or
 goal, and each miss is listed in `signoff/pending`.
 
@@ -144,7 +145,9 @@ goal, and each miss is listed in `signoff/pending`.
 | Highest QFG corner (2.5 kHz) | 0.34 kHz | 0.41 kHz | 1.10 kHz | 0.08 kHz |
 | Largest junction forward bias (200 mV) | 56 mV | 78 mV | 106 mV | 10 mV |
 | C1 switch Ron (5 kOhm) | 1.41 kOhm | 0.63 kOhm | 0.51 kOhm | 0.28 kOhm |
-| Buffer phase margin (50 deg) | 66.2 deg | 61.6 deg | 63.0 deg | 67.4 deg |
+| Buffer phase margin (50 deg) | 60.0 deg | 62.6 deg | 65.1 deg | 61.1 deg |
+| Buffer unity-gain bandwidth (10 MHz) | 14.7 MHz | 13.2 MHz | 13.8 MHz | 17.5 MHz |
+| Buffer input noise at 1 MHz | 62.6 nV/rtHz | 60.4 nV/rtHz | 56.1 nV/rtHz | 53.2 nV/rtHz |
 
 ## Rectification record
 

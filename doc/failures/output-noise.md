@@ -21,6 +21,6 @@ lifted the non-dominant pole from 37 to 52 MHz: 370 uV at tt, 336 uV at slow_col
 dominates; at fast_hot the figure is still 5% over the limit.
 
 On the extracted core the figure was 404 uV at fast_hot, where the buffer held 22% of the
-output noise power. The buffer's pair now has four halves a side (buffer-noise.md), and
+output noise power. The buffer's pair now has four halves a side (note "Buffer input noise"), and
 the output noise is 345 uV at tt, 306 uV at slow_cold and 380 uV at fast_hot (noise bench,
 extracted core). The pair and pMOS mirror of OTA1 hold over half of the power at fast_hot.
