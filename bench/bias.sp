@@ -78,13 +78,13 @@ while code < 8
 end
 echo "trim_ratio_max_step = $step"
 
-* OPERATING POINT AT CODE 3
-alter rt0h = 1k
-alter rt0l = 1e12
-alter rt1h = 1k
-alter rt1l = 1e12
-alter rt2h = 1e12
-alter rt2l = 1k
+* OPERATING POINT AT CODE 4, THE TYPICAL CHOICE
+alter rt0h = 1e12
+alter rt0l = 1k
+alter rt1h = 1e12
+alter rt1l = 1k
+alter rt2h = 1k
+alter rt2l = 1e12
 alter vstep dc = 5m
 op
 let vcm_v = v(vcm)

@@ -10,10 +10,10 @@ Vddbuf vddbuf vdd 0
 * BIAS BLOCK
 Iibias vdd ibias 2u
 Ribias vdd ibias 20Meg
-* trim code 3, next to typical
-Rtrim0 vdd trim0 1k
-Rtrim1 vdd trim1 1k
-Rtrim2 0 trim2 1k
+* trim code 4, the typical choice
+Rtrim0 0 trim0 1k
+Rtrim1 0 trim1 1k
+Rtrim2 vdd trim2 1k
 Xbias vdd 0 ibias trim0 trim1 trim2 vcm vg vpr icore ibuf renpilot_bias
 XMcore icore icore vdd vdd sg13_lv_pmos w=2u l=2u
 Cvcm vcm 0 10f

@@ -7,10 +7,10 @@ Vdd vdd 0 {vdd}
 Ib vdd ibias 2u
 Rb vdd ibias 20meg
 
-* TRIM CODE 3, INIT LOW FOR THE ANALYSES
-Rt0 vdd trim0 1k
-Rt1 vdd trim1 1k
-Rt2 0 trim2 1k
+* TRIM CODE 4, INIT LOW FOR THE ANALYSES
+Rt0 0 trim0 1k
+Rt1 0 trim1 1k
+Rt2 vdd trim2 1k
 Vinit initd 0 dc 0
 Rinit initd init 1k
 

@@ -1,6 +1,5 @@
 """Trim search at 27 C, then the 1 MHz centre frequency with that code held at -20 C and 100 C."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -24,10 +23,6 @@ def centre(env, folder, code, temp):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--schematic", action="store_true",
-                        help="accept the schematic core (design runs, not sign-off)")
-    args = parser.parse_args()
     try:
         env = spice.environment()
         folder = Path(env["SIGNOFF_DIR"])
@@ -49,12 +44,7 @@ def main():
     except (spice.SpiceError, measure.MeasureError, temperature.DriftError, OSError) as error:
         spice.fail(str(error))
 
-    if not extracted and not (args.schematic or spice.schematic_core_accepted()):
-        for name, value in figures.items():
-            print(f"schematic core: {name} {value:.4g}", file=sys.stderr)
-        spice.fail("the netlist holds no extracted renpilot_core; f0 is judged on the drawn core only")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.report(figures, extracted, "f0")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,13 @@
 * transconductor: Gm above the QFG corner, output conductance, third-order term and excess phase
 .option method=gear reltol=1e-4
 
-* BIAS, TRIM CODE 3
+* BIAS, TRIM CODE 4, THE TYPICAL CHOICE
 Vdd vdd 0 {vdd}
 Ib vdd ibias 2u
 Rb vdd ibias 20meg
-Rt0 vdd trim0 1k
-Rt1 vdd trim1 1k
-Rt2 0 trim2 1k
+Rt0 0 trim0 1k
+Rt1 0 trim1 1k
+Rt2 vdd trim2 1k
 Xbias vdd 0 ibias trim0 trim1 trim2 vcm vg vpr icore ibuf renpilot_bias
 XMf ibuf ibuf vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 Xmirror vdd 0 icore vbcn vbcp renpilot_mirror

@@ -28,12 +28,7 @@ def main():
     except (spice.SpiceError, measure.MeasureError, OSError) as error:
         spice.fail(str(error))
 
-    if not extracted and not spice.schematic_core_accepted():
-        for name, value in figures.items():
-            print(f"schematic core: {name} {value:.4g}", file=sys.stderr)
-        spice.fail("the netlist holds no extracted renpilot_core; supply rejection is judged on the drawn core only")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.report(figures, extracted, "supply rejection")
 
 
 if __name__ == "__main__":

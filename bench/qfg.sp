@@ -7,10 +7,10 @@ Vdd vdd 0 {vdd}
 Ib vdd ibias 2u
 Rb vdd ibias 20meg
 
-* CONTROL DRIVERS, TRIM CODE 3, 1 MHZ RANGE
-Rt0 vdd trim0 1k
-Rt1 vdd trim1 1k
-Rt2 0 trim2 1k
+* CONTROL DRIVERS, TRIM CODE 4, 1 MHZ RANGE
+Rt0 0 trim0 1k
+Rt1 0 trim1 1k
+Rt2 vdd trim2 1k
 Rrg 0 range 1k
 Vinit initd 0 pwl(0 0 1u 0 1.001u {vdd} 11u {vdd} 11.001u 0)
 Rinit initd init 1k

@@ -1,6 +1,5 @@
 """Trim search, then centre frequency and Q of both ranges at the corner."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -16,10 +15,6 @@ def response(env, folder, code, rng, rs):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--schematic", action="store_true",
-                        help="accept the schematic core (design runs, not sign-off)")
-    args = parser.parse_args()
     try:
         env = spice.environment()
         folder = Path(env["SIGNOFF_DIR"])
@@ -43,13 +38,7 @@ def main():
     except (spice.SpiceError, measure.MeasureError, OSError) as error:
         spice.fail(str(error))
 
-    if not extracted and not (args.schematic or spice.schematic_core_accepted()):
-        for name, value in figures.items():
-            print(f"schematic core: {name} {value:.4g}", file=sys.stderr)
-        spice.fail("the netlist holds no extracted renpilot_core; f0 and supply rejection are "
-                   "judged on the drawn core only")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.report(figures, extracted, "f0 and Q")
 
 
 if __name__ == "__main__":

@@ -4,9 +4,10 @@
 XM d g s in sg13_lv_pmos w=4u l=0.5u ng=2           $ W/L 8 keeps VG high enough for the pseudo-resistor bias
 
 * GATE COUPLING
-* k = Cc/(Cc+Cs+Cgg) is near 0.25 for Gm = 12.6 uS at 2 uA a half. Bottom plates
-* (minus) are on the driven well and on vss, so their parasitic stays off the gate.
-XCc g in cap_cmim w=9u l=9u                         $ sets k near 0.25 with XCs
+* k = Cc/(Cc+Cs+Cgg) is 0.29 measured at the gate, the ratio the bias loop's replica
+* assumes. Bottom plates (minus) are on the driven well and on vss, so their
+* parasitic stays off the gate.
+XCc g in cap_cmim w=9u l=9u                         $ sets k with XCs
 XCs g vss cap_cmim w=14u l=14u                      $ gate node near 0.44 pF against the reset charge
 
 * DC PATH AND RESET

@@ -1,15 +1,16 @@
 """The ota deck's mirror VDS and cascode margin figures, run on kit devices at fixed voltages."""
 
 import os
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import spice  # noqa: E402
+
 DECK = Path(__file__).resolve().parents[1] / "bench" / "ota.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 def reading():
     """The deck's own lines from the mirror VDS to the end of its control section."""
@@ -48,18 +49,10 @@ Xota out renpilot_stand
 .endc
 .end
 """
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {KIT / 'osdi' / name}\n" for name in OSDI))
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    if re.search(r"^\s*error\b|\berror:", output, re.IGNORECASE | re.MULTILINE):
+    try:
+        return spice.run("deck", deck, tmp_path)
+    except spice.SpiceError:
         return {}
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def margin(tmp_path, name, kind, out, **devices):

@@ -1,10 +1,12 @@
 """The pres deck's reading of the cycle-averaged current, run on sources with a known answer."""
 
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import spice  # noqa: E402
 
 DECK = Path(__file__).resolve().parents[1] / "bench" / "pres.sp"
 
@@ -29,14 +31,10 @@ set rdc = 1
 .endc
 .end
 """
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(pres_\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    try:
+        return spice.run("deck", deck, tmp_path)
+    except spice.SpiceError:
+        return {}
 
 
 def test_mean_current_gives_the_shift(tmp_path):

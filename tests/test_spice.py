@@ -151,3 +151,22 @@ def test_core_probe_flattens_only_inside_the_core():
     assert spice.core_probe("xdut.xcore.xota1.x1.g", True) == "xdut.xcore.xota1_x1_g"
     assert spice.core_probe("xdut.xcore.xota1.x1.g", False) == "xdut.xcore.xota1.x1.g"
     assert spice.core_probe("xdut.xbuf.xinp1.g", True) == "xdut.xbuf.xinp1.g"
+
+
+def test_report_prints_figures_of_the_extracted_core(capsys, monkeypatch):
+    monkeypatch.delenv("RENPILOT_SCHEMATIC_CORE", raising=False)
+    spice.report({"f0_high_khz": 981.5}, True, "f0")
+    assert capsys.readouterr().out == "f0_high_khz = 981.5\n"
+
+
+def test_report_fails_on_the_schematic_core_unless_accepted(capsys, monkeypatch):
+    monkeypatch.delenv("RENPILOT_SCHEMATIC_CORE", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        spice.report({"f0_high_khz": 981.5}, False, "f0")
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "schematic core: f0_high_khz 981.5" in captured.err
+    monkeypatch.setenv("RENPILOT_SCHEMATIC_CORE", "1")
+    spice.report({"f0_high_khz": 981.5}, False, "f0")
+    assert capsys.readouterr().out == "f0_high_khz = 981.5\n"

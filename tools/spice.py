@@ -218,6 +218,17 @@ def schematic_core_accepted():
     return os.environ.get("RENPILOT_SCHEMATIC_CORE") == "1"
 
 
+def report(figures, extracted, judged):
+    """Print a bench's figures. Its rows bind the drawn core, so on the schematic core the
+    figures go to the log and the bench fails, unless a design run accepts them."""
+    if not extracted and not schematic_core_accepted():
+        for name, value in figures.items():
+            print(f"schematic core: {name} {value:.4g}", file=sys.stderr)
+        fail(f"the netlist holds no extracted renpilot_core; {judged} is judged on the drawn core only")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def fail(message):
     print(f"bench failed: {message}", file=sys.stderr)
     sys.exit(1)
