@@ -52,7 +52,7 @@ wrdata tran_gates.txt v(xdut.xcore.xota1.x1.g)-vg v(xdut.xcore.xota1.x2.g)-vg v(
 let s1 = v(xdut.xcore.xota1.s)
 let s2 = v(xdut.xcore.xota2.s)
 let s3 = v(xdut.xbuf.tail)
-wrdata tran_junctions.txt s1-v(xdut.vcm) s1-v(xdut.voutf) s2-v(xdut.v1) s2-v(xdut.voutf) s3-v(xdut.voutf) s3-v(vout)
+wrdata tran_junctions.txt s1-v(xdut.vcmf) s1-v(xdut.voutf) s2-v(xdut.v1) s2-v(xdut.voutf) s3-v(xdut.voutf) s3-v(vout)
 
 * HIGH-PASS CORNER OF EACH GATE
 alter Ip0 ac = 1
