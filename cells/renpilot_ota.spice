@@ -1,4 +1,4 @@
-* BDQFG current-mirror transconductor, Gm about 16 uS at mid trim
+* BDQFG current-mirror transconductor, Gm about 20 uS at tt on trim code 4
 .subckt renpilot_ota vdd vss inp inn out vg vpr init vbt vbcn vbcp
 * TAIL
 * 4/3 of the core reference, long for common-mode rejection

@@ -41,7 +41,7 @@ follow half the gate swing, so the swing is not rectified.
 | renpilot_bias | constant-gm loop on a replica of the pair half, TRIM[2:0] on rppd segments, start-up, cascoded IBIAS mirrors, VCM, VG replica, VPR replica |
 | renpilot_mirror | core bias mirror and the cascode gate bias from replicas over rppd |
 | renpilot_vcmfilter | VCM lowpass ahead of OTA1, bypassed by a transmission gate during INIT |
-| renpilot_ota | BDQFG current-mirror transconductor, 16 uS nominal, 4 uA tail, wide-swing cascoded mirrors with rppd degeneration |
+| renpilot_ota | BDQFG current-mirror transconductor, Gm about 20 uS and a 5.4 uA tail at tt on trim code 4, wide-swing cascoded mirrors with rppd degeneration |
 | renpilot_qfg | one quasi-floating-gate pair half with its capacitors, pseudo-resistor and reset switch |
 | renpilot_pres | back-to-back pseudo-resistor with its gate keeper |
 | renpilot_core | OTA1, OTA2 and the bias mirror; the drawn block (layout/renpilot_core.tcl) |
@@ -51,11 +51,13 @@ follow half the gate swing, so the swing is not rectified.
 
 ## Results
 
-Two runs of commit 3216033 give the figures. The sign-off run (`signoff run
-signoff/renpilotfilter.toml`) simulates the extracted renpilot_core in every whole-circuit
-bench. The design run (`RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml
-tune psr noise thd pilot qfg --corner tt,slow_cold,fast_hot --samples 0 --schematic`, as
-`make design` does for one bench) simulates the schematic core. In the first table each cell
+The sign-off run of commit 99f8603 (`signoff run signoff/renpilotfilter.toml`) simulates the
+extracted renpilot_core in every whole-circuit bench. The design run (`RENPILOT_SCHEMATIC_CORE=1
+signoff sim signoff/renpilotfilter.toml BENCHES --corner tt,slow_cold,fast_hot --samples 0
+--schematic`, as `make design` does for one bench) simulates the schematic core, with tune,
+psr, noise, thd and pilot at commit 3216033 and qfg at 99f8603. No cell changed between the two
+commits. The block benches moved to trim code 4 and the qfg bench reads OTA1's first junction
+against the filtered VCM, and the other benches changed only in how they print. In the first table each cell
 gives the schematic figure, then the extracted one. The other blocks are simulated from their
 schematics in both runs. The three corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -20 C, res and cap wcs) and fast_hot (ff, 1.32 V, 100 C, res and cap bcs). A figure in bold
@@ -82,10 +84,10 @@ The Q pre-distortion of the banks is sized for the extracted core, which is why 
 | Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.05 / -0.30 dB | -1.19 / -0.58 dB | -1.35 / -0.37 dB |
 | 125 kHz interferer against the pilot | at most -18 dB | -23.0 / -23.5 dB | -22.5 / -23.0 dB | -23.4 / -24.4 dB |
 | Supply power, IBIAS counted | at most 90 uW at typical | 76.7 / 82.7 uW | 68.2 / 74.2 uW | 89.0 / 98.9 uW |
-| Highest QFG high-pass corner | at most 2.5 kHz | 0.56 / 0.55 kHz | 0.27 / 0.27 kHz | 0.51 / 0.48 kHz |
-| Largest bulk-source forward bias | at most 200 mV | 61.7 / 61.6 mV | 39.1 / 39.2 mV | 91.3 / 91.3 mV |
-| Gate error at the operating point (R3) | at most 10 mV (goal) | 1.00 / 0.78 mV | 0.55 / 0.50 mV | 4.94 / 3.77 mV |
-| Gate error at INIT release (R1) | at most 5 mV (goal) | 1.36 / 1.88 mV | 1.57 / 1.91 mV | 1.84 / 2.39 mV |
+| Highest QFG high-pass corner | at most 2.5 kHz | 0.71 / 0.70 kHz | 0.26 / 0.26 kHz | 0.66 / 0.62 kHz |
+| Largest bulk-source forward bias | at most 200 mV | 69.9 / 69.8 mV | 43.1 / 43.2 mV | 104.6 / 104.5 mV |
+| Gate error at the operating point (R3) | at most 10 mV (goal) | 0.85 / 0.67 mV | 0.62 / 0.52 mV | 4.05 / 3.10 mV |
+| Gate error at INIT release (R1) | at most 5 mV (goal) | 1.16 / 1.65 mV | 1.41 / 1.75 mV | 1.55 / 2.10 mV |
 
 Figures of the extracted core alone, from the sign-off run:
 
@@ -100,54 +102,59 @@ Figures of the extracted core alone, from the sign-off run:
 | Gate error after a TRIM load, no INIT | the case the logic must prevent | 9.6 mV | 14.4 mV | 45.9 mV |
 | Core area, drawn (`signoff run signoff/renpilot_core.toml`) | | 26,924 um2 | | |
 
-Block figures, from the block benches of the sign-off run (schematic):
+Block figures, from the block benches of the sign-off run of commit 99f8603 (schematic, trim
+code 4):
 
 | Figure | Limit or goal | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Bias settling after a 5 us ramp, codes 0 and 7 | at most 20 us | 3.52 us | 5.24 us | 0 us |
 | VG / VCM settling to 1 mV | at most 20 us (goal) | 6.6 / 11.9 us | 9.4 / 15.1 us | 4.1 / 8.3 us |
-| VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB (goal) | -40.8 dB | **-39.0 dB** | **-39.2 dB** |
-| OTA Gm | | 18.1 uS | 16.2 uS | 21.3 uS |
-| OTA Gm/go | at least 100 (goal) | 302 | 283 | 284 |
-| OTA non-dominant pole | at least 40 MHz (goal) | 44.1 MHz | 46.4 MHz | 44.5 MHz |
-| OTA output HD3 estimate (R8) | -43 dBc budget (goal) | **-42.5 dBc** | **-39.8 dBc** | -45.1 dBc |
-| OTA least cascode margin at the V1 peak | at least 0 mV (goal) | 77 mV | 37 mV | **-50 mV** |
-| OTA mirror VDS difference | at most 50 mV (goal) | 9.4 mV | 6.3 mV | 20.2 mV |
+| VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB (goal) | -40.5 dB | **-38.1 dB** | **-39.0 dB** |
+| OTA Gm | | 19.8 uS | 17.7 uS | 23.3 uS |
+| OTA Gm/go | at least 100 (goal) | 341 | 299 | 332 |
+| OTA non-dominant pole | at least 40 MHz (goal) | 45.7 MHz | 50.8 MHz | 45.1 MHz |
+| OTA output HD3 estimate (R8) | -43 dBc budget (goal) | -43.5 dBc | **-40.9 dBc** | -46.3 dBc |
+| OTA least cascode margin at the V1 peak | at least 0 mV (goal) | 62 mV | 28 mV | **-69 mV** |
+| OTA mirror VDS difference | at most 50 mV (goal) | 8.8 mV | 6.1 mV | 22.6 mV |
 | Pseudo-resistor current ratio, 134 mV at 1 MHz (R2) | at most 1.5 (goal) | 1.01 | 1.06 | 1.02 |
-| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 2.66 mV | 4.00 mV | 1.38 mV |
+| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 2.73 mV | 3.99 mV | 1.51 mV |
 | Pair-half gate current (R3) | at most 10 pA (goal) | 1.47 pA | 0.47 pA | 4.74 pA |
 | C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm (goal) | 0.36 kOhm | 3.83 kOhm | 0.23 kOhm |
-| Buffer phase margin into 2 pF | at least 50 deg | 65.1 deg | 65.1 deg | 62.1 deg |
-| Buffer unity-gain bandwidth | at least 10 MHz (goal) | 15.4 MHz | 18.1 MHz | 13.6 MHz |
-| Buffer input noise at 1 MHz | | 54.7 nV/rtHz | 49.6 nV/rtHz | 59.9 nV/rtHz |
+| Buffer phase margin into 2 pF | at least 50 deg | 65.1 deg | 65.1 deg | 61.8 deg |
+| Buffer unity-gain bandwidth | at least 10 MHz (goal) | 15.5 MHz | 18.1 MHz | 13.9 MHz |
+| Buffer input noise at 1 MHz | | 54.7 nV/rtHz | 49.6 nV/rtHz | 59.4 nV/rtHz |
 
 ## Crossings
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, on the
 schematic, outside CI (`make crossings`, which runs `signoff sim bench/crossings.toml BENCHES
---corner CORNER [--at ...] --samples 0`). The ota, pres, qfg and switch benches ran at commit
-3008692. The startup and bias benches ran again at commit 4f6d844, after the trim string was
-re-centred, and the buffer bench at cea8e9d, after the buffer was redesigned for noise.
-ss at 1.08 V and -20 C is the slow_cold corner itself. A figure in bold misses its limit or
-goal, and each miss is listed in `signoff/pending`.
+--corner CORNER [--at ...] --samples 0`). The startup bench ran at commit 4f6d844, after the
+trim string was re-centred, and the switch bench at 3008692. The bias, ota, pres, qfg and
+buffer benches ran at commit 99f8603, at the typical trim code 4. ss at 1.08 V and -20 C is
+the slow_cold corner itself. A figure in bold misses its limit or goal, and each miss is
+listed in `signoff/pending`.
 
 | Figure (limit or goal) | ss, 1.08 V, 100 C | ff, 1.08 V, 100 C | ss, res and cap bcs, 27 C | ff, res and cap wcs, 27 C |
 |---|---|---|---|---|
 | Bias settling after a 5 us ramp, codes 0 and 7 (20 us) | 4.26 us | 0 us | 4.00 us | 2.78 us |
 | VG / VCM settling to 1 mV (20 us) | 12.6 / 18.4 us | 4.5 / 8.6 us | 7.8 / 11.7 us | 10.5 / 16.3 us |
-| VDD to VCM, 10 kHz to 2 MHz (-40 dB) | **-33.3 dB** | **-36.0 dB** | -40.7 dB | -41.0 dB |
-| OTA least cascode margin at the V1 peak (0 mV) | **-69 mV** | **-37 mV** | 67 mV | 35 mV |
-| OTA non-dominant pole (40 MHz) | **38.2 MHz** | 42.4 MHz | **38.0 MHz** | 46.6 MHz |
-| OTA output HD3 estimate (-43 dBc) | -43.0 dBc | -43.7 dBc | **-39.5 dBc** | **-41.5 dBc** |
-| Pseudo-resistor current ratio (1.5) | 1.06 | 1.03 | 1.05 | 1.19 |
-| Cycle-averaged gate shift (5 mV) | 2.0 mV | 1.2 mV | 3.4 mV | **8.0 mV** |
-| Gate error at the operating point (10 mV) | 0.59 mV | 6.0 mV | 0.21 mV | **20.8 mV** |
-| Highest QFG corner (2.5 kHz) | 0.34 kHz | 0.41 kHz | 1.10 kHz | 0.08 kHz |
-| Largest junction forward bias (200 mV) | 56 mV | 78 mV | 106 mV | 10 mV |
+| VDD to VCM, 10 kHz to 2 MHz (-40 dB) | **-29.2 dB** | **-32.6 dB** | -40.6 dB | -40.4 dB |
+| OTA least cascode margin at the V1 peak (0 mV) | **-93 mV** | **-67 mV** | 13 mV | 11 mV |
+| OTA non-dominant pole (40 MHz) | 44.3 MHz | 46.1 MHz | **39.7 MHz** | 53.5 MHz |
+| OTA output HD3 estimate (-43 dBc) | -44.7 dBc | -45.6 dBc | **-39.7 dBc** | -43.3 dBc |
+| Pseudo-resistor current ratio (1.5) | 1.05 | 1.02 | 1.05 | **not measured** |
+| Cycle-averaged gate shift (5 mV) | 1.85 mV | 1.32 mV | 3.59 mV | **not measured** (5.5 mV, still moving) |
+| Gate error at the operating point (10 mV) | 0.41 mV | 4.05 mV | 0.15 mV | **16.2 mV** |
+| Highest QFG corner (2.5 kHz) | 0.44 kHz | 0.49 kHz | 1.47 kHz | 0.09 kHz |
+| Largest junction forward bias (200 mV) | 66 mV | 94 mV | 124 mV | 19 mV |
 | C1 switch Ron (5 kOhm) | 1.41 kOhm | 0.63 kOhm | 0.51 kOhm | 0.28 kOhm |
-| Buffer phase margin (50 deg) | 60.0 deg | 62.6 deg | 65.1 deg | 61.1 deg |
-| Buffer unity-gain bandwidth (10 MHz) | 14.7 MHz | 13.2 MHz | 13.8 MHz | 17.5 MHz |
-| Buffer input noise at 1 MHz | 62.6 nV/rtHz | 60.4 nV/rtHz | 56.1 nV/rtHz | 53.2 nV/rtHz |
+| Buffer phase margin (50 deg) | 59.7 deg | 62.3 deg | 65.1 deg | 61.1 deg |
+| Buffer unity-gain bandwidth (10 MHz) | 14.8 MHz | 13.5 MHz | 13.8 MHz | 17.5 MHz |
+| Buffer input noise at 1 MHz | 62.5 nV/rtHz | 60.0 nV/rtHz | 56.1 nV/rtHz | 53.2 nV/rtHz |
+
+At ff with res and cap wcs the pres bench gives no figure, because the gate current still
+moves by 2.0 mV of gate shift over the last 100 us of its 600 us record, against the bench's
+own bound of a quarter of the shift. The shift at the end of the record is 5.5 mV.
 
 ## Rectification record
 
@@ -218,6 +225,9 @@ through 1 kOhm with logic highs from VDD, and feeds IBIAS from 2 uA with 20 MOhm
 both from VDD. INIT is held for 40 us after a 5 us supply ramp, twice the worst settling of
 VG and VCM to 1 mV. Benches that depend on f0 first search the trim code at 27 C and 1.2 V
 on the corner's process without mismatch, minimising the worse error of the two ranges.
+The block benches (bias operating point, ota, pres, qfg, core qfg and buffer) hold code 4,
+the code that the search chooses at tt, at every corner. The search chooses 6 at slow_cold and
+2 at fast_hot, so there they show the block one or two steps away from its trimmed current.
 
 Every figure is read from a DC state (tools/bench.py). The circuit is first taken through
 the supply ramp with INIT. Where Newton, gmin or source stepping then reach the operating
