@@ -214,8 +214,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make rectify` | a 2 ms record with 150 mVpp at f0 at fast_hot and slow_cold: the DC of V1, VOUTF and every gate |
 
-`.ci/run` took 16 min on a clean clone of commit 4622c43 with an empty HOME, on 8 cores
-(signoff runs eight ngspice processes at once), of which `make test` took 958 s. Its last
+`.ci/run` took 16 min on a clean clone of commit 49c68ea with an empty HOME, on 8 cores
+(signoff runs eight ngspice processes at once), of which `make test` took 951 s. Its last
 lines were SIGNOFF PASS for renpilot_core and SIGNOFF OPEN for renpilotfilter.
 
 ## How the benches work
