@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test unit signoff pilot corner design aids rectify crossings clean
+.PHONY: setup test unit signoff pilot corner design aids rectify crossings flow clean
 
 # Python packages the benches and tests import
 setup: $(VENV)/.done
@@ -58,6 +58,11 @@ aids: setup
 	RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml $(AIDS_BENCHES) --corner $(AIDS_CORNERS) --samples 0 --out build/aids/gmin -D gmin=1e-15
 	python3 tools/aids.py build/aids/base build/aids/rshunt --label "rshunt 1e15 against 1e17 Ohm"
 	python3 tools/aids.py build/aids/base build/aids/gmin --label "gmin 1e-12 against 1e-15 S"
+
+# renpilot_ctrl through the stock OpenROAD flow into build/flow, then the routed block's picture
+flow: setup
+	python3 bench/flow.py
+	$(PYTHON_EXE) layout/picture.py build/flow/results/ihp-sg13g2/renpilot_ctrl/base/6_final.gds doc/ctrl_layout.png --width 600
 
 clean:
 	rm -rf build

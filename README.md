@@ -174,6 +174,29 @@ shift. V1 and VOUTF still creep at the end of the record, by 0.16 to 0.32 mV (V1
 0.08 mV (VOUTF) per 100 us, so their final shift is larger than the table shows. The record
 does not reach the gates' cold time constant (about 38 ms), and a longer record was not run.
 
+## Control logic flow
+
+`make flow` takes renpilot_ctrl from its RTL through the kit's stock OpenROAD flow on
+ihp-sg13g2 (flow/config.mk and flow/renpilot_ctrl.sdc) into build/flow, and the flow bench
+of the sign-off configuration runs the same script. The clock is 10 MHz with a 5% derate,
+early and late, and every port has a 30 ns budget against the clock, because the pins are
+asynchronous at their far end. The flow repairs and times the slow and fast corners
+together, with 0.1 ns of hold margin, and the script reads each corner's worst slack from the
+final extraction. Its violations are those of the detailed router and its antenna check,
+plus the items of KLayout's minimal deck on the final GDS. The deck's density rules are
+left out, since they are judged on the filled chip.
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow and fast | 68.658 ns (slow) |
+| Worst hold slack, slow and fast | 0.131 ns (fast) |
+| Route and DRC violations | 0 |
+| Die | 104.6 um x 104.6 um, 139 cells |
+| Run time on 2 cores | 55 to 69 s |
+
+These are from `signoff sim signoff/renpilotfilter.toml flow` and `make flow` on the commit
+that added the flow. The picture of the routed block is doc/ctrl_layout.png.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -199,7 +222,7 @@ yet.
 The project needs `signoff` (the sign-off command, installed on this machine), ngspice 45
 with the OSDI models of the IHP SG13G2 0.3.0 kit under `PDK_ROOT` (default /opt/pdk), and
 Python 3 (the Makefile makes its own virtual environment with numpy and pytest under
-build/), Magic and KLayout's Python module ($PYTHON_EXE) for the layout. The last line of a sign-off run is its verdict: only
+build/), Magic and KLayout's Python module ($PYTHON_EXE) for the layout, and OpenROAD-flow-scripts under `FLOW_HOME` with Yosys, OpenROAD and KLayout for the control logic. The last line of a sign-off run is its verdict: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -213,6 +236,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make aids` | the qfg, pres, ota and noise benches with a larger node shunt and a smaller gmin, and the figures that move |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make rectify` | a 2 ms record with 150 mVpp at f0 at fast_hot and slow_cold: the DC of V1, VOUTF and every gate |
+| `make flow` | renpilot_ctrl through the stock OpenROAD flow into build/flow, its worst slack and violations, and doc/ctrl_layout.png |
 
 `.ci/run` took 16 min on a clean clone of commit 49c68ea with an empty HOME, on 8 cores
 (signoff runs eight ngspice processes at once), of which `make test` took 951 s. Its last
