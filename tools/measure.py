@@ -230,3 +230,50 @@ def period_means(time, value, freq):
         centres.append(start + period / 2)
         means.append(float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / period))
     return np.array(centres), np.array(means)
+
+
+# STEP RECORDS
+
+def step_spectrum(time, value, step, origin, freq, settle=1e-4):
+    """Complex response at `freq` of a system whose record `value` answers an input step of `step`.
+
+    The record must be evenly sampled. Its first difference is the impulse response, placed at
+    the later sample of each pair, and a direct DFT with time measured from `origin` (the first
+    sample that has seen the step) gives the response. The record must be flat before the
+    origin, and its impulse response must have fallen below `settle` of its peak over the last
+    tenth of the record, or the record is too short to settle.
+    """
+    time, value = _check_sweep(time, value)
+    freq = np.asarray(freq, dtype=float)
+    if not step or not math.isfinite(step):
+        raise MeasureError("step size must be finite and not zero")
+    if freq.ndim != 1 or len(freq) < 1 or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise MeasureError("frequencies must be positive")
+    interval = np.diff(time)
+    sample = float(np.median(interval))
+    if np.any(np.abs(interval / sample - 1) > 1e-6):
+        raise MeasureError("record not evenly sampled (a missing or repeated line)")
+    if freq.max() >= 0.5 / sample:
+        raise MeasureError("frequency above half the sample rate")
+
+    impulse = np.diff(value) / step
+    lag = time[1:] - origin
+    before = lag < -0.5 * sample
+    after = ~before
+    if not np.any(before) or after.sum() < 10:
+        raise MeasureError("origin outside the record")
+    largest = np.abs(impulse[after]).max()
+    if largest == 0:
+        raise MeasureError("no response to the step")
+    if np.abs(impulse[before]).max() > settle * largest:
+        raise MeasureError("record moves before the step")
+    impulse, lag = impulse[after], lag[after]
+    tail = max(2, len(impulse) // 10)
+    if np.abs(impulse[-tail:]).max() > settle * largest:
+        raise MeasureError("record too short to settle")
+
+    response = np.empty(len(freq), dtype=complex)
+    for start in range(0, len(freq), 32):
+        block = freq[start:start + 32]
+        response[start:start + 32] = np.exp(-2j * math.pi * np.outer(block, lag)) @ impulse
+    return response
