@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test unit signoff pilot corner design aids rectify crossings clean
+.PHONY: setup test unit signoff pilot corner design aids rectify crossings clean model-switch model-aggressor model-range
 
 # Python packages the benches and tests import
 setup: $(VENV)/.done
@@ -58,6 +58,12 @@ aids: setup
 	RENPILOT_SCHEMATIC_CORE=1 signoff sim signoff/renpilotfilter.toml $(AIDS_BENCHES) --corner $(AIDS_CORNERS) --samples 0 --out build/aids/gmin -D gmin=1e-15
 	python3 tools/aids.py build/aids/base build/aids/rshunt --label "rshunt 1e15 against 1e17 Ohm"
 	python3 tools/aids.py build/aids/base build/aids/gmin --label "gmin 1e-12 against 1e-15 S"
+
+# long records of renpilot_model, outside CI: make model-range PARAMS=model/params/tt.svh SIM=verilator
+PARAMS ?= model/params/example.svh
+SIM ?= icarus
+model-switch model-aggressor model-range: setup
+	python3 tools/model_records.py $(@:model-%=%) --params $(PARAMS) --simulator $(SIM) --out build/records
 
 clean:
 	rm -rf build

@@ -93,6 +93,21 @@ module renpilot_model #(
     uniform = (real'(state >> 1) + 0.5) / 2147483648.0;
   endfunction
 
+  // OTA TRANSFER
+  // Past the peak of the cubic, at x = 1/sqrt(3 A3), the current is held at that peak, as a
+  // tail-limited OTA holds it; the cubic's falling slope would otherwise run away.
+  function automatic real ota(input real x);
+    real limit;
+    if (A3 <= 0.0) begin
+      ota = x - A3 * x * x * x;
+    end else begin
+      limit = 1.0 / $sqrt(3.0 * A3);
+      if (x > limit) ota = limit - A3 * limit * limit * limit;
+      else if (x < -limit) ota = -limit + A3 * limit * limit * limit;
+      else ota = x - A3 * x * x * x;
+    end
+  endfunction
+
   // STATE
   // x1, x2 and y are V1, VOUTF and VOUT less VCM.
   real x1 = 0.0;
@@ -107,8 +122,9 @@ module renpilot_model #(
   assign vout  = VCM + y;
 
   // ONE STEP
-  // The linear part is integrated by the trapezoidal rule, a 2x2 solve each step. The OTA cubic
-  // terms and the supply current are taken explicitly. The coupling through C1 and the supply
+  // The linear part is integrated by the trapezoidal rule, a 2x2 solve each step with the linear
+  // Jacobian. The OTAs' departure from linear (cubic and limit) is taken at the present state,
+  // explicitly, and the supply current as the mean of two steps. The coupling through C1 and the supply
   // capacitances enters as the charge of each step's input change, so it is exact for any step.
   // On a RANGE change x1 and x2 are kept, because the banks switch at their bottom plates, and the
   // new capacitances apply from that step on.
@@ -164,8 +180,8 @@ module renpilot_model #(
       // OTA input differences and node currents
       e1 = -x2;       // VCM - VOUTF
       e2 = x1 - x2;   // V1 - VOUTF
-      i1 = gm1 * (e1 - A3 * e1 * e1 * e1) - go1 * x1 + G_VDD1 * 0.5 * (supply + supply_last);
-      i2 = gm2 * (e2 - A3 * e2 * e2 * e2) - go2 * x2 + G_VDD2 * 0.5 * (supply + supply_last);
+      i1 = gm1 * ota(e1) - go1 * x1 + G_VDD1 * 0.5 * (supply + supply_last);
+      i2 = gm2 * ota(e2) - go2 * x2 + G_VDD2 * 0.5 * (supply + supply_last);
 
       // charge from the input and supply steps
       q1 = c1 * dsource + C_VDD1 * dsupply;

@@ -59,6 +59,35 @@ def test_run_without_end_line_fails(tmp_path):
         hdl.simulate("icarus", "quits", [source], tmp_path / "run", EXAMPLE)
 
 
+@pytest.mark.parametrize("simulator", hdl.SIMULATORS)
+def test_counter_in_nested_timed_loops(tmp_path, simulator):
+    source = tmp_path / "rows.sv"
+    source.write_text("""`timescale 1ns / 1ps
+module rows;
+  logic clk = 1'b0;
+  int rows, count, point, file;
+  string path;
+  always #1 clk = ~clk;
+  initial begin
+    void'($value$plusargs("out=%s", path));
+    file = $fopen(path, "w");
+    rows = 0;
+    for (point = 0; point < 2; point++)
+      for (count = 0; count < 5; count++) begin
+        @(negedge clk);
+        $fwrite(file, "%0d %0d\\n", point, count);
+        rows++;
+      end
+    $fwrite(file, "end %0d\\n", rows);
+    $fclose(file);
+    $finish;
+  end
+endmodule
+""")
+    path = hdl.simulate(simulator, "rows", [source], tmp_path / "run", EXAMPLE)
+    assert hdl.read_record(path, 2).shape == (10, 2)
+
+
 def test_unknown_simulator_fails(tmp_path):
     with pytest.raises(HdlError):
         hdl.simulate("nosim", "tb_response", [hdl.MODEL / "tb_response.sv", hdl.MODEL_SOURCE], tmp_path, EXAMPLE)

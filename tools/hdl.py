@@ -28,6 +28,11 @@ ERRORS = re.compile(r"^\s*(%Error|ERROR|FATAL|%Fatal)|\berror:|\bfatal\b|Segment
 SCRUBBED = ("CFLAGS", "CXXFLAGS", "CPPFLAGS", "LDFLAGS", "OPT", "OPT_FAST", "OPT_SLOW", "OPT_GLOBAL")
 VERILATOR_CFLAGS = "-ffp-contract=off"
 
+# Verilator 5.046's life analysis miscompiles a counter that is incremented in nested loops
+# around an event control and read after them (it printed "end 0" after 500000 rows), so the
+# pass is turned off.
+VERILATOR_OPTIONS = ["-fno-life"]
+
 
 class HdlError(Exception):
     pass
@@ -112,7 +117,7 @@ def _check_log(log, what):
 
 
 def _digest(simulator, top, sources, params):
-    digest = hashlib.sha256(f"{simulator} {top} {VERILATOR_CFLAGS}".encode())
+    digest = hashlib.sha256(f"{simulator} {top} {VERILATOR_CFLAGS} {VERILATOR_OPTIONS}".encode())
     for path in [*sources, params, MODEL / "renpilot_model_params.svh"]:
         digest.update(str(path).encode())
         digest.update(Path(path).read_bytes())
@@ -159,7 +164,7 @@ def build(simulator, top, sources, folder, params):
         compile_command = ["iverilog", "-g2012", "-o", str(program), "-s", top, *includes, *map(str, sources)]
     else:
         compile_command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", top,
-                           "-Mdir", str(folder / "obj_dir"), "-CFLAGS", VERILATOR_CFLAGS,
+                           "-Mdir", str(folder / "obj_dir"), "-CFLAGS", VERILATOR_CFLAGS, *VERILATOR_OPTIONS,
                            *includes, *map(str, sources)]
     with open(log, "w") as handle:
         handle.write(" ".join(compile_command) + "\n")

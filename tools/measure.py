@@ -277,3 +277,136 @@ def step_spectrum(time, value, step, origin, freq, settle=1e-4):
         block = freq[start:start + 32]
         response[start:start + 32] = np.exp(-2j * math.pi * np.outer(block, lag)) @ impulse
     return response
+
+
+# SETTLING
+
+def envelope(time, value, freq, start, stop):
+    """Amplitude of the tone `freq` over each whole period from start to stop, as (period starts, amplitudes)."""
+    time, value = _check_sweep(time, value)
+    if not freq > 0:
+        raise MeasureError("tone frequency must be positive")
+    period = 1 / freq
+    count = int((stop - start) / period + 1e-9)
+    if count < 1 or start < time[0] or start + count * period > time[-1] * (1 + 1e-12):
+        raise MeasureError("no whole period inside the record")
+    starts, amplitudes = [], []
+    for index in range(count):
+        begin = start + index * period
+        inside = (time >= begin - 1e-15) & (time <= begin + period + 1e-15)
+        starts.append(begin)
+        amplitudes.append(tones(time[inside], value[inside], [freq])[0])
+    return np.array(starts), np.array(amplitudes)
+
+
+def settling_time(time, value, final, tolerance):
+    """First time after which `value` stays within `tolerance` (a fraction) of `final`.
+
+    Excursions above and below count alike. A record whose last point is still outside has not
+    settled, which is an error.
+    """
+    time, value = _check_sweep(time, value)
+    if not final or not math.isfinite(final) or not tolerance > 0:
+        raise MeasureError("final value and tolerance must be finite and not zero")
+    outside = np.flatnonzero(np.abs(value / final - 1) > tolerance)
+    if len(outside) == 0:
+        return float(time[0])
+    if outside[-1] == len(value) - 1:
+        raise MeasureError("not settled by the end of the record")
+    return float(time[outside[-1] + 1])
+
+
+# SPECTRA
+
+def spectrum(time, value):
+    """Peak amplitude of each DFT bin of an evenly sampled record, as (frequencies, amplitudes).
+
+    The record is taken as one period of a periodic signal, so every tone should complete
+    whole periods in it.
+    """
+    time, value = _check_sweep(time, value)
+    interval = np.diff(time)
+    sample = float(np.median(interval))
+    if np.any(np.abs(interval / sample - 1) > 1e-6):
+        raise MeasureError("record not evenly sampled (a missing or repeated line)")
+    count = len(value)
+    amplitude = np.abs(np.fft.rfft(value)) * 2 / count
+    amplitude[0] /= 2
+    if count % 2 == 0:
+        amplitude[-1] /= 2
+    return np.fft.rfftfreq(count, sample), amplitude
+
+
+def tone_bin(freq, target):
+    """Index of the bin of `spectrum` frequencies `freq` that holds the tone `target` exactly."""
+    index = int(round(target / freq[1]))
+    if index < 1 or index >= len(freq) or abs(freq[index] - target) > 1e-6 * target:
+        raise MeasureError(f"{target:g} Hz is not a bin of the record")
+    return index
+
+
+def largest_line(freq, amplitude, fmin, fmax):
+    """Frequency and amplitude of the largest spectral line from fmin to fmax."""
+    freq = np.asarray(freq, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if freq.shape != amplitude.shape or not np.all(np.isfinite(amplitude)):
+        raise MeasureError("spectrum ragged or not a number")
+    band = np.flatnonzero((freq >= fmin) & (freq <= fmax))
+    if len(band) < 1:
+        raise MeasureError("no line inside the band")
+    index = band[np.argmax(amplitude[band])]
+    return float(freq[index]), float(amplitude[index])
+
+
+def band_limit(time, value, fmin, fmax):
+    """The record with every bin outside fmin to fmax removed."""
+    freq, _ = spectrum(time, value)
+    transform = np.fft.rfft(np.asarray(value, dtype=float))
+    transform[(freq < fmin) | (freq > fmax)] = 0
+    if not np.any(transform):
+        raise MeasureError("no bin inside the band")
+    return np.fft.irfft(transform, len(value))
+
+
+def tone_figures(time, value, freq, harmonics=5, band=(10e3, 5e6)):
+    """Fundamental amplitude, THD (dBc, harmonics 2 to `harmonics`), noise (V rms in `band`) and SNR (dB).
+
+    The record must hold whole periods of `freq`. Noise is every bin of the band except DC and
+    the bins of the fundamental and its harmonics.
+    """
+    if harmonics < 2:
+        raise MeasureError("need at least the second harmonic")
+    bins, amplitude = spectrum(time, value)
+    fundamental = tone_bin(bins, freq)
+    lines = [fundamental * k for k in range(1, harmonics + 1)]
+    if lines[-1] >= len(bins):
+        raise MeasureError("harmonics above half the sample rate")
+    if amplitude[fundamental] <= 0:
+        raise MeasureError("no fundamental")
+    noise_bins = (bins >= band[0]) & (bins <= band[1])
+    noise_bins[0] = False
+    noise_bins[lines] = False
+    if noise_bins.sum() < 10:
+        raise MeasureError("too few noise bins in the band")
+    noise = math.sqrt(float(np.sum(amplitude[noise_bins] ** 2)) / 2)
+    distortion = math.sqrt(float(np.sum(amplitude[lines[1:]] ** 2)))
+    signal = float(amplitude[fundamental])
+    thd = 20 * math.log10(distortion / signal) if distortion > 0 else -300.0
+    snr = 20 * math.log10(signal / math.sqrt(2) / noise) if noise > 0 else 300.0
+    return signal, thd, noise, snr
+
+
+def level_crossing(x, y, level, last=False):
+    """x where y rises through `level`, interpolated in log x; the first rising crossing, or the last.
+
+    x must increase. A curve that never rises through the level is an error.
+    """
+    x, y = _check_sweep(x, y)
+    if np.any(x <= 0):
+        raise MeasureError("x must be positive")
+    rising = [index for index in range(len(x) - 1) if y[index] < level <= y[index + 1]]
+    if not rising:
+        raise MeasureError(f"never rises through {level:g}")
+    index = rising[-1] if last else rising[0]
+    fraction = (level - y[index]) / (y[index + 1] - y[index])
+    return float(10 ** (math.log10(x[index]) + fraction * (math.log10(x[index + 1]) - math.log10(x[index]))))
