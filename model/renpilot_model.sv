@@ -78,7 +78,8 @@ module renpilot_model #(
   endfunction
 
   // NOISE
-  // An own xorshift generator with Box-Muller, so that Icarus and Verilator draw the same sequence.
+  // The model draws its noise from a xorshift generator and Box-Muller of its own, so that Icarus
+  // and Verilator draw the same sequence.
   logic [31:0] noise_state = 32'(NOISE_SEED);
 
   function automatic logic [31:0] xorshift(input logic [31:0] state);
@@ -95,7 +96,7 @@ module renpilot_model #(
 
   // OTA TRANSFER
   // Past the peak of the cubic, at x = 1/sqrt(3 A3), the current is held at that peak, as a
-  // tail-limited OTA holds it; the cubic's falling slope would otherwise run away.
+  // tail-limited OTA would hold it. The cubic's falling slope would otherwise run away.
   function automatic real ota(input real x);
     real limit;
     if (A3 <= 0.0) begin

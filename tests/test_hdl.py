@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import hdl  # noqa: E402
+import measure  # noqa: E402
 from hdl import HdlError  # noqa: E402
 
 EXAMPLE = hdl.MODEL / "params" / "example.svh"
@@ -40,6 +42,39 @@ def test_simulators_agree(responses):
         second = hdl.read_record(verilator_folder / name, 2)
         assert first.shape == second.shape
         assert np.abs(first - second).max() < 1e-11
+
+
+@pytest.mark.parametrize("code, init", [(7, False), (0, False), (4, True)])
+def test_trim_and_init_scale_both_gm(tmp_path, code, init):
+    params = hdl.read_params(EXAMPLE)
+    scale = params[f"TRIM_RATIO{code}"] / params[f"TRIM_RATIO{params['TRIM_REF']}"]
+    scale *= params["INIT_GM_RATIO"] if init else 1.0
+    scaled = dict(params, GM1_HIGH=params["GM1_HIGH"] * scale, GM2_HIGH=params["GM2_HIGH"] * scale)
+    plusargs = ["range=0", f"trim={code}", f"steps={hdl.response_steps(scaled, 0)}"] + (["init"] if init else [])
+    path = hdl.simulate("icarus", "tb_response", [hdl.MODEL / "tb_response.sv", hdl.MODEL_SOURCE], tmp_path,
+                        EXAMPLE, plusargs)
+    freq, response = hdl.response_from_record(path, scaled, 0)
+    f0 = measure.peak(freq, abs(response))[0]
+    assert f0 == pytest.approx(hdl.reference_f0_q(scaled, 0)[0], rel=2e-3)
+    assert f0 / hdl.reference_f0_q(params, 0)[0] == pytest.approx(scale, rel=0.03)
+
+
+def test_input_noise_density(tmp_path):
+    params = hdl.read_params(EXAMPLE)
+    window_steps = 40000
+    window = window_steps * params["STEP"]
+    cycles = round(1e6 * window)
+    path = hdl.simulate("icarus", "tb_range", [hdl.MODEL / "tb_range.sv", hdl.MODEL_SOURCE], tmp_path, EXAMPLE,
+                        ["points=2", "settle_steps=6000", f"window_steps={window_steps}", f"cycles={cycles}",
+                         "amp_min_uv=1", "amp_max_uv=2"])
+    data = hdl.read_record(path, 4)
+    band = np.linspace(10e3, 5e6, 5000)
+    gain = np.abs(hdl.reference_response(params, 0, band)) ** 2
+    expected = params["NOISE_HIGH"] * math.sqrt(np.sum((gain[1:] + gain[:-1]) / 2 * np.diff(band)))
+    for point in (0, 1):
+        segment = data[data[:, 1] == point]
+        noise = measure.tone_figures(segment[:, 0], segment[:, 3], cycles / window)[2]
+        assert noise == pytest.approx(expected, rel=0.06)
 
 
 @pytest.mark.parametrize("simulator", hdl.SIMULATORS)

@@ -112,7 +112,7 @@ def switch(args, params):
               "gain_db"]
     print(f"Range switching, {args.simulator}, {args.params}: times from the request "
           f"(power-up: from the end of the 5 us ramp), settled within {100 * SETTLE_TOLERANCE:g}% "
-          f"of the final pilot amplitude")
+          f"of the final pilot amplitude, noise off")
     print_table(header, rows)
     write_csv(args.out / f"switch_{args.simulator}.csv", header, rows)
     return failures
@@ -169,7 +169,8 @@ def aggressor(args, params):
     ]
     print(f"Pilot under a supply aggressor, {args.simulator}, {args.params}: 1 MHz pilot of 50 mVpp, RANGE 0; "
           f"VDD droops 20 mV at every 10 MHz clock edge and 10 mV more at every PRBS7 data change "
-          f"(seed {args.seed}), each decaying with 5 ns; window {window * 1e6:.1f} us after {settle * 1e6:.0f} us")
+          f"(seed {args.seed}), each decaying with 5 ns; window {window * 1e6:.1f} us after {settle * 1e6:.0f} us, "
+          f"noise off")
     header = ["figure", "value", "unit"]
     print_table(header, rows)
     write_csv(args.out / f"aggressor_{args.simulator}.csv", header, rows)
