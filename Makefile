@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test unit signoff pilot corner design aids rectify crossings flow clean
+.PHONY: setup test unit signoff pilot corner design aids rectify crossings flow clean model-switch model-aggressor model-range
 
 # Python packages the benches and tests import
 setup: $(VENV)/.done
@@ -63,6 +63,12 @@ aids: setup
 flow: setup
 	python3 bench/flow.py
 	$(PYTHON_EXE) layout/picture.py build/flow/results/ihp-sg13g2/renpilot_ctrl/base/6_final.gds doc/ctrl_layout.png --width 600
+
+# long records of renpilot_model, outside CI: make model-range PARAMS=model/params/tt.svh SIM=verilator
+PARAMS ?= model/params/example.svh
+SIM ?= icarus
+model-switch model-aggressor model-range: setup
+	python3 tools/model_records.py $(@:model-%=%) --params $(PARAMS) --simulator $(SIM) --out build/records
 
 clean:
 	rm -rf build
