@@ -250,7 +250,7 @@ def write_parameters(path, values, corner):
         kind = "int" if name == "TRIM_REF" else "real"
         number = f"{int(value)}" if kind == "int" else f"{value:.9g}"
         lines.append(f"localparam {kind} {name} = {number};")
-    lines.append("localparam int NOISE_SEED = 0;")
+    lines.append("localparam int NOISE_SEED = 1;  // the records' fixed seed")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -298,7 +298,7 @@ def main():
             figures[f"{simulator}_f0_error_pct"] = max(errors)
         figures["q_high"] = figures["icarus_q_high"]
         figures["q_low"] = figures["icarus_q_low"]
-    except (spice.SpiceError, measure.MeasureError, hdl.SimulationError, OSError) as error:
+    except (spice.SpiceError, measure.MeasureError, hdl.HdlError, OSError) as error:
         spice.fail(str(error))
 
     spice.report(figures, extracted, "the model's agreement")

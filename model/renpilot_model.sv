@@ -13,6 +13,8 @@ module renpilot_model #(
   parameter real C1_HIGH  = 1.21e-12,
   parameter real CP1_HIGH = 0.06e-12,
   parameter real C2_HIGH  = 4.9e-12,
+  parameter real CX1_HIGH = 0.0,      // VOUTF to V1 transcapacitance, OTA1's excess phase
+  parameter real CX2_HIGH = 0.0,      // V1 to VOUTF, OTA2's
 
   // 250 kHz range
   parameter real GM1_LOW = 20e-6,
@@ -22,6 +24,8 @@ module renpilot_model #(
   parameter real C1_LOW  = 4.84e-12,
   parameter real CP1_LOW = 0.24e-12,
   parameter real C2_LOW  = 19.6e-12,
+  parameter real CX1_LOW = 0.0,
+  parameter real CX2_LOW = 0.0,
 
   parameter real INIT_GM_RATIO = 0.3,
   parameter real A3            = 2.0,  // 1/V^2
@@ -130,7 +134,7 @@ module renpilot_model #(
   // On a RANGE change x1 and x2 are kept, because the banks switch at their bottom plates, and the
   // new capacitances apply from that step on.
   always @(posedge clk) begin : advance
-    real h, c1, cp1, c2, gm1, gm2, go1, go2, scale, density;
+    real h, c1, cp1, c2, cx1, cx2, gm1, gm2, go1, go2, scale, density;
     real source, supply, dsource, dsupply;
     real e1, e2, i1, i2, q1, q2;
     real p11, p12, p21, p22, det, r1, r2, x2_last;
@@ -141,11 +145,11 @@ module renpilot_model #(
 
     // banks and transconductors
     if (range) begin
-      c1 = C1_LOW;   cp1 = CP1_LOW;  c2 = C2_LOW;
+      c1 = C1_LOW;   cp1 = CP1_LOW;  c2 = C2_LOW;  cx1 = CX1_LOW;  cx2 = CX2_LOW;
       gm1 = GM1_LOW; gm2 = GM2_LOW;  go1 = GO1_LOW; go2 = GO2_LOW;
       density = NOISE_LOW;
     end else begin
-      c1 = C1_HIGH;   cp1 = CP1_HIGH; c2 = C2_HIGH;
+      c1 = C1_HIGH;   cp1 = CP1_HIGH; c2 = C2_HIGH; cx1 = CX1_HIGH; cx2 = CX2_HIGH;
       gm1 = GM1_HIGH; gm2 = GM2_HIGH; go1 = GO1_HIGH; go2 = GO2_HIGH;
       density = NOISE_HIGH;
     end
@@ -188,10 +192,10 @@ module renpilot_model #(
       q1 = c1 * dsource + C_VDD1 * dsupply;
       q2 = C_VDD2 * dsupply;
 
-      // (C - h/2 J) dx = h i + q
+      // (C - h/2 J) dx = h i + q, where C holds the transcapacitances off its diagonal
       p11 = c1 + cp1 + 0.5 * h * go1;
-      p12 = 0.5 * h * gm1;
-      p21 = -0.5 * h * gm2;
+      p12 = cx1 + 0.5 * h * gm1;
+      p21 = cx2 - 0.5 * h * gm2;
       p22 = c2 + 0.5 * h * (gm2 + go2);
       r1 = h * i1 + q1;
       r2 = h * i2 + q2;

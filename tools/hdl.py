@@ -66,7 +66,7 @@ def read_params(path):
 def range_values(params, rng):
     """Gm, go and capacitances of one range at the trim reference, outside INIT."""
     suffix = "LOW" if rng else "HIGH"
-    names = ["GM1", "GM2", "GO1", "GO2", "C1", "CP1", "C2"]
+    names = ["GM1", "GM2", "GO1", "GO2", "C1", "CP1", "C2", "CX1", "CX2"]
     try:
         return {name.lower(): params[f"{name}_{suffix}"] for name in names}
     except KeyError as error:
@@ -79,8 +79,9 @@ def reference_response(params, rng, freq):
     """VOUT/VIN of the model's linear equations in continuous time."""
     v = range_values(params, rng)
     s = 2j * math.pi * np.asarray(freq, dtype=float)
-    voutf = v["c1"] * s * v["gm2"] / ((s * (v["c1"] + v["cp1"]) + v["go1"]) * (s * v["c2"] + v["gm2"] + v["go2"])
-                                      + v["gm1"] * v["gm2"])
+    voutf = v["c1"] * s * (v["gm2"] - s * v["cx2"]) / (
+        (s * (v["c1"] + v["cp1"]) + v["go1"]) * (s * v["c2"] + v["gm2"] + v["go2"])
+        + (v["gm1"] + s * v["cx1"]) * (v["gm2"] - s * v["cx2"]))
     pole = 2 * math.pi * params["BUF_POLE"]
     return params["BUF_GAIN"] * voutf * pole / (s + pole)
 

@@ -12,6 +12,8 @@ localparam real GO2_HIGH = 0.1e-6;
 localparam real C1_HIGH  = 1.21e-12;
 localparam real CP1_HIGH = 0.06e-12;
 localparam real C2_HIGH  = 4.9e-12;
+localparam real CX1_HIGH = 0.0;
+localparam real CX2_HIGH = 0.0;
 
 // 250 kHz range
 localparam real GM1_LOW = 20e-6;
@@ -21,6 +23,8 @@ localparam real GO2_LOW = 0.1e-6;
 localparam real C1_LOW  = 4.84e-12;
 localparam real CP1_LOW = 0.24e-12;
 localparam real C2_LOW  = 19.6e-12;
+localparam real CX1_LOW  = 0.0;
+localparam real CX2_LOW  = 0.0;
 
 localparam real INIT_GM_RATIO = 0.3;
 localparam real A3            = 2.0;
