@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
 module ctrl_tb;
+  `include "renpilot_params.svh"
+  `include "renpilot_model_params.svh"
 
   localparam int INIT_CYCLES     = 400;
   localparam int SETTLE_CYCLES   = 256;
@@ -11,6 +13,20 @@ module ctrl_tb;
   localparam int RANDOM_REQUESTS = 200;
   localparam int CYCLE_LIMIT     = 200000;
   localparam int SEED            = 20250;
+
+  // model and pilot
+  localparam real PI              = 3.14159265358979323846;
+  localparam int  RAMP_STEPS      = 200;       // 1 us supply ramp, over before RST_N is released
+  localparam real PILOT           = 25e-3;     // 50 mVpp
+  localparam real PILOT_HIGH      = 1e6;
+  localparam real PILOT_LOW       = 250e3;
+  localparam int  PILOT_PERIODS   = 2;
+  localparam int  RECHECK_STEPS   = 20000;     // 100 us
+  localparam real PILOT_FLOOR     = 5e-3;      // Vpp, a tenth of the pilot
+  localparam int  MODEL_STEP_LIMIT = 1_000_000;
+  // Pilot change allowed from a READY rise to 100 us later. The correct controller leaves under
+  // 0.001 dB with the example parameters, and a READY 12.8 us early about 0.03 dB.
+  localparam real SETTLED_DB      = 1.0;
 
   logic       CLK       = 1'b0;
   logic       RST_N     = 1'b1;
@@ -27,6 +43,17 @@ module ctrl_tb;
     .SETTLE_CYCLES(SETTLE_CYCLES),
     .TRIM_RESET   (TRIM_RESET)
   ) dut (.*);
+
+  logic step_clk = 1'b0;
+  bit   model_on = 1'b1;
+  real  vin = VCM;
+  real  vdd = 0.0;
+  real  vout, v1, voutf;
+
+  renpilot_model #(`RENPILOT_MODEL_PARAMS, .NOISE_SEED(0)) model (
+    .clk(step_clk), .vin(vin), .vdd(vdd), .range(RANGE), .trim(TRIM), .init(INIT),
+    .vout(vout), .v1(v1), .voutf(voutf)
+  );
 
   always #(PERIOD / 2) CLK = ~CLK;
 
@@ -106,6 +133,7 @@ module ctrl_tb;
         init_until = cycle + INIT_CYCLES;
         settle_until = 0;
         quiet_since = cycle;
+        if (model_on && vdd != VDD_NOM) fail("supply ramp not over at reset release");
       end
 
       // Icarus 13 gives a wrong $isunknown of a concatenation passed to a task, so a reduction is used.
@@ -216,6 +244,173 @@ module ctrl_tb;
     if (started && RST_N === 1'b1 && $time != last_edge)
       fail("an output changed away from a rising CLK edge");
 
+  // PILOT AMPLITUDE
+  // Quadrature sums against the pilot's own phase over whole periods, so that the DC level and
+  // harmonics at VOUT drop out.
+  int  window_left = 0;
+  int  window_count = 0;
+  real window_sin = 0.0, window_cos = 0.0;
+  bit  window_bad = 1'b0;
+
+  function automatic void open_window(input int steps);
+    window_left = steps;
+    window_count = 0;
+    window_sin = 0.0;
+    window_cos = 0.0;
+    window_bad = 1'b0;
+  endfunction
+
+  function automatic void pilot_sample(input real value, input real angle);
+    if (window_left > 0) begin
+      if (value != value || value - value != 0.0) window_bad = 1'b1;
+      else begin
+        window_sin = window_sin + value * $sin(angle);
+        window_cos = window_cos + value * $cos(angle);
+      end
+      window_count++;
+      window_left--;
+    end
+  endfunction
+
+  // Vpp of the pilot, or -1 when the window is short or held a NaN
+  function automatic real window_vpp(input int steps);
+    if (window_bad || window_left != 0 || window_count != steps) return -1.0;
+    return 4.0 * $sqrt(window_sin * window_sin + window_cos * window_cos) / steps;
+  endfunction
+
+  function automatic real db_change(input real level, input real reference);
+    return 20.0 * $log10(level / reference);
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  task automatic test_pilot_measure;
+    real angle, vpp, nan;
+    nan = 0.0;
+    nan = nan / nan;
+
+    // 50 mVpp at 1 MHz with DC and a second harmonic
+    open_window(400);
+    for (int k = 0; k < 400; k++) begin
+      angle = 2.0 * PI * k / 200;
+      pilot_sample(VCM + 25e-3 * $sin(angle + 1.0) + 10e-3 * $sin(2.0 * angle), angle);
+    end
+    vpp = window_vpp(400);
+    if (magnitude(vpp - 50e-3) > 1e-6)
+      fail($sformatf("pilot measure: %.6f Vpp for a 50 mVpp sine", vpp));
+
+    // a NaN sample
+    open_window(400);
+    for (int k = 0; k < 400; k++) pilot_sample(k == 123 ? nan : VCM, 2.0 * PI * k / 200);
+    if (window_vpp(400) != -1.0) fail("pilot measure: a window with a NaN sample gave a value");
+
+    // a short window
+    open_window(400);
+    for (int k = 0; k < 399; k++) pilot_sample(VCM, 2.0 * PI * k / 200);
+    if (window_vpp(400) != -1.0) fail("pilot measure: a window one sample short gave a value");
+
+    if (magnitude(db_change(0.1, 0.05) - 6.0206) > 1e-3)
+      fail($sformatf("pilot measure: 0.1 V against 0.05 V gave %.4f dB", db_change(0.1, 0.05)));
+    window_left = 0;
+  endtask
+
+  // MODEL STEPS
+  // The step clock rises 1.25 ns into every 5 ns step, so its edges never meet a CLK edge or
+  // an input change, and the model never samples the controller's outputs on the edge that
+  // changes them. The model runs through the directed cases only. The random requests would
+  // add about 1.3 million steps, so it is stopped before them and keeps its state.
+  int         model_steps = 0;
+  real        phase = 0.0;
+  bit         pilot_busy = 1'b0;
+  bit         pilot_disturbed = 1'b0;
+  logic [8:0] pilot_held;
+
+  task automatic model_step;
+    model_steps++;
+    check(8, vout != vout || vout - vout != 0.0, "model VOUT is NaN or infinite");
+    pilot_sample(vout, phase);
+    if (pilot_busy && {RANGE_REQ, TRIM_LOAD, RST_N, READY, RANGE, TRIM, INIT} !== pilot_held)
+      pilot_disturbed = 1'b1;
+
+    vdd = model_steps < RAMP_STEPS ? VDD_NOM * model_steps / RAMP_STEPS : VDD_NOM;
+    phase = phase + 2.0 * PI * (RANGE_REQ ? PILOT_LOW : PILOT_HIGH) * STEP;
+    if (phase > 2.0 * PI) phase = phase - 2.0 * PI;
+    vin = VCM + PILOT * $sin(phase);
+
+    if (model_steps >= MODEL_STEP_LIMIT) begin
+      fail("model step limit reached before the end of the directed cases");
+      model_on = 1'b0;
+    end
+  endtask
+
+  initial begin
+    #(STEP * 0.25e9);
+    while (model_on) begin
+      step_clk = 1'b1;
+      #(STEP * 0.5e9);
+      step_clk = 1'b0;
+      model_step();
+      #(STEP * 0.5e9);
+    end
+  end
+
+  // SETTLED PILOT AT READY
+  // READY must rise on a settled output only, so the pilot at VOUT over the two periods after
+  // each rise is measured again 100 us later. wait_ready holds the drivers until it is done.
+  int  pilot_checks = 0;
+  int  model_ready_rises = 0;
+  real pilot_worst_db = 0.0;
+
+  task automatic check_settled_pilot;
+    int  start, steps;
+    real at_rise, at_recheck, change;
+    pilot_busy = 1'b1;
+    pilot_disturbed = 1'b0;
+    pilot_held = {RANGE_REQ, TRIM_LOAD, RST_N, READY, RANGE, TRIM, INIT};
+    model_ready_rises++;
+    start = model_steps;
+    steps = PILOT_PERIODS * $rtoi(1.0 / ((RANGE_REQ ? PILOT_LOW : PILOT_HIGH) * STEP) + 0.5);
+
+    open_window(steps);
+    wait (window_left == 0 || !model_on);
+    at_rise = window_vpp(steps);
+    wait (model_steps >= start + RECHECK_STEPS || !model_on);
+    open_window(steps);
+    wait (window_left == 0 || !model_on);
+    at_recheck = window_vpp(steps);
+
+    if (pilot_disturbed)
+      fail("READY fell or a request came before the settled pilot check ended");
+    else if (at_rise == -1.0 || at_recheck == -1.0)
+      fail("pilot at VOUT not measured after a READY rise");
+    else if (!(at_rise >= PILOT_FLOOR && at_recheck >= PILOT_FLOOR))
+      fail($sformatf("pilot at VOUT %.2f mVpp at a READY rise and %.2f mVpp later, below %.0f mVpp",
+                     1e3 * at_rise, 1e3 * at_recheck, 1e3 * PILOT_FLOOR));
+    else begin
+      change = db_change(at_rise, at_recheck);
+      if (magnitude(change) > pilot_worst_db) pilot_worst_db = magnitude(change);
+      if (magnitude(change) > SETTLED_DB)
+        fail($sformatf("pilot at VOUT %.2f mVpp at a READY rise and %.2f mVpp 100 us later, %.2f dB apart",
+                       1e3 * at_rise, 1e3 * at_recheck, change));
+    end
+    pilot_checks++;
+    pilot_busy = 1'b0;
+  endtask
+
+  always @(posedge READY)
+    if (model_on && started && RST_N === 1'b1) check_settled_pilot();
+
+  task automatic stop_model;
+    if (pilot_checks == 0 || pilot_checks != model_ready_rises)
+      fail($sformatf("%0d settled pilot checks for %0d READY rises with the model running",
+                     pilot_checks, model_ready_rises));
+    $display("model: %0d steps, %0d settled pilot checks, largest change %.4f dB",
+             model_steps, pilot_checks, pilot_worst_db);
+    model_on = 1'b0;
+  endtask
+
   // DRIVERS
   // Inputs change 2 ns after a rising edge.
   task automatic idle(input int cycles);
@@ -253,6 +448,10 @@ module ctrl_tb;
     end
     if (ready_rise_c <= after) fail({what, ": READY did not rise"});
     idle(1);
+    if (pilot_busy) begin
+      wait (!pilot_busy);
+      idle(1);
+    end
   endtask
 
   task automatic wait_init_fall(input int after, input string what);
@@ -450,6 +649,7 @@ module ctrl_tb;
 
   // SEQUENCE
   initial begin
+    test_pilot_measure();
     check_power_up();
     check_trim_load();
     check_range_change(1'b1);
@@ -459,6 +659,7 @@ module ctrl_tb;
     check_range_during_settling();
     check_close_requests();
     check_reset_during_settling();
+    stop_model();
     random_requests();
     finish_bench();
   end

@@ -7,7 +7,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "renpilot_ctrl.sv"
-BENCHES = {"ctrl_tb": "failures", "ctrl_reset_tb": "reset_unknown"}
+MODEL = ROOT / "model"
+# example values until the transistor run writes model/params/tt.svh
+PARAMS = MODEL / "params" / "example.svh"
+PARAMS_NAME = "renpilot_params.svh"
+BENCHES = {"ctrl_tb": ("failures", [RTL, MODEL / "renpilot_model.sv"]),
+           "ctrl_reset_tb": ("reset_unknown", [RTL])}
 TOOLS = ["iverilog", "vvp"]
 SHOWN_FAILURES = 20
 
@@ -37,15 +42,24 @@ def count(text, name):
     return int(match.group(1))
 
 
-def simulate(name, path):
+def place_params(path):
+    """Copy PARAMS into `path` under the name the testbench includes."""
+    target = path / PARAMS_NAME
+    target.unlink(missing_ok=True)
+    if not PARAMS.is_file():
+        raise LogicError(f"missing parameter file {PARAMS}")
+    shutil.copyfile(PARAMS, target)
+
+
+def simulate(name, path, sources):
     """Compile and run one testbench in `path`; return what it printed."""
     binary = path / f"{name}.vvp"
     compile_log = path / f"{name}.compile.log"
     log = path / f"{name}.log"
-    sources = [str(ROOT / "bench" / f"{name}.sv"), str(RTL)]
+    command = ["iverilog", "-g2012", "-s", name, f"-I{path}", f"-I{MODEL}", "-o", str(binary),
+               str(ROOT / "bench" / f"{name}.sv"), *map(str, sources)]
     with open(compile_log, "w") as handle:
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise LogicError(f"{name}: iverilog exit {result.returncode} (see {compile_log})")
     with open(log, "w") as handle:
@@ -63,12 +77,16 @@ def main():
         missing = [tool for tool in TOOLS if shutil.which(tool) is None]
         if missing:
             raise LogicError("not found: " + ", ".join(missing))
-        for name, figure in BENCHES.items():
-            text = simulate(name, path)
+        place_params(path)
+        for name, (figure, sources) in BENCHES.items():
+            text = simulate(name, path, sources)
             figures[figure] = count(text, figure)
             failed = [line for line in text.splitlines() if line.startswith("FAIL")]
             for line in failed[:SHOWN_FAILURES]:
                 print(f"{name}: {line}", file=sys.stderr)
+            for line in text.splitlines():
+                if line.startswith("model:"):
+                    print(f"{name}: {line}", file=sys.stderr)
     except LogicError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,6 +14,7 @@ failures = 2
 
 # stand-ins for Icarus: iverilog touches its output, vvp prints the text named for its binary
 COMPILER = """#!/bin/sh
+echo "$@" >> "{folder}/iverilog.args"
 while [ $# -gt 0 ]; do
   if [ "$1" = -o ]; then shift; : > "$1"; fi
   shift
@@ -61,7 +62,7 @@ def tools(tmp_path, monkeypatch, outputs, compiled=0, ran=0):
     bin_folder.mkdir()
     for name, text in outputs.items():
         (bin_folder / f"{name}.vvp.out").write_text(text)
-    for tool, text in (("iverilog", COMPILER.format(status=compiled)),
+    for tool, text in (("iverilog", COMPILER.format(folder=bin_folder, status=compiled)),
                        ("vvp", SIMULATOR.format(cat=shutil.which("cat"), folder=bin_folder, status=ran))):
         script = bin_folder / tool
         script.write_text(text)
@@ -74,6 +75,33 @@ def test_main_prints_both_counts(tmp_path, monkeypatch, capsys):
     tools(tmp_path, monkeypatch, {"ctrl_tb": GOOD, "ctrl_reset_tb": "reset_unknown = 3\n"})
     logic.main()
     assert capsys.readouterr().out == "failures = 2\nreset_unknown = 3\n"
+
+
+def test_model_and_parameters_go_to_the_bench(tmp_path, monkeypatch):
+    tools(tmp_path, monkeypatch, {"ctrl_tb": GOOD, "ctrl_reset_tb": "reset_unknown = 0\n"})
+    logic.main()
+    commands = (tmp_path / "bin" / "iverilog.args").read_text().splitlines()
+    bench = next(line.split() for line in commands if "ctrl_tb.sv" in line)
+    assert str(logic.MODEL / "renpilot_model.sv") in bench
+    assert str(logic.RTL) in bench
+    run = tmp_path / "run" / "icarus"
+    assert f"-I{run}" in bench and f"-I{logic.MODEL}" in bench
+    assert (run / "renpilot_params.svh").read_bytes() == logic.PARAMS.read_bytes()
+
+
+def test_missing_parameter_file_fails(tmp_path, monkeypatch, capsys):
+    tools(tmp_path, monkeypatch, {"ctrl_tb": "failures = 0\n", "ctrl_reset_tb": "reset_unknown = 0\n"})
+    stale = tmp_path / "run" / "icarus" / "renpilot_params.svh"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("localparam real STEP = 5e-9;\n")
+    monkeypatch.setattr(logic, "PARAMS", logic.MODEL / "params" / "absent.svh")
+    with pytest.raises(SystemExit) as stop:
+        logic.main()
+    assert stop.value.code == 1
+    output = capsys.readouterr()
+    assert "absent.svh" in output.err and output.out == ""
+    assert not stale.exists()
+    assert not (tmp_path / "bin" / "iverilog.args").exists()
 
 
 def test_simulation_without_final_line_fails(tmp_path, monkeypatch):
