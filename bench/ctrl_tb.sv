@@ -25,7 +25,7 @@ module ctrl_tb;
   localparam real PILOT_FLOOR     = 5e-3;      // Vpp, a tenth of the pilot
   localparam int  MODEL_STEP_LIMIT = 1_000_000;
   // Pilot change allowed from a READY rise to 100 us later. The correct controller leaves under
-  // 0.001 dB with the example parameters, and a READY 12.8 us early about 0.03 dB.
+  // 0.001 dB with the typical parameters, and a READY 12.8 us early about 0.03 dB.
   localparam real SETTLED_DB      = 1.0;
 
   logic       CLK       = 1'b0;

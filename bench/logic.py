@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "renpilot_ctrl.sv"
 MODEL = ROOT / "model"
-# example values until the transistor run writes model/params/tt.svh
-PARAMS = MODEL / "params" / "example.svh"
+# the real-number model at typical, from the model bench
+PARAMS = MODEL / "params" / "tt.svh"
 PARAMS_NAME = "renpilot_params.svh"
 BENCHES = {"ctrl_tb": ("failures", [RTL, MODEL / "renpilot_model.sv"]),
            "ctrl_reset_tb": ("reset_unknown", [RTL])}
