@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test unit signoff pilot corner design aids rectify crossings flow clean model-switch model-aggressor model-range
+.PHONY: setup test unit signoff pilot corner design aids rectify crossings flow clean model-switch model-aggressor model-range model-params plots
 
 # Python packages the benches and tests import
 setup: $(VENV)/.done
@@ -79,3 +79,16 @@ include layout/layout.mk
 
 # the drawn core, Magic's DRC of it and the two rules measured on its GDS
 layout: build/layout/renpilot_core.gds layout-drc layout-rules
+
+# the model's parameter files, from the model bench of the last sign-off run
+model-params:
+	for corner in tt slow_cold fast_hot; do \
+	  cp build/signoff/renpilotfilter/spec/model/$$corner/renpilot_params.svh model/params/$$corner.svh; \
+	done
+
+# DATASHEET CURVES
+# from the last sign-off run and the dynamic-range record: make plots LABEL="sign-off run of commit abc1234"
+LABEL ?= last sign-off run
+plots: setup
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check matplotlib
+	python3 tools/plots.py --label "$(LABEL)"

@@ -77,7 +77,7 @@ def dynamic_range(record, out, note):
     if not rows:
         raise measure.MeasureError(f"{record}: no rows")
     try:
-        amplitude = [float(row["amplitude_mvpp"]) for row in rows]
+        amplitude = [float(row["input_mvpp"]) for row in rows]
         thd = [float(row["thd_dbc"]) for row in rows]
         snr = [float(row["snr_db"]) for row in rows]
     except (KeyError, ValueError) as error:
@@ -96,7 +96,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/renpilotfilter/spec", help="a sign-off run's spec folder")
     parser.add_argument("--label", required=True, help="the run's name, printed on every transistor curve")
-    parser.add_argument("--record", default="build/records/range.csv", help="the dynamic-range record")
+    parser.add_argument("--record", default="build/records/range_icarus.csv", help="the dynamic-range record")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     run, out = Path(args.run), Path(args.out)

@@ -10,7 +10,10 @@ buffer that drives a 2 pF ADC input. It runs from one supply of 1.08 to 1.32 V o
 Every block is a hand-written schematic. The filter core (renpilot_core: both
 transconductors with their quasi-floating gates and the bias mirror) is also drawn in Magic
 from the kit's generators, and the whole-circuit benches simulate its extracted netlist.
-What is not met is listed in `signoff/pending`.
+A synchronous block, renpilot_ctrl, holds the RANGE and TRIM registers and times INIT and
+READY, and it is taken through the kit's stock OpenROAD flow. A real-number SystemVerilog
+model, renpilot_model, takes its parameters from the transistors at each corner. The
+datasheet is doc/datasheet.md. What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -52,7 +55,9 @@ follow half the gate swing, so the swing is not rectified.
 ## Results
 
 The sign-off run of commit 99f8603 (`signoff run signoff/renpilotfilter.toml`) simulates the
-extracted renpilot_core in every whole-circuit bench. The design run (`RENPILOT_SCHEMATIC_CORE=1
+extracted renpilot_core in every whole-circuit bench. The sign-off run of commit ae59898,
+which added the control logic and the model and changed no cell, gave the same transistor
+figures to the printed digit. The design run (`RENPILOT_SCHEMATIC_CORE=1
 signoff sim signoff/renpilotfilter.toml BENCHES --corner tt,slow_cold,fast_hot --samples 0
 --schematic`, as `make design` does for one bench) simulates the schematic core, with tune,
 psr, noise, thd and pilot at commit 3216033 and qfg at 99f8603. No cell changed between the two
@@ -64,65 +69,70 @@ schematics in both runs. The three corners are tt (1.2 V, 27 C), slow_cold (ss, 
 misses its limit or goal. `signoff/pending` lists every miss of the sign-off run, and a miss of
 the design run alone is not a sign-off figure.
 
+The model column gives renpilot_model with the parameters of the model bench at each corner
+(sign-off run of commit ae59898, see Real-number model), and its noise and THD from the
+dynamic-range record at tt. Its pilot gain is the settled 50 mVpp pilot of the
+range-switching record at tt.
+
 The Q pre-distortion of the banks is sized for the extracted core, which is why Q of the
 1 MHz range is 1.79 on the schematic core and 1.95 to 2.05 on the extracted one.
 
-| Figure | Limit or goal | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Trim code chosen at 27 C | 1 to 6 (goal) | 3 / 4 | 5 / 6 | **0** / 2 |
-| Centre frequency error, 1 MHz range | at most 12% | 1.43% / 1.94% | 2.36% / 4.14% | 9.82% / 8.56% |
-| Centre frequency error, 250 kHz range | at most 12% | 0.55% / 1.92% | 4.45% / 4.40% | 7.62% / 8.93% |
-| Q, 1 MHz range | 1.6 to 2.4 | 1.79 / 1.98 | 1.77 / 1.95 | 1.80 / 2.05 |
-| Q, 250 kHz range | 1.6 to 2.4 | 1.92 / 1.99 | 1.91 / 1.97 | 1.91 / 2.01 |
-| Q, 1 MHz range, 0 Ohm source (R7) | beside the 1 kOhm figure | 1.81 / 2.01 | - | - |
-| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | **1.98%** / 0.03% | **2.18%** / 0.28% | **2.04%** / 0.34% |
-| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -40.3 / -34.1 dB | -37.9 / -33.9 dB | -39.7 / -33.4 dB |
-| Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -40.3 / -39.3 dB | -37.9 / -35.3 dB | -39.7 / -38.6 dB |
-| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -43.0 / **-34.2** dB | -42.2 / **-33.9** dB | -41.9 / -35.0 dB |
-| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 314 / 345 uV | 280 / 306 uV | 341 / 380 uV |
-| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -47.7 / -48.3 dBc | -46.6 / -48.5 dBc | -46.5 / -46.0 dBc |
-| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.05 / -0.30 dB | -1.19 / -0.58 dB | -1.35 / -0.37 dB |
-| 125 kHz interferer against the pilot | at most -18 dB | -23.0 / -23.5 dB | -22.5 / -23.0 dB | -23.4 / -24.4 dB |
-| Supply power, IBIAS counted | at most 90 uW at typical | 76.7 / 82.7 uW | 68.2 / 74.2 uW | 89.0 / 98.9 uW |
-| Highest QFG high-pass corner | at most 2.5 kHz | 0.71 / 0.70 kHz | 0.26 / 0.26 kHz | 0.66 / 0.62 kHz |
-| Largest bulk-source forward bias | at most 200 mV | 69.9 / 69.8 mV | 43.1 / 43.2 mV | 104.6 / 104.5 mV |
-| Gate error at the operating point (R3) | at most 10 mV (goal) | 0.85 / 0.67 mV | 0.62 / 0.52 mV | 4.05 / 3.10 mV |
-| Gate error at INIT release (R1) | at most 5 mV (goal) | 1.16 / 1.65 mV | 1.41 / 1.75 mV | 1.55 / 2.10 mV |
+| Figure | Limit or goal | tt | slow_cold | fast_hot | Model (tt / slow_cold / fast_hot) |
+|---|---|---|---|---|---|
+| Trim code chosen at 27 C | 1 to 6 (goal) | 3 / 4 | 5 / 6 | **0** / 2 | 4 / 6 / 2 |
+| Centre frequency error, 1 MHz range | at most 12% | 1.43% / 1.94% | 2.36% / 4.14% | 9.82% / 8.56% | 1.99% / 4.11% / 8.57% |
+| Centre frequency error, 250 kHz range | at most 12% | 0.55% / 1.92% | 4.45% / 4.40% | 7.62% / 8.93% | 1.89% / 4.22% / 9.03% |
+| Q, 1 MHz range | 1.6 to 2.4 | 1.79 / 1.98 | 1.77 / 1.95 | 1.80 / 2.05 | 2.01 / 1.97 / 2.07 |
+| Q, 250 kHz range | 1.6 to 2.4 | 1.92 / 1.99 | 1.91 / 1.97 | 1.91 / 2.01 | 2.02 / 2.00 / 2.04 |
+| Q, 1 MHz range, 0 Ohm source (R7) | beside the 1 kOhm figure | 1.81 / 2.01 | - | - | - |
+| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | **1.98%** / 0.03% | **2.18%** / 0.28% | **2.04%** / 0.34% | 0.11% / 0.11% / 0.42% |
+| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -40.3 / -34.1 dB | -37.9 / -33.9 dB | -39.7 / -33.4 dB | - |
+| Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -40.3 / -39.3 dB | -37.9 / -35.3 dB | -39.7 / -38.6 dB | - |
+| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -43.0 / **-34.2** dB | -42.2 / **-33.9** dB | -41.9 / -35.0 dB | - |
+| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 314 / 345 uV | 280 / 306 uV | 341 / 380 uV | about 260 uV / - / - |
+| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -47.7 / -48.3 dBc | -46.6 / -48.5 dBc | -46.5 / -46.0 dBc | -46.6 dBc / - / - |
+| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.05 / -0.30 dB | -1.19 / -0.58 dB | -1.35 / -0.37 dB | -0.15 dB / - / - |
+| 125 kHz interferer against the pilot | at most -18 dB | -23.0 / -23.5 dB | -22.5 / -23.0 dB | -23.4 / -24.4 dB | - |
+| Supply power, IBIAS counted | at most 90 uW at typical | 76.7 / 82.7 uW | 68.2 / 74.2 uW | 89.0 / 98.9 uW | - |
+| Highest QFG high-pass corner | at most 2.5 kHz | 0.71 / 0.70 kHz | 0.26 / 0.26 kHz | 0.66 / 0.62 kHz | - |
+| Largest bulk-source forward bias | at most 200 mV | 69.9 / 69.8 mV | 43.1 / 43.2 mV | 104.6 / 104.5 mV | - |
+| Gate error at the operating point (R3) | at most 10 mV (goal) | 0.85 / 0.67 mV | 0.62 / 0.52 mV | 4.05 / 3.10 mV | - |
+| Gate error at INIT release (R1) | at most 5 mV (goal) | 1.16 / 1.65 mV | 1.41 / 1.75 mV | 1.55 / 2.10 mV | - |
 
 Figures of the extracted core alone, from the sign-off run:
 
-| Figure | Limit or goal | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Centre frequency error, 1 MHz range, 20 mismatch samples | at most 12% | 0.22% to 6.28% | - | - |
-| Q, 1 MHz range, 20 mismatch samples | 1.6 to 2.4 | 1.95 to 2.00 | - | - |
-| sigma/mean of f0, 1 MHz range, 20 samples | at most 1.5% (goal) | **2.23%** | - | - |
-| f0 drift with the 27 C code held, to -20 C and to 100 C | at most 3% each way (goal) | -0.76% / **+3.61%** | - | - |
-| Gain at 250 kHz after a RANGE change | -3 to 1 dB (typical) | -0.13 dB | - | - |
-| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | 0.87 mV | 1.50 mV | 0.74 mV |
-| Gate error after a TRIM load, no INIT | the case the logic must prevent | 9.6 mV | 14.4 mV | 45.9 mV |
-| Core area, drawn (`signoff run signoff/renpilot_core.toml`) | | 26,924 um2 | | |
+| Figure | Limit or goal | tt | slow_cold | fast_hot | Model (tt / slow_cold / fast_hot) |
+|---|---|---|---|---|---|
+| Centre frequency error, 1 MHz range, 20 mismatch samples | at most 12% | 0.22% to 6.28% | - | - | - |
+| Q, 1 MHz range, 20 mismatch samples | 1.6 to 2.4 | 1.95 to 2.00 | - | - | - |
+| sigma/mean of f0, 1 MHz range, 20 samples | at most 1.5% (goal) | **2.23%** | - | - | - |
+| f0 drift with the 27 C code held, to -20 C and to 100 C | at most 3% each way (goal) | -0.76% / **+3.61%** | - | - | - |
+| Gain at 250 kHz after a RANGE change | -3 to 1 dB (typical) | -0.13 dB | - | - | - |
+| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | 0.87 mV | 1.50 mV | 0.74 mV | - |
+| Gate error after a TRIM load, no INIT | the case the logic must prevent | 9.6 mV | 14.4 mV | 45.9 mV | - |
+| Core area, drawn (`signoff run signoff/renpilot_core.toml`) | | 26,924 um2 | | | - |
 
 Block figures, from the block benches of the sign-off run of commit 99f8603 (schematic, trim
 code 4):
 
-| Figure | Limit or goal | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Bias settling after a 5 us ramp, codes 0 and 7 | at most 20 us | 3.52 us | 5.24 us | 0 us |
-| VG / VCM settling to 1 mV | at most 20 us (goal) | 6.6 / 11.9 us | 9.4 / 15.1 us | 4.1 / 8.3 us |
-| VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB (goal) | -40.5 dB | **-38.1 dB** | **-39.0 dB** |
-| OTA Gm | | 19.8 uS | 17.7 uS | 23.3 uS |
-| OTA Gm/go | at least 100 (goal) | 341 | 299 | 332 |
-| OTA non-dominant pole | at least 40 MHz (goal) | 45.7 MHz | 50.8 MHz | 45.1 MHz |
-| OTA output HD3 estimate (R8) | -43 dBc budget (goal) | -43.5 dBc | **-40.9 dBc** | -46.3 dBc |
-| OTA least cascode margin at the V1 peak | at least 0 mV (goal) | 62 mV | 28 mV | **-69 mV** |
-| OTA mirror VDS difference | at most 50 mV (goal) | 8.8 mV | 6.1 mV | 22.6 mV |
-| Pseudo-resistor current ratio, 134 mV at 1 MHz (R2) | at most 1.5 (goal) | 1.01 | 1.06 | 1.02 |
-| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 2.73 mV | 3.99 mV | 1.51 mV |
-| Pair-half gate current (R3) | at most 10 pA (goal) | 1.47 pA | 0.47 pA | 4.74 pA |
-| C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm (goal) | 0.36 kOhm | 3.83 kOhm | 0.23 kOhm |
-| Buffer phase margin into 2 pF | at least 50 deg | 65.1 deg | 65.1 deg | 61.8 deg |
-| Buffer unity-gain bandwidth | at least 10 MHz (goal) | 15.5 MHz | 18.1 MHz | 13.9 MHz |
-| Buffer input noise at 1 MHz | | 54.7 nV/rtHz | 49.6 nV/rtHz | 59.4 nV/rtHz |
+| Figure | Limit or goal | tt | slow_cold | fast_hot | Model (tt / slow_cold / fast_hot) |
+|---|---|---|---|---|---|
+| Bias settling after a 5 us ramp, codes 0 and 7 | at most 20 us | 3.52 us | 5.24 us | 0 us | - |
+| VG / VCM settling to 1 mV | at most 20 us (goal) | 6.6 / 11.9 us | 9.4 / 15.1 us | 4.1 / 8.3 us | - |
+| VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB (goal) | -40.5 dB | **-38.1 dB** | **-39.0 dB** | - |
+| OTA Gm | | 19.8 uS | 17.7 uS | 23.3 uS | - |
+| OTA Gm/go | at least 100 (goal) | 341 | 299 | 332 | - |
+| OTA non-dominant pole | at least 40 MHz (goal) | 45.7 MHz | 50.8 MHz | 45.1 MHz | - |
+| OTA output HD3 estimate (R8) | -43 dBc budget (goal) | -43.5 dBc | **-40.9 dBc** | -46.3 dBc | - |
+| OTA least cascode margin at the V1 peak | at least 0 mV (goal) | 62 mV | 28 mV | **-69 mV** | - |
+| OTA mirror VDS difference | at most 50 mV (goal) | 8.8 mV | 6.1 mV | 22.6 mV | - |
+| Pseudo-resistor current ratio, 134 mV at 1 MHz (R2) | at most 1.5 (goal) | 1.01 | 1.06 | 1.02 | - |
+| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 2.73 mV | 3.99 mV | 1.51 mV | - |
+| Pair-half gate current (R3) | at most 10 pA (goal) | 1.47 pA | 0.47 pA | 4.74 pA | - |
+| C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm (goal) | 0.36 kOhm | 3.83 kOhm | 0.23 kOhm | - |
+| Buffer phase margin into 2 pF | at least 50 deg | 65.1 deg | 65.1 deg | 61.8 deg | - |
+| Buffer unity-gain bandwidth | at least 10 MHz (goal) | 15.5 MHz | 18.1 MHz | 13.9 MHz | - |
+| Buffer input noise at 1 MHz | | 54.7 nV/rtHz | 49.6 nV/rtHz | 59.4 nV/rtHz | - |
 
 ## Crossings
 
@@ -174,6 +184,69 @@ shift. V1 and VOUTF still creep at the end of the record, by 0.16 to 0.32 mV (V1
 0.08 mV (VOUTF) per 100 us, so their final shift is larger than the table shows. The record
 does not reach the gates' cold time constant (about 38 ms), and a longer record was not run.
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VIN | input | 0.6 V DC, from a source of at most 1 kOhm |
+| VOUT | output | bandpass output, VCM +- 0.2 V into 2 pF |
+| IBIAS | input | 2 uA into the pin |
+| CLK | input | 10 MHz clock of renpilot_ctrl |
+| RST_N | input | power-on reset, low until VDD has reached 1.08 V |
+| RANGE_REQ | input | 0: 1 MHz, 1: 250 kHz |
+| TRIM_CODE[2:0], TRIM_LOAD | input | the process corner's trim code, loaded on a rising edge of TRIM_LOAD |
+| READY | output | output valid: not in INIT and settled after a range or trim change |
+
+renpilot_analog takes RANGE, TRIM[2:0] and INIT from renpilot_ctrl. TRIM is the resistor
+ratio of the constant-gm loop, in steps of 5 to 8% over 0.80 to 1.25 of nominal Gm, chosen
+once per process at 27 C. INIT high ties every quasi-floating gate to VG.
+
+## Control logic
+
+renpilot_ctrl (rtl/renpilot_ctrl.sv) is clocked by CLK. Every output is a register and every
+input is resynchronised. RST_N asserts at once and is released through a two-stage
+synchroniser.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| INIT_CYCLES | 400 | INIT after reset release and after every TRIM load (40 us) |
+| SETTLE_CYCLES | 256 | READY held low after INIT falls and after every RANGE or TRIM change (25.6 us) |
+| TRIM_RESET | 4 | TRIM during and after reset, the typical code |
+
+| Register | Width | Reset | Written |
+|---|---|---|---|
+| RANGE | 1 | 0 | from RANGE_REQ, when no INIT or settling is running |
+| TRIM | 3 | TRIM_RESET | from TRIM_CODE on a TRIM_LOAD, when no INIT or settling is running |
+| INIT | 1 | 1 | high for INIT_CYCLES after reset and after every TRIM change |
+| READY | 1 | 0 | high once INIT and settling have ended with no request waiting |
+
+INIT lasts twice the worst settling of VG and VCM to 1 mV after the supply ramp (18.4 us at
+ss, 1.08 V, 100 C), because the gates take the VG present at release. It is asserted again
+after every TRIM load, since VG follows the trim code while the released gates keep the old
+value for milliseconds (retrim bench). SETTLE_CYCLES covers ten time constants 2Q/w0 of the
+250 kHz range. The rules for requests are these:
+
+- A request that arrives during INIT or settling waits until that interval ends and is never
+  lost. RANGE then takes RANGE_REQ as it is, so a request withdrawn in time changes nothing.
+- A later TRIM load replaces a waiting code. A waiting load and a RANGE change are taken
+  together, under one INIT.
+- In idle, a TRIM load reaches TRIM three cycles after TRIM_LOAD rises, and a RANGE_REQ change
+  reaches RANGE three cycles after it changes. A load with the code already in TRIM still
+  runs a whole INIT.
+- TRIM_CODE must be held for 4 CLK periods from the rise of TRIM_LOAD. TRIM_LOAD must stay
+  high and low for at least 2 periods each, and a RANGE_REQ change must last 2 periods.
+
+The logic bench (bench/logic.py) runs two Icarus testbenches. bench/ctrl_tb.sv puts
+renpilot_model at its typical parameters behind the controller, drives power-up, TRIM loads,
+RANGE changes, a TRIM load during INIT, a RANGE request during settling and 200 seeded random
+requests, and counts every failed check. Its monitors check the INIT and READY rules on every
+clock, and at each READY rise the pilot at VOUT must be within 1 dB of its value 100 us later.
+bench/ctrl_reset_tb.sv counts outputs that are X or Z after reset with the inputs unknown and
+known. The planted fault tests/faults/ready_early.patch lets READY rise 12.8 us early after
+INIT, and the sign-off run must see logic_bench fail on it. The model checks alone do not
+catch that slip, because the pilot is then within 0.03 dB of its final value.
+
 ## Control logic flow
 
 `make flow` takes renpilot_ctrl from its RTL through the kit's stock OpenROAD flow on
@@ -195,34 +268,121 @@ left out, since they are judged on the filled chip.
 | Run time on 2 cores | 55 to 69 s |
 
 These are from `signoff sim signoff/renpilotfilter.toml flow` and `make flow` on the commit
-that added the flow. The picture of the routed block is doc/ctrl_layout.png.
+that added the flow, and the sign-off run of commit ae59898 gave the same slack and
+violations. The picture of the routed block is doc/ctrl_layout.png.
 
-## Ports
+## Real-number model
 
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| VIN | input | 0.6 V DC, from a source of at most 1 kOhm |
-| VOUT | output | bandpass output, VCM +- 0.2 V into 2 pF |
-| IBIAS | input | 2 uA into the pin |
-| RANGE | input | 0: 1 MHz, 1: 250 kHz |
-| TRIM[2:0] | input | resistor ratio of the constant-gm loop, steps of 5 to 8% over 0.80 to 1.25 of nominal Gm, chosen once per process at 27 C |
-| INIT | input | high: every quasi-floating gate to VG |
+renpilot_model (model/renpilot_model.sv) is a fixed-step model of the filter and its buffer
+for system simulation, in Icarus Verilog and Verilator. Each step (STEP, 5 ns) solves
 
-INIT must stay high from power-up until 40 us after the supply has settled. The bias
-starts within 6 us of a 5 us or 1 ms ramp at every corner and crossing, and VG and VCM
-settle to 1 mV within 18.4 us at the worst crossing (ss, 1.08 V, 100 C), while the gates
-take the VG present at release. INIT must be asserted again for 40 us after every TRIM
-change, since VG follows the trim code while the released gates keep the old value for
-milliseconds (retrim bench). The control logic that will time INIT and READY is not built
-yet.
+    (C1 + CP1) dV1/dt + CX1 dVOUTF/dt = C1 dVIN/dt + GM1 f(VCM - VOUTF) - GO1 (V1 - VCM) + i_vdd1
+    C2 dVOUTF/dt + CX2 dV1/dt = GM2 f(V1 - VOUTF) - GO2 (VOUTF - VCM) + i_vdd2
+    f(x) = x - A3 x^3
+
+by the trapezoidal rule, and a one-pole buffer (BUF_GAIN, BUF_POLE) gives VOUT. Each range
+has its own Gm, go and capacitances. TRIM scales both Gm by the ratio of the code's f0 to the
+reference code's in the trim search, INIT scales them by INIT_GM_RATIO, and a seeded
+generator adds white noise at VIN.
+
+The model bench (bench/model.py) takes every parameter from the transistors at its corner,
+with the extracted core and the corner's trim code:
+
+| Parameters | Where they come from |
+|---|---|
+| GM1, GM2, GO1, GO2, C1, CP1, C2, CX1, CX2 | admittances of V1, VOUTF and VIN at the range's nominal f0, each node driven in turn through a capacitor, whole circuit |
+| INIT_GM_RATIO | the same with INIT high |
+| G_VDD1, C_VDD1, G_VDD2, C_VDD2, BUF_VDD | the same with VDD driven: the current that VDD sends into V1 and VOUTF, and what reaches VOUT beyond VOUTF |
+| BUF_GAIN, BUF_POLE | VOUT over VOUTF at 1 MHz, as a one-pole follower |
+| NOISE_HIGH, NOISE_LOW | input-referred density from .noise at the range's f0, 1 kOhm source included |
+| A3 | the ota deck at the corner's code (third harmonic at 150 mV peak), schematic transconductor |
+| TRIM_RATIO0 to 7 | f0 of every code in the 1 MHz range from the trim search |
+| VCM, VOUT_OFFSET | the settled operating point |
+
+GO2 also holds the difference between OTA2's two input transconductances, so it is
+negative. The bench then measures the transistors' f0 and Q of both ranges as tune does,
+runs the model's step response in both simulators, finds f0 and Q with the same peak and
+bandwidth measurement, and prints the worse error of the two ranges. It writes the parameter
+file renpilot_params.svh into its run folder, and `make model-params` copies those of the last
+sign-off run to model/params/. The planted fault tests/faults/c1_unit_open.patch opens the
+bottom plate of one fixed C1 unit, which the admittance bench sees as a smaller C1, and the
+model's Q of the 1 MHz range must then miss its row.
+
+Model bench of the sign-off run of commit ae59898, transistors on the extracted core:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Trim code | 4 | 6 | 2 |
+| f0, 1 MHz range: transistors / model | 980.58 / 980.08 kHz | 958.63 / 958.86 kHz | 1085.58 / 1085.68 kHz |
+| f0, 250 kHz range: transistors / model | 245.21 / 245.28 kHz | 238.99 / 239.45 kHz | 272.33 / 272.57 kHz |
+| Worse f0 error of the model, Icarus (at most 3%) | 0.05% | 0.19% | 0.09% |
+| The same, Verilator (at most 3%) | 0.05% | 0.19% | 0.09% |
+| Q, 1 MHz range: transistors / model | 1.98 / 2.01 | 1.95 / 1.97 | 2.05 / 2.07 |
+| Q, 250 kHz range: transistors / model | 1.99 / 2.02 | 1.97 / 2.00 | 2.01 / 2.04 |
+
+Icarus and Verilator give the same step records to the printed digit. Verilator 5.046's life
+analysis miscompiled a counter in nested timed loops of a testbench (tests/test_hdl.py has the
+case), so tools/hdl.py builds with -fno-life.
+
+### Long records
+
+The three records ran on the model with model/params/tt.svh in Icarus at commit ae59898,
+outside CI. Range switching under renpilot_ctrl (`make model-switch`), 50 mVpp pilot at the
+range's own frequency, times from the request (power-up from the end of the 5 us ramp):
+
+| Change | READY rose | Output within 1% of final | Settled at READY | Gain at the pilot |
+|---|---|---|---|---|
+| power-up, 1 MHz | 105.7 us | 83 us | yes | -0.15 dB |
+| 1 MHz to 250 kHz, three times | 25.9 us | 12 us | yes | 0.06 dB |
+| 250 kHz to 1 MHz, three times | 25.9 us | 3 us | yes | -0.15 dB |
+
+No change failed. Settling is resolved to one pilot period.
+
+Pilot under a digital supply aggressor (`make model-aggressor`). VDD droops 20 mV at every
+edge of a 10 MHz clock and 10 mV more at every change of a PRBS7 data stream (seed 1), each
+decaying with 5 ns. The waveform is assumed, not taken from a retimer. It reaches the filter
+through the model's supply path.
+
+| Figure | Value |
+|---|---|
+| Pilot gain, without / with the aggressor | -0.145 / -0.145 dB |
+| Largest output error, 0.5 to 2 MHz | 5.6 uV peak, 1.9 uV rms |
+| Largest error line | 0.88 uV at 1024 kHz |
+| Spur at the pilot | -153 dBc |
+
+Dynamic range at f0 in the 1 MHz range, seeded noise on (`make model-range`):
+
+| Figure | Value |
+|---|---|
+| Input at SNR = 0 dB, 10 kHz to 5 MHz | 0.67 mVpp |
+| Input at THD = -32 dBc | 303 mVpp |
+| THD at 150 mVpp (transistors: -48.3 dBc) | -46.6 dBc |
+| Dynamic range | 53.1 dB |
+
+The switching and dynamic-range records also ran with the slow_cold and fast_hot parameter
+files, at the same commit:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Changes settled at READY | 7 of 7 | 7 of 7 | 7 of 7 |
+| Longest settling after a RANGE change | 12 us | 8 us | 12 us |
+| Gain at the 1 MHz / 250 kHz pilot | -0.15 / 0.06 dB | -0.39 / -0.17 dB | -0.30 / -0.30 dB |
+| Input at THD = -32 dBc | 303 mVpp | 291 mVpp | 306 mVpp |
+| THD at 150 mVpp | -46.6 dBc | -45.6 dBc | -46.5 dBc |
+| Dynamic range | 53.1 dB | 53.3 dB | 50.5 dB |
+
+The model's noise is white at the input density of f0, so its output noise (about 260 uV rms
+against 345 uV on the transistors) and its dynamic range are optimistic by about 2.5 dB.
+Below 2 mVpp the THD column of the record is noise, not distortion.
 
 ## Running it
 
 The project needs `signoff` (the sign-off command, installed on this machine), ngspice 45
 with the OSDI models of the IHP SG13G2 0.3.0 kit under `PDK_ROOT` (default /opt/pdk), and
 Python 3 (the Makefile makes its own virtual environment with numpy and pytest under
-build/), Magic and KLayout's Python module ($PYTHON_EXE) for the layout, and OpenROAD-flow-scripts under `FLOW_HOME` with Yosys, OpenROAD and KLayout for the control logic. The last line of a sign-off run is its verdict: only
+build/), Magic and KLayout's Python module ($PYTHON_EXE) for the layout, OpenROAD-flow-scripts
+under `FLOW_HOME` with Yosys, OpenROAD and KLayout for the control logic, and Icarus Verilog
+and Verilator for the logic and the model. The last line of a sign-off run is its verdict: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -237,6 +397,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make rectify` | a 2 ms record with 150 mVpp at f0 at fast_hot and slow_cold: the DC of V1, VOUTF and every gate |
 | `make flow` | renpilot_ctrl through the stock OpenROAD flow into build/flow, its worst slack and violations, and doc/ctrl_layout.png |
+| `make model-switch`, `make model-aggressor`, `make model-range` | the model's long records (PARAMS=model/params/tt.svh, SIM=icarus or verilator), each a table and a CSV in build/records |
+| `make model-params` | the model's parameter files of the last sign-off run into model/params/ |
+| `make plots LABEL="..."` | the datasheet's curves in doc/plots/ from the last sign-off run and the dynamic-range record, with matplotlib in the virtual environment |
 
 `.ci/run` took 16 min on a clean clone of commit 49c68ea with an empty HOME, on 8 cores
 (signoff runs eight ngspice processes at once), of which `make test` took 951 s. Its last
