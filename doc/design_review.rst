@@ -33,8 +33,8 @@ First review
      - Two devices back to back with a shared n-well at the middle node
        (renpilot_pres). See also the second review, case 1.
      - pres bench, pres_ratio at the 1 MHz peaks, goal at most 1.5 (1.16 to 1.37); the
-       devices deck gives the DC I-V. The 0.5 ms record at fast_hot is not built yet
-       (listed).
+       devices deck gives the DC I-V. The 2 ms rectification record (make rectify) keeps
+       every gate within 2.4 mV of VG at fast_hot and slow_cold.
    * - R3
      - Gate tunnelling current flows through the pseudo-resistor. Cold, a pseudo-resistor
        sized for the hot corner is near 4e13 Ohm, so the gate rises about 0.3 V.
@@ -123,10 +123,12 @@ Second review
        quasi-floating gates keep the old VG for milliseconds.
      - serious
      - INIT must be asserted again for INIT_CYCLES after every TRIM change, followed by
-       SETTLE_CYCLES, before READY rises. The control logic is not built yet (listed).
+       SETTLE_CYCLES, before READY rises. renpilot_ctrl does so, and it takes a load that
+       arrives during INIT or settling once that interval ends.
      - retrim deck at every corner: a TRIM load from code 0 to 6 after INIT leaves the
        gates 13 to 37 mV from VG, and 0.2 to 4.8 mV with INIT asserted again
-       (retrim_gate_mv, goal at most 5 mV).
+       (retrim_gate_mv, goal at most 5 mV). The logic bench checks INIT and READY after
+       every TRIM load, a load during INIT among them (logic.failures).
 
 Review of the first cut
 -----------------------
@@ -255,7 +257,8 @@ Review of the revised plan
      - major
      - RST_N stays low until VDD reaches 1.08 V, and SETTLE_CYCLES also follow the fall of
        INIT.
-     - The control logic and its bench, not built yet (listed).
+     - The logic bench: INIT for 400 cycles after RST_N is released and READY low for 256
+       more (logic.failures). The benches release RST_N at the end of the supply ramp.
    * - A3
      - A goal can bound only the figure of a row.
      - major
