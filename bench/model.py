@@ -1,9 +1,7 @@
 """Parameters of renpilot_model from the transistors at the corner, and the model's f0 against theirs."""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,7 +16,7 @@ import spice  # noqa: E402
 
 NOMINAL = {0: 1e6, 1: 250e3}
 SUFFIX = {0: "HIGH", 1: "LOW"}
-SIMULATORS = ["icarus", "verilator"]
+
 STEP = 5e-9
 
 # The probes hold V1 and VOUTF through capacitors, so the DC state is the circuit's own.
@@ -37,11 +35,12 @@ QUANTITIES = {"ia": "-i(vpa)", "ib": "-i(vpb)", "is": "-i(vsrc)", "va": "v(v1)",
 # TOP LEVEL WITH V1 AND VOUTF REACHABLE
 
 def analog_body():
-    """renpilot_analog's instances and loads, to stand at the top level with VSS on ground."""
-    body, inside = [], False
+    """renpilot_analog's ports and its instances and loads, to stand at the top level with VSS on ground."""
+    ports, body, inside = [], [], False
     for line in (spice.ROOT / "cells" / "renpilot_analog.spice").read_text().splitlines():
         words = line.split("$")[0].split()
         if words[:2] == [".subckt", "renpilot_analog"]:
+            ports = ["0" if word == "vss" else word for word in words[2:]]
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
@@ -49,15 +48,21 @@ def analog_body():
             body.append(" ".join("0" if word == "vss" else word for word in words))
     if not any(line.lower().startswith("xcore ") for line in body):
         raise spice.SpiceError("renpilot_analog holds no Xcore")
-    return "\n".join(body)
+    return ports, "\n".join(body)
 
 
 def flat(text):
+    """The harness with its Xdut replaced by renpilot_analog's body. The body keeps its own net
+    names, so the harness must reach every port by the port's own name."""
     lines = text.splitlines()
     calls = [index for index, line in enumerate(lines) if line.startswith("Xdut ")]
     if len(calls) != 1:
         raise spice.SpiceError("the harness must hold one Xdut")
-    lines[calls[0]] = analog_body()
+    ports, body = analog_body()
+    nodes = lines[calls[0]].split()[1:-1]
+    if nodes != ports:
+        raise spice.SpiceError(f"Xdut reaches renpilot_analog through {nodes}, not its ports {ports}")
+    lines[calls[0]] = body
     return "\n".join(lines)
 
 
@@ -185,11 +190,8 @@ def third_order(env, folder, code):
     deck = trim.sub(lambda match: f"Rt{match.group(1)} {'vdd' if bench.bits(code)[int(match.group(1))] else '0'} "
                                   f"{match.group(3)} 1k", deck)
     title, body = deckrun.body_of_text(deck, "bench/ota.sp")
-    ramp, steady = deckrun.circuits(body)
-    start = bench.settled_state(env, folder / "settle", ramp, steady, title)
-    spice.run("run", spice.deck(title, deckrun.from_state(body, start), env), folder)
-    result = subprocess.run(["python3", str(spice.ROOT / "bench" / "ota_post.py")], capture_output=True, text=True,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    deckrun.run_body(env, folder, title, body)
+    result = deckrun.run_post(spice.ROOT / "bench" / "ota_post.py", folder)
     if result.returncode != 0:
         raise spice.SpiceError(f"ota post: {result.stderr.strip()}")
     figures = {}
@@ -287,7 +289,7 @@ def main():
         for rng, suffix in ((0, "high"), (1, "low")):
             figures[f"transistor_f0_{suffix}_khz"] = transistor[rng][0] / 1e3
             figures[f"transistor_q_{suffix}"] = transistor[rng][1]
-        for simulator in SIMULATORS:
+        for simulator in hdl.SIMULATORS:
             response = hdl.model_response(simulator, params, folder / simulator)
             errors = []
             for rng, suffix in ((0, "high"), (1, "low")):

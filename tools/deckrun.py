@@ -71,6 +71,22 @@ def from_state(body, start):
     return body.replace(control, f"{start}\n{opened}")
 
 
+def run_body(env, folder, title, body, from_power_up=False):
+    """Run a deck's body from the circuit's settled DC state (or as written, from power-up)."""
+    folder = Path(folder)
+    if not from_power_up:
+        ramp, steady = circuits(body)
+        start = bench.settled_state(env, folder / "settle", ramp, steady, title)
+        body = from_state(body, start)
+    return spice.run("run", spice.deck(title, body, env), folder)
+
+
+def run_post(script, folder):
+    """A post script on the tables that a run wrote in `folder`."""
+    return subprocess.run(["python3", str(script)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
@@ -91,18 +107,13 @@ def main():
             if re.search(rf"\b{re.escape(core)}\.", body):
                 body = flat_probes(body, spice.extracted_core(netlist), core)
         body = "".join(f".include {spice.ROOT / 'cells' / (name + '.spice')}\n" for name in args.include) + body
-        if not args.from_power_up:
-            ramp, steady = circuits(body)
-            start = bench.settled_state(env, folder / "settle", ramp, steady, title)
-            body = from_state(body, start)
-        figures = spice.run("run", spice.deck(title, body, env), folder)
+        figures = run_body(env, folder, title, body, args.from_power_up)
     except (spice.SpiceError, OSError) as error:
         spice.fail(str(error))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.post:
-        result = subprocess.run(["python3", args.post], env=dict(os.environ), capture_output=True,
-                                text=True)
+        result = run_post(args.post, folder)
         sys.stdout.write(result.stdout)
         sys.stderr.write(result.stderr)
         if result.returncode != 0:
