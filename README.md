@@ -401,8 +401,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make model-params` | the model's parameter files of the last sign-off run into model/params/ |
 | `make plots LABEL="..."` | the datasheet's curves in doc/plots/ from the last sign-off run and the dynamic-range record, with matplotlib in the virtual environment |
 
-`.ci/run` took about 25 min on a clean clone of commit e6ec9d1 with an empty HOME, on 8 cores
-(signoff runs eight ngspice processes at once), of which `make test` took 1459 s. Its last
+`.ci/run` took about 24 min on a clean clone of commit 0ddedae with an empty HOME, on 8 cores
+(signoff runs eight ngspice processes at once), of which `make test` took 1425 s. Its last
 lines were SIGNOFF PASS for renpilot_core and SIGNOFF OPEN for renpilotfilter.
 
 ## How the benches work
