@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test unit signoff pilot corner design aids rectify crossings flow clean model-switch model-aggressor model-range model-params plots
+.PHONY: setup test unit signoff pilot corner design aids rectify crossings flow clean model-switch model-aggressor model-range model-params plots trim-check
 
 # Python packages the benches and tests import
 setup: $(VENV)/.done
@@ -40,6 +40,10 @@ design: setup
 # rectification of the gate swing: 2 ms with 150 mVpp at f0, too long for CI
 rectify: setup
 	signoff sim signoff/renpilotfilter.toml rectify --corner fast_hot,slow_cold --samples 0 -j 2 --out build/rectify
+
+# the few-code trim search against all eight codes at the three corners, outside CI
+trim-check: setup
+	signoff sim signoff/renpilotfilter.toml trimcheck --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/trimcheck
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 CROSS_BENCHES ?= startup bias ota pres qfg buffer switch

@@ -270,7 +270,7 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         extracted = spice.extracted_core(Path(env["SIGNOFF_NETLIST"]).read_text())
 
-        code, _, _, search_high, _ = bench.trim_search(env, folder / "search")
+        code, _, _, search_high, _ = bench.trim_search(env, folder / "search", full=True)
         transistor = {}
         for rng in (0, 1):
             freq, mag = bench.ac_response(env, folder / f"ac_{rng}", code, rng)
@@ -280,7 +280,7 @@ def main():
         noise = {rng: input_noise(env, folder / f"noise_{rng}", code, rng) for rng in (0, 1)}
         a3 = third_order(env, folder / "ota", code)
         vcm, offset = operating_point(env, folder / "op", code)
-        ratios = [f0 / search_high[code] for f0 in search_high]
+        ratios = [search_high[c] / search_high[code] for c in bench.CODES]
         values = parameters(code, corner_vdd(env), ranges, ratios, a3, noise, vcm, offset)
         params = folder / "renpilot_params.svh"
         write_parameters(params, values, env["SIGNOFF_CORNER"])

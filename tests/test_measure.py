@@ -107,6 +107,100 @@ def test_trim_missing_input_fails():
         measure.trim_code([1e6, 0.0], [0.25e6, 0.25e6])
 
 
+
+# TRIM SEARCH
+
+def _table(bottom_high, bottom_low, step=1.059, codes=8):
+    return ([bottom_high * step ** code for code in range(codes)],
+            [bottom_low * step ** code for code in range(codes)])
+
+
+def _search(high, low, **options):
+    visited = []
+
+    def centre(code):
+        visited.append(code)
+        return high[code], low[code]
+
+    return measure.search_trim(centre, **options), visited
+
+
+@pytest.mark.parametrize("best", range(8))
+def test_search_finds_known_code_from_few(best):
+    # code `best` sits 1% above nominal in the high range and 0.5% below in the low one
+    high, low = _table(1.01e6 / 1.059 ** best, 0.995 * 250e3 / 1.059 ** best)
+    (code, high_error, low_error, table), visited = _search(high, low)
+    assert code == best == measure.trim_code(high, low)[0]
+    assert (high_error, low_error) == (pytest.approx(1.0), pytest.approx(0.5))
+    assert len(set(visited)) <= 4
+    assert set(table) == set(visited)
+
+
+def test_search_agrees_with_full_table():
+    # uneven steps of 4 to 8% and a range offset, from every start code
+    rng = np.random.default_rng(7)
+    for _ in range(300):
+        steps = rng.uniform(1.04, 1.08, size=7)
+        high = list(rng.uniform(0.7e6, 1.0e6) * np.concatenate([[1], np.cumprod(steps)]))
+        low = list(np.array(high) / 4 * rng.uniform(0.97, 1.03))
+        for start in range(8):
+            assert _search(high, low, start=start)[0][0] == measure.trim_code(high, low)[0]
+
+
+def test_search_tie_takes_lower_code_from_either_side():
+    # codes 2 and 3 lie 3% below and above nominal in both ranges
+    high = [0.87e6, 0.92e6, 0.97e6, 1.03e6, 1.09e6, 1.15e6, 1.21e6, 1.27e6]
+    low = [f / 4 for f in high]
+    assert measure.trim_code(high, low)[0] == 2
+    for start in range(8):
+        assert _search(high, low, start=start)[0][0] == 2
+
+
+def test_search_follows_the_worse_range_in_both_orders():
+    # at code 4 the high range is on nominal and the low range 6% low: the worse range wins, code 5
+    high = [1e6 * 1.059 ** (code - 4) for code in range(8)]
+    low = [0.94 * 250e3 * 1.059 ** (code - 4) for code in range(8)]
+    assert _search(high, low)[0][0] == 5 == measure.trim_code(high, low)[0]
+    # the same errors with the ranges' roles swapped
+    assert _search([f * 4 for f in low], [f / 4 for f in high])[0][0] == 5
+
+
+def test_search_moves_down_when_high_and_up_when_low():
+    high, low = _table(1.2e6, 0.3e6)          # every code too high: code 0
+    assert _search(high, low)[0][0] == 0
+    high, low = _table(0.5e6, 0.125e6)        # every code too low: code 7
+    assert _search(high, low)[0][0] == 7
+
+
+def test_search_target_below_nominal():
+    # a 1% lower target moves the choice from code 4 to code 3 on a table 0.5% high at code 4
+    high, low = _table(1.005e6 / 1.059 ** 4, 1.005 * 250e3 / 1.059 ** 4)
+    assert _search(high, low)[0][0] == 4
+    chosen = _search(high, low, high_target=0.97e6, low_target=0.97 * 250e3)[0][0]
+    assert chosen == 3
+
+
+def test_search_non_monotonic_table_fails():
+    high, low = _table(0.8e6, 0.2e6)
+    high[3], high[4] = high[4], high[3]
+    low[3], low[4] = low[4], low[3]
+    with pytest.raises(MeasureError):
+        _search(high, low)
+
+
+def test_search_missing_or_garbled_input_fails():
+    high, low = _table(0.8e6, 0.2e6)
+    for bad in (0.0, float("nan"), -1.0):
+        broken = list(low)
+        broken[4] = bad
+        with pytest.raises(MeasureError):
+            _search(high, broken)
+    with pytest.raises(MeasureError):
+        _search(high, low, start=8)
+    with pytest.raises(MeasureError):
+        _search(high, low, step=0.95)
+
+
 # TONES AND THD
 
 def test_tones_of_known_mixture():

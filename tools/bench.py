@@ -6,6 +6,9 @@ import measure
 import spice
 
 CODES = range(8)
+TRIM_START = 4      # the reset code of renpilot_ctrl
+TRIM_STEP = 1.059   # nominal f0 ratio between neighbouring codes, used only to guess the first code
+TRIM_TARGET = 1.0   # f0 aimed at by the search at 27 C, as a fraction of nominal
 AC_SWEEP = "ac dec 40 10k 10meg"
 
 # POWER-UP AND SETTLING
@@ -131,20 +134,35 @@ write record.raw
     return spice.nodeset(spice.last_point(folder / "record.raw"))
 
 
-def trim_search(env, folder):
-    """Centre frequency of every code in both ranges, at 27 C and 1.2 V without mismatch.
+def trim_search(env, folder, full=False):
+    """The trim code at 27 C and 1.2 V without mismatch, and the f0 of the codes visited.
 
-    Returns (code, high error %, low error %, f0_high list, f0_low list).
+    f0 rises with the code, so the search visits few codes (measure.search_trim); `full`
+    visits all eight, for the model's trim ratios and for the comparison of the two.
+    Returns (code, high error %, low error %, {code: f0_high}, {code: f0_low}), the errors
+    taken against the target.
     """
     folder = Path(folder)
-    f0 = {0: [], 1: []}
-    for code in CODES:
+
+    def centre(code):
+        f0 = []
         for rng in (0, 1):
             freq, mag = ac_response(env, folder / f"code_{code}_{rng}", code, rng, trim=True,
                                     settled=False)
-            f0[rng].append(measure.peak(freq, mag)[0])
-    code, high_error, low_error = measure.trim_code(f0[0], f0[1])
-    return code, high_error, low_error, f0[0], f0[1]
+            f0.append(measure.peak(freq, mag)[0])
+        return tuple(f0)
+
+    targets = {"high_target": TRIM_TARGET * 1e6, "low_target": TRIM_TARGET * 250e3}
+    if full:
+        table = {code: centre(code) for code in CODES}
+        code, high_error, low_error = measure.trim_code([table[c][0] for c in CODES],
+                                                        [table[c][1] for c in CODES],
+                                                        targets["high_target"], targets["low_target"])
+    else:
+        code, high_error, low_error, table = measure.search_trim(
+            centre, codes=len(CODES), start=TRIM_START, step=TRIM_STEP, **targets)
+    return (code, high_error, low_error, {c: f[0] for c, f in table.items()},
+            {c: f[1] for c, f in table.items()})
 
 
 def ac_response(env, folder, code, rng, rs="1k", supply="{vdd}", source="dc 0.6 ac 1", trim=False,

@@ -122,14 +122,70 @@ def trim_code(f0_high, f0_low, high_nominal=1e6, low_nominal=250e3):
         raise MeasureError("trim tables missing or of unequal length")
     best = None
     for code, (high, low) in enumerate(zip(f0_high, f0_low)):
-        if not (high > 0 and low > 0):
-            raise MeasureError(f"code {code}: no centre frequency")
-        high_error = 100 * abs(high / high_nominal - 1)
-        low_error = 100 * abs(low / low_nominal - 1)
+        high_error, low_error = _trim_errors(code, high, low, high_nominal, low_nominal)
         worse = max(high_error, low_error)
         if best is None or worse < best[1]:
             best = (code, worse, high_error, low_error)
     return best[0], best[2], best[3]
+
+
+def _trim_errors(code, high, low, high_nominal, low_nominal):
+    if not (high > 0 and low > 0):
+        raise MeasureError(f"code {code}: no centre frequency")
+    return 100 * abs(high / high_nominal - 1), 100 * abs(low / low_nominal - 1)
+
+
+def search_trim(centre, codes=8, start=4, step=1.059, high_target=1e6, low_target=250e3):
+    """The code of trim_code, found from few codes.
+
+    centre(code) gives (f0_high, f0_low). f0 rises with the code in both ranges, so the
+    worse error of the two is unimodal in the code. The first code's f0 predicts the best
+    one by the nominal step ratio; from there the search walks towards the range whose
+    error is the worse until the worse error rises. Returns (code, high error %, low
+    error %, {code: (f0_high, f0_low)} of the codes visited). A visited table in which f0
+    does not rise with the code in either range is an error.
+    """
+    if not 0 <= start < codes or step <= 1:
+        raise MeasureError("trim search: start code outside the range or step not above 1")
+    table = {}
+
+    def visit(code):
+        if code not in table:
+            high, low = centre(code)
+            _trim_errors(code, high, low, high_target, low_target)
+            table[code] = (high, low)
+            ordered = sorted(table)
+            for rng in (0, 1):
+                values = [table[c][rng] for c in ordered]
+                if any(b <= a for a, b in zip(values, values[1:])):
+                    raise MeasureError(f"trim search: f0 of range {rng} does not rise with the code "
+                                       f"over codes {ordered}")
+        return worse_of(code)
+
+    def worse_of(code):
+        return max(_trim_errors(code, *table[code], high_target, low_target))
+
+    visit(start)
+    high, low = table[start]
+    ratio = math.sqrt(high / high_target * low / low_target)
+    guess = start - round(math.log(ratio) / math.log(step))
+    code = min(codes - 1, max(0, guess))
+    worse = visit(code)
+
+    high, low = table[code]
+    high_error = high / high_target - 1
+    low_error = low / low_target - 1
+    above = high_error if abs(high_error) >= abs(low_error) else low_error
+    direction = -1 if above > 0 else 1
+    while 0 <= code + direction < codes:
+        following = visit(code + direction)
+        if following > worse:
+            break
+        code, worse = code + direction, following
+
+    best = min(table, key=lambda c: (worse_of(c), c))
+    high_error, low_error = _trim_errors(best, *table[best], high_target, low_target)
+    return best, high_error, low_error, dict(table)
 
 
 # TRANSIENT TONES
