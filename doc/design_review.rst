@@ -275,3 +275,192 @@ Review of the revised plan
      - The gate node is about 0.44 pF, where the charge gives about 2 mV. It counts in the
        5 mV start-up budget.
      - qfg bench, init_release_mv, goal at most 5 mV.
+
+Review of the drawn core
+------------------------
+
+The extracted core, the model, the control logic and the benches were read as a whole and
+run outside CI on the first drawn core (commit dab7495). Figures of the cases are from that
+core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - One of 20 samples at fast_hot (code 2) put f0 12.0% high in the 1 MHz range and
+       12.4% in the 250 kHz range: the trim left +2.7% at 27 C, f0 rose 5.6% to 100 C, and
+       sigma was 2.2%. The mismatch row ran at tt in the 1 MHz range only.
+     - serious
+     - @X1_FIX@
+     - Mismatch rows of both ranges at every corner over 20 samples; review_f0_sigma at
+       every corner; review_temp_drift.
+   * - X2
+     - The bias cascodes came from strong-inversion diodes that moved the wrong way when
+       hot. XM1c was left 29 mV of VSD, the IBIAS copies ran 10% high, and VDD reached VCM at
+       -36.7 dB at 1.2 V and 100 C.
+     - serious
+     - @X2_FIX@
+     - @X2_TEST@
+   * - X3
+     - Neither the kit's pMOS model nor Magic's extraction gives n-well capacitance, so the
+       pair wells on V1 and VOUTF and the pseudo-resistor's floating middle node had none
+       after extraction. A 3.5 fF estimate on the middle node grew the fast_hot gate shift
+       from 1.5 to 11 mV.
+     - serious
+     - @X3_FIX@
+     - @X3_TEST@
+   * - X4
+     - VOUTF and vbcn ran beside VDD in the core's track order, so VDD reached the output
+       at -33.9 dB at 1 MHz against -41.9 dB on the schematic.
+     - serious
+     - Tracks ordered by the rail each net follows (see P1).
+     - psr, high_at_1mhz_db on the extracted core (vdd_gain_1mhz_stretch); @X4_TEST@
+   * - X5
+     - The gate trunk ran along the core's edge and the pseudo-resistor rows were not
+       mirrored, which added 75 to 104 fF to the gates and took the coupling ratio to 0.254
+       and 0.229 against the loop's 0.29.
+     - serious
+     - @X5_FIX@
+     - qfg bench prints k' of each pair half and their spread (goal 1%).
+   * - X6
+     - The model's parameters were fitted to the whole filter's admittances at f0, so its
+       f0 agreement could not fail.
+     - serious
+     - Not built yet: the model composed from block benches is open work.
+     - Listed in signoff/pending.
+   * - X7
+     - The logic benches set renpilot_ctrl's parameters themselves, so a wrong default in
+       the RTL passed.
+     - serious
+     - Not built yet: the benches are to take the RTL's own defaults.
+     - Listed in signoff/pending.
+   * - X8
+     - The reset test sampled nothing before the first clock edge.
+     - major
+     - Not built yet.
+     - Listed in signoff/pending.
+   * - X9
+     - On a 1 ms ramp at fast_hot INIT ends about 142 us before the ramp ends, and VCM moves
+       about 2.7 mV after it.
+     - major
+     - Not built yet.
+     - Listed in signoff/pending.
+   * - X10
+     - The supply aggressor record adds VDD terms fitted at 1 MHz alone.
+     - major
+     - Not built yet.
+     - Listed in signoff/pending.
+   * - X11
+     - The devices covered 17% of the first drawn core's 26,924 um2.
+     - minor
+     - @X11_FIX@
+     - renpilot_core.area_um2 in the core's configuration, at most 12,000 um2 (goal
+       8,000 um2).
+   * - X12
+     - The cascode goal's pending row blamed an output cascode, while the least margin was
+       on XM3c and XM4c at fast_hot and on XM8c at ss, 1.08 V, 100 C.
+     - minor
+     - The ota bench names the device with the least margin and the one with the largest
+       mirror VDS difference.
+     - ota bench, cascode_margin_mv and mirror_vds_mismatch_mv with the devices named.
+   * - X13
+     - Benches and figures written twice: whole-filter benches as Python strings, driver
+       set-up copied in seven decks, README and datasheet ranges that disagree.
+     - minor
+     - Not built yet: one harness deck and one netlist reader are open work.
+     - Listed in signoff/pending.
+
+Review of the tuning-mode plan
+------------------------------
+
+The tuning mode, which would take f0 from the retimer's clock, is not built. Its review
+changed the plan before any circuit was drawn, and no bench covers these rows yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Hold capacitors across switched-capacitor resistors inside the constant-gm loop
+       shunt its degeneration at high frequency, and the loop oscillates near 390 kHz.
+     - blocker
+     - R1 and R2 stay rppd, and a slow servo outside the loop trims them.
+     - The mode is not built (listed).
+   * - T2
+     - The switched capacitor was sized from R1 at code 0 and 1 uA, not from the typical
+       code and the servo's own current, which would put f0 31% low.
+     - serious
+     - The capacitor follows R1 at the typical code and its real current.
+     - The mode is not built (listed).
+   * - T3
+     - The 3% goal of the mode did not add up once mismatch, the tracking drift, switch
+       settling and the clock's duty cycle were counted.
+     - serious
+     - Goals split into a corner stack and mismatch; the mode waits for tracking within
+       1.5%.
+     - The mode is not built (listed).
+   * - T4
+     - A stopped clock would leave the loop unbiased while READY stayed high.
+     - serious
+     - A clock-loss detector freezes the servo and drops READY; TUNE is a register of
+       renpilot_ctrl.
+     - The mode is not built (listed).
+   * - T5
+     - A transient f0 measurement with mismatch at three corners does not fit in CI.
+     - serious
+     - CI runs the mode's rows without mismatch; the mismatch sweep is a make target.
+     - The mode is not built (listed).
+
+Review of the plan revised after the drawn core
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The first track rule put VSS beside icore, vbcp, d7, n7 and n8, which follow VDD; a
+       mirror gate beside VSS carries a supply current into V1.
+     - serious
+     - Tracks ordered by the rail each net follows.
+     - As X4.
+   * - P2
+     - The f0 stack did not close at fast_hot: the drift stayed, and binary trim segments
+       gave steps of 5.5 to 11.2%.
+     - serious
+     - @P2_FIX@
+     - review_temp_drift, review_trim_code and the mismatch rows at every corner.
+   * - P3
+     - The cascode rule could not be met at ss, 1.08 V, 100 C, where the OTA's stack needs
+       1.071 V at code 4, and inside the bias's diode loops.
+     - serious
+     - @P3_FIX@
+     - @P3_TEST@
+   * - P4
+     - The middle node's n-well junction is 5 to 7 times the first estimate, and gmin on
+       its diodes draws more than the cold gate current.
+     - serious
+     - @P4_FIX@
+     - @P4_TEST@
+   * - P5
+     - A model composed from block benches would miss the buffer's load on VOUTF and took
+       its trim ratios from the whole circuit.
+     - serious
+     - Not built yet (as X6).
+     - Listed in signoff/pending.
