@@ -1,149 +1,214 @@
-# SIZES
-# One line for each device kind of the core's cell files: kind, then w l nf for a MOS,
-# w l for a cap_cmim, or w, total l and straight segments for an rppd. A device listed
-# in split is drawn as nf single-finger devices of w/nf.
-array set size {
-    tail        {pmos 8    3    2}
-    pair        {pmos 4    0.5  2}
-    couple      {cap  9    9}
-    shunt       {cap  14   14}
-    pass        {pmos 1    0.5  1}
-    coupler     {cap  5    5}
-    gate_cap    {cap  6    6}
-    gate_sw     {nmos 0.15 0.13 1}
-    keeper_well {nmos 0.15 0.3  1}
-    keeper_bias {nmos 0.3  0.3  1}
-    reset       {nmos 0.15 0.5  1}
-    mirror_n    {nmos 1.5  1.5  1}
-    casc_n      {nmos 2    1    2}
-    degen       {res  0.5  36   1}
-    casc_p      {pmos 8    1    2}
-    mirror_p    {pmos 2    1    1}
-    reference   {pmos 6    3    2}
-    bias_p      {pmos 2    3    1}
-    bias_n      {nmos 1    1    1}
-    bias_res    {res  0.5  310  8}
-    bias_dp     {pmos 2    4    1}
-    bias_cap    {cap  5    5}
-}
-set split {tail pair reference}
-# Resistors are turned a quarter counterclockwise, so that they lie along the row.
-set turned {degen bias_res}
+set root [file normalize [file dirname [info script]]/..]
+set build $root/build/layout
+file mkdir $build/mag
 
-# DRAWING RULES
-set gap 2.0           ;# between neighbouring devices, NW.b1 between wells of two nets
-set stack_gap 0.6     ;# between the guard rings of stacked resistors
-set stack_shift 1.5   ;# keeps the stubs of a stacked resistor clear of those below
-set pitch 0.5         ;# track and trunk pitch
-set wire 0.2          ;# every routing wire
-set foot_cap 2.6      ;# room under a cap row for the top-plate strap
+# SIZES FROM THE CELL FILES
+# Every drawn size comes from the instance of the core's cells that a device stands for,
+# named cell:instance, so a size changed in a cell reaches the layout unchanged here.
+set cell_files {renpilot_ota renpilot_qfg renpilot_pres renpilot_mirror}
+set models {sg13_lv_pmos pmos sg13_lv_nmos nmos cap_cmim cap rppd res}
+
+proc micron {text} {
+    if {![regexp -nocase {^([-+0-9.eE]+)([a-z]*)$} $text -> number unit]} {
+        error "size $text is not a number"
+    }
+    switch -- [string tolower $unit] {
+        u {return [expr {double($number)}]}
+        n {return [expr {$number / 1000.0}]}
+        "" {return [expr {$number * 1e6}]}
+        default {error "size $text: unit $unit"}
+    }
+}
+
+proc read_cells {} {
+    global root cell_files models
+    set found {}
+    foreach cell $cell_files {
+        set path $root/cells/$cell.spice
+        set handle [open $path]
+        set lines {}
+        foreach line [split [read $handle] "\n"] {
+            set line [lindex [split $line "\$"] 0]
+            if {[string match +* $line] && $lines ne ""} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        close $handle
+        set short [string map {renpilot_ ""} $cell]
+        foreach line $lines {
+            if {![string match -nocase x* [string trim $line]]} continue
+            set words [regexp -all -inline {\S+} $line]
+            set type ""
+            set params {}
+            foreach word [lrange $words 1 end] {
+                if {$type eq "" && [dict exists $models $word]} {
+                    set type [dict get $models $word]
+                } elseif {$type ne "" && [regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set params [string tolower $key] $value
+                }
+            }
+            if {$type eq ""} continue
+            foreach key {w l} {
+                if {![dict exists $params $key]} {error "$path: [lindex $words 0] has no $key"}
+            }
+            set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+            dict set found $short:[lindex $words 0] \
+                [list $type [micron [dict get $params w]] [micron [dict get $params l]] $ng]
+        }
+    }
+    return $found
+}
+set cell_sizes [read_cells]
+
+proc source_size {source} {
+    global cell_sizes
+    if {![dict exists $cell_sizes $source]} {error "no device $source in the core's cells"}
+    return [dict get $cell_sizes $source]
+}
+
+# DRAWING CHOICES
+# Devices drawn as single-finger cells, for common centroid
+set split {ota:XMt qfg:XM mirror:XMb}
+# Resistors turned to lie along their row, folded into segments of at most this length
+array set fold_length {ota:XR3 18.5 ota:XR4 18.5 ota:XR5 18.5 ota:XR6 18.5 mirror:XRdn 26 mirror:XRsp 26}
+# Both middle-node devices of a pseudo-resistor in one cell, so they share one n-well and tap
+set joined {pres:XMa pres:XMb}
+
+set gap 0.7           ;# between neighbouring devices
+set well_gap 1.9      ;# NW.b1, between n-wells of two nets, and from an n-well to p+ active
+set cap_gap 2.0       ;# between caps, over the 1.64 um TopMetal1 space
+set cap_clear 3.6     ;# between rows of caps, clear of each top-plate strap
+set stack_gap 0.6
+set stack_shift 1.5
+set pitch 0.5
+set wire 0.2
+set foot_cap 2.6
 set foot_mos 0.6
+set spine_space 0.6   ;# least centre distance of two Metal4 verticals
 # The gate contacts are moved out from the default 0.22 um, so that every contact pad
 # can be grown to the Metal1 minimum area (M1.d) at w = 0.15 um.
 set poly_contact 0.36
 # At l = 0.3 um and w = 0.15 um the via on the top gate contact comes diagonally within
 # 0.135 um of the source and drain wires (M2.b), so that keeper's contacts go further out.
-array set poly_contact_of {keeper_well 0.46}
+array set poly_contact_of {pres:XMk1 0.46}
 set ports {vdd vss vcm v1 voutf vg vpr init icore}
 
-set root [file normalize [file dirname [info script]]/..]
-set build $root/build/layout
-file mkdir $build/mag
-
 # NETLIST
-# Each device: name kind {terminal net ...}, terminals d g s b for a MOS, top bottom for a
-# cap, and start end b for a resistor.
+# Each device: name, the cell instance it draws, and {terminal net ...}: d g s b for a MOS
+# (d2 for the third stripe of a joined pair), top bottom for a cap, start end b for a
+# resistor. Net names are those of the flattened schematic.
 set devices {}
-proc device {name kind args} {
+proc device {name source args} {
     global devices
-    lappend devices [list $name $kind $args]
+    lappend devices [list $name $source $args]
 }
 
 proc qfg {o h d s in} {
-    set g ${o}${h}_g
-    set p ${o}${h}_p
-    set m ${o}${h}_m
-    set k ${o}${h}_k
-    device ${o}${h}_m     pair     d $d g $g s $s b $in
-    device ${o}${h}_cc    couple   top $g bottom $in
-    device ${o}${h}_cs    shunt    top $g bottom vss
-    device ${o}${h}_ma    pass     d vg g $p s $m b $m
-    device ${o}${h}_mb    pass     d $g g $p s $m b $m
-    device ${o}${h}_ca    coupler  top $m bottom vg
-    device ${o}${h}_cb    coupler  top $m bottom $g
-    device ${o}${h}_cp    gate_cap top $p bottom $m
-    device ${o}${h}_mr    gate_sw  d $p g init s vpr b vss
-    device ${o}${h}_mk1   keeper_well d $p g $m s $k b vss
-    device ${o}${h}_mk2   keeper_bias d $k g vg s vpr b vss
-    device ${o}${h}_mi    reset    d $g g init s vg b vss
+    set x ${o}_${h}
+    set g ${x}_g
+    set p ${x}_xr_p
+    set m ${x}_xr_m
+    set k ${x}_xr_k
+    device ${x}_m     qfg:XM     d $d g $g s $s b $in
+    device ${x}_cc    qfg:XCc    top $g bottom $in
+    device ${x}_cs    qfg:XCs    top $g bottom vss
+    device ${x}_mab   pres:XMa   d vg g $p s $m d2 $g b $m
+    device ${x}_ca    pres:XCa   top $m bottom vg
+    device ${x}_cb    pres:XCb   top $m bottom $g
+    device ${x}_cp    pres:XCp   top $p bottom $m
+    device ${x}_mr    pres:XMr   d $p g init s vpr b vss
+    device ${x}_mk1   pres:XMk1  d $p g $m s $k b vss
+    device ${x}_mk2   pres:XMk2  d $k g vg s vpr b vss
+    device ${x}_mi    qfg:XMi    d $g g init s vg b vss
 }
 
 proc ota {o inp inn out} {
-    device ${o}mt   tail     d ${o}s g icore s vdd b vdd
-    qfg $o x1 ${o}d1 ${o}s $inp
-    qfg $o x2 ${o}d2 ${o}s $inn
-    device ${o}m3c  casc_n   d ${o}d1 g vbcn s ${o}n3 b vss
-    device ${o}m3   mirror_n d ${o}n3 g ${o}d1 s ${o}r3 b vss
-    device ${o}r3   degen    start ${o}r3 end vss b vss
-    device ${o}m5   mirror_n d ${o}n5 g ${o}d1 s ${o}r5 b vss
-    device ${o}r5   degen    start ${o}r5 end vss b vss
-    device ${o}m5c  casc_n   d $out g vbcn s ${o}n5 b vss
-    device ${o}m4c  casc_n   d ${o}d2 g vbcn s ${o}n4 b vss
-    device ${o}m4   mirror_n d ${o}n4 g ${o}d2 s ${o}r4 b vss
-    device ${o}r4   degen    start ${o}r4 end vss b vss
-    device ${o}m6   mirror_n d ${o}n6 g ${o}d2 s ${o}r6 b vss
-    device ${o}r6   degen    start ${o}r6 end vss b vss
-    device ${o}m6c  casc_n   d ${o}d7 g vbcn s ${o}n6 b vss
-    device ${o}m7c  casc_p   d ${o}d7 g vbcp s ${o}n7 b vdd
-    device ${o}m8c  casc_p   d $out g vbcp s ${o}n8 b vdd
-    device ${o}m7   mirror_p d ${o}n7 g ${o}d7 s vdd b vdd
-    device ${o}m8   mirror_p d ${o}n8 g ${o}d7 s vdd b vdd
+    device ${o}_mt   ota:XMt   d ${o}_s g icore s vdd b vdd
+    qfg $o x1 ${o}_d1 ${o}_s $inp
+    qfg $o x2 ${o}_d2 ${o}_s $inn
+    device ${o}_m3c  ota:XM3c  d ${o}_d1 g vbcn s ${o}_n3 b vss
+    device ${o}_m3   ota:XM3   d ${o}_n3 g ${o}_d1 s ${o}_r3 b vss
+    device ${o}_r3   ota:XR3   start ${o}_r3 end vss b vss
+    device ${o}_m5   ota:XM5   d ${o}_n5 g ${o}_d1 s ${o}_r5 b vss
+    device ${o}_r5   ota:XR5   start ${o}_r5 end vss b vss
+    device ${o}_m5c  ota:XM5c  d $out g vbcn s ${o}_n5 b vss
+    device ${o}_m4c  ota:XM4c  d ${o}_d2 g vbcn s ${o}_n4 b vss
+    device ${o}_m4   ota:XM4   d ${o}_n4 g ${o}_d2 s ${o}_r4 b vss
+    device ${o}_r4   ota:XR4   start ${o}_r4 end vss b vss
+    device ${o}_m6   ota:XM6   d ${o}_n6 g ${o}_d2 s ${o}_r6 b vss
+    device ${o}_r6   ota:XR6   start ${o}_r6 end vss b vss
+    device ${o}_m6c  ota:XM6c  d ${o}_d7 g vbcn s ${o}_n6 b vss
+    device ${o}_m7c  ota:XM7c  d ${o}_d7 g vbcp s ${o}_n7 b vdd
+    device ${o}_m8c  ota:XM8c  d $out g vbcp s ${o}_n8 b vdd
+    device ${o}_m7   ota:XM7   d ${o}_n7 g ${o}_d7 s vdd b vdd
+    device ${o}_m8   ota:XM8   d ${o}_n8 g ${o}_d7 s vdd b vdd
 }
 
-device mb    reference d icore g icore s vdd b vdd
-device mcn   bias_p    d vbcn g icore s vdd b vdd
-device mdn   bias_n    d vbcn g vbcn s rdn b vss
-device rdn   bias_res  start rdn end vss b vss
-device msp   bias_n    d vbcp g vbcn s rsp b vss
-device rsp   bias_res  start rsp end vss b vss
-device mdp   bias_dp   d vbcp g vbcp s vdd b vdd
-device cbn   bias_cap  top vbcn bottom vss
-device cbp   bias_cap  top vbcp bottom vdd
-ota o1_ vcm voutf v1
-ota o2_ v1 voutf voutf
+device mb    mirror:XMb   d icore g icore s vdd b vdd
+device mcn   mirror:XMcn  d vbcn g icore s vdd b vdd
+device mdn   mirror:XMdn  d vbcn g vbcn s xmirror_rdn b vss
+device rdn   mirror:XRdn  start xmirror_rdn end vss b vss
+device msp   mirror:XMsp  d vbcp g vbcn s xmirror_rsp b vss
+device rsp   mirror:XRsp  start xmirror_rsp end vss b vss
+device mdp   mirror:XMdp  d vbcp g vbcp s vdd b vdd
+device cbn   mirror:XCbn  top vbcn bottom vss
+device cbp   mirror:XCbp  top vbcp bottom vdd
+ota xota1 vcm voutf v1
+ota xota2 v1 voutf voutf
 
 # FLOORPLAN
-# Rows from the bottom up. A name ending in .N is finger N of a split device, a
-# leading ~ mirrors it left to right, a number is that much empty room in um, and a
-# list is a stack drawn bottom up, each member 1.5 um right of the one below.
-# Each input pair is A B B A, the B A half mirrored.
-proc pair_row {o} {
-    return [list ${o}x1_cs ${o}x1_cc ${o}x1_m.0 ${o}x2_m.0 ~${o}x2_m.1 ~${o}x1_m.1 \
-                ~${o}x2_cc ~${o}x2_cs]
+# Rows from the bottom up. A name ending in .N is finger N of a split device, a leading ~
+# mirrors it left to right and a leading ^ turns it upside down, a number is that much
+# empty room in um, and a list is a stack drawn bottom up, each member shifted right.
+# Every row is centred on one axis, so the two halves of each pair mirror about it.
+# An overlay is a row of caps drawn over the devices of the row named, above the channel
+# under that row, where its plates are wired.
+proc half {o h} {
+    set x ${o}_${h}
+    return [list ${x}_mab ${x}_mk1 ${x}_mk2 ${x}_mr ${x}_mi]
 }
-proc pres_row {o} {
-    set row {}
-    foreach h {x1 x2} {
-        foreach part {ma mb mk1 mk2 mr mi ca cb cp} {lappend row ${o}${h}_$part}
-    }
-    return $row
+proc mirrored {items} {
+    set out {}
+    foreach item [lreverse $items] {lappend out ~$item}
+    return $out
 }
-# Matched devices side by side in one orientation: cascodes, mirror devices, their
-# degeneration resistors, then the pMOS cascodes and mirror.
+
+# Input pair A B B A between the two halves' pseudo-resistors and switches, turned upside
+# down, so its gates meet the gate wiring of the pseudo-resistors in one channel.
+proc qfg_row {o} {
+    return [concat [half $o x1] \
+        [list ^${o}_x1_m.0 ^${o}_x2_m.0 ^~${o}_x2_m.1 ^~${o}_x1_m.1] [mirrored [half $o x2]]]
+}
+proc gate_caps {o} {
+    return [list ${o}_x1_cs ${o}_x1_cc ~${o}_x2_cc ~${o}_x2_cs]
+}
+proc coupler_row {o} {
+    return [concat [list ${o}_x1_ca ${o}_x1_cb ${o}_x1_cp] [mirrored [list ${o}_x2_ca ${o}_x2_cb ${o}_x2_cp]]]
+}
 proc mirror_row {o} {
     set row {}
-    foreach side {3 5 4 6} {lappend row ${o}m${side}c}
-    foreach side {3 5 4 6} {lappend row ${o}m${side}}
-    lappend row [list ${o}r3 ${o}r5 ${o}r4 ${o}r6]
-    return [concat $row [list ${o}m7c ${o}m8c ${o}m7 ${o}m8]]
+    foreach side {3 5 4 6} {lappend row ${o}_m${side}c}
+    foreach side {3 5 4 6} {lappend row ${o}_m${side}}
+    return [concat $row [list ${o}_m7c ${o}_m8c ${o}_m7 ${o}_m8]]
+}
+proc degen_row {o} {
+    return [list [list ${o}_r3 ${o}_r5] [list ${o}_r4 ${o}_r6]]
 }
 
 # Tails and the reference interleaved A B C C B A, so the three share one centroid.
-set rows [list \
-    [list o1_mt.0 o2_mt.0 mb.0 ~mb.1 ~o2_mt.1 ~o1_mt.1 mcn mdp mdn msp {rdn rsp} cbn cbp] \
-    [mirror_row o1_] [pair_row o1_] [pres_row o1_] \
-    [mirror_row o2_] [pair_row o2_] [pres_row o2_]]
-
+set rows {}
+set overlays {}
+lappend rows [list xota1_mt.0 xota2_mt.0 mb.0 ~mb.1 ~xota2_mt.1 ~xota1_mt.1 mcn mdp mdn msp]
+foreach o {xota1 xota2} {
+    lappend rows [mirror_row $o]
+    set overlays_of([llength $rows]) [gate_caps $o]
+    lappend rows [qfg_row $o]
+    lappend rows [degen_row $o]
+    lappend rows [coupler_row $o]
+    if {$o eq "xota1"} {lappend rows [list rdn rsp cbn cbp]}
+}
 # GEOMETRY HELPERS
 proc um {value} {return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]}
 
@@ -208,22 +273,39 @@ proc cell_labels {def} {
     return $labels
 }
 
+
 # PLACE EVERY DEVICE
 cellname rename (UNNAMED) renpilot_core_placed
 set top renpilot_core_placed
 load $top
 
 foreach entry $devices {
-    lassign $entry name kind terminals
+    lassign $entry name source terminals
     set nets($name) $terminals
-    set kind_of($name) $kind
+    set source_of($name) $source
 }
 
-proc instance_name {item} {return [string map {~ "" . _} $item]}
+# Total width, length and fingers of a device as drawn; a resistor's fingers are its segments.
+proc size_of {name} {
+    global source_of joined fold_length
+    set source $source_of($name)
+    lassign [source_size $source] type w l nf
+    if {$source eq [lindex $joined 0]} {
+        lassign [source_size [lindex $joined 1]] - w2 l2
+        if {$w2 != $w || $l2 != $l} {error "$joined must be equal to share one cell"}
+        return [list $type [expr {2 * $w}] $l 2]
+    }
+    if {$type eq "res"} {
+        set limit [expr {[info exists fold_length($source)] ? $fold_length($source) : $l}]
+        return [list res $w $l [expr {int(ceil($l / $limit - 1e-9))}]]
+    }
+    return [list $type $w $l $nf]
+}
 
+proc instance_name {item} {return [string map {~ "" ^ "" . _} $item]}
+proc device_name {item} {return [lindex [split [string map {~ "" ^ ""} $item] .] 0]}
 proc is_room {item} {return [string is double -strict $item]}
 
-# Every device of a row, stacks opened and room left out
 proc row_items {row} {
     set items {}
     foreach item $row {
@@ -233,12 +315,16 @@ proc row_items {row} {
     return $items
 }
 
+set all_rows $rows
+foreach index [array names overlays_of] {lappend all_rows $overlays_of($index)}
+
 set parking 0.0
-foreach row $rows {
+foreach row $all_rows {
     foreach item [row_items $row] {
-        set name [lindex [split [string trimleft $item ~] .] 0]
+        set name [device_name $item]
         set inst [instance_name $item]
-        lassign $size($kind_of($name)) type w l nf
+        set source $source_of($name)
+        lassign [size_of $name] type w l nf
         box [um $parking] [um -2000] [um $parking] [um -2000]
         if {$type eq "cap"} {
             # Top plate out to the MIM edge: Magic counts any TopMetal1 that leaves the plate
@@ -250,19 +336,17 @@ foreach row $rows {
             magic::gencell sg13g2::rppd $inst w $w l [expr {double($l) / $nf}] nx $nf \
                 bar 0 guard 1
         } else {
-            # The table's w is the total width, the generator's is the width of a finger.
+            # The cells give the total width, the generator takes the width of a finger.
             set w [expr {double($w) / $nf}]
-            set fingers [expr {[lsearch $split $kind_of($name)] >= 0 ? 1 : $nf}]
+            set fingers [expr {$source in $split ? 1 : $nf}]
             set contact $poly_contact
-            if {[info exists poly_contact_of($kind_of($name))]} {
-                set contact $poly_contact_of($kind_of($name))
-            }
+            if {[info exists poly_contact_of($source)]} {set contact $poly_contact_of($source)}
             magic::gencell sg13g2::sg13_lv_$type $inst w $w l $l nf $fingers guard 1 \
                 viagate 0 gate_to_polycont $contact
         }
         select cell $inst
         set drawn_height($inst) [lindex [box size] 1]
-        set is_turned($inst) [expr {[lsearch $turned $kind_of($name)] >= 0}]
+        set is_turned($inst) [expr {$type eq "res"}]
         if {$is_turned($inst)} {
             clockwise 270
             select cell $inst
@@ -270,7 +354,8 @@ foreach row $rows {
         lassign [box values] llx lly urx ury
         set width($inst) [expr {$urx - $llx}]
         set height($inst) [expr {$ury - $lly}]
-        set mirrored($inst) [string match ~* $item]
+        set mirrored($inst) [expr {[string first ~ $item] >= 0}]
+        set flipped($inst) [expr {[string first ^ $item] >= 0}]
         set device_of($inst) $name
         set type_of($inst) $type
         set labels($inst) [cell_labels [instance list celldef $inst]]
@@ -278,31 +363,41 @@ foreach row $rows {
     }
 }
 
-# A point of the generated cell, from its own lower left corner to where it lies placed
 proc placed {inst x y} {
-    global drawn_height is_turned mirrored width
+    global drawn_height is_turned mirrored flipped width height
     if {$is_turned($inst)} {
         lassign [list [expr {$drawn_height($inst) - $y}] $x] x y
     }
     if {$mirrored($inst)} {set x [expr {$width($inst) - $x}]}
+    if {$flipped($inst)} {set y [expr {$height($inst) - $y}]}
     return [list $x $y]
 }
 
-# Terminals as {net side x y}, relative to the lower left corner. Side is down for wires
-# that leave towards the channel under the row and up for gates. The far end of every
-# resistor here goes to VSS, so it is strapped to its own guard ring (side ring, with
-# the strap's far point after x y), on Metal2 as well for the M2.d area of its via pad.
+# Terminals as {net side x y} from the lower left corner of the placed cell. Side down
+# is wired in the channel under the row, up in the channel over it (a cell turned upside
+# down swaps them), pad is a bare gate contact, and ring straps a resistor's far end to
+# its own guard ring, on Metal2 as well for the M2.d area of its via pad.
 proc terminals {inst} {
-    global labels type_of width nets device_of mirrored size kind_of split drawn_height
+    global labels type_of width height nets device_of split source_of drawn_height
     set name $device_of($inst)
     set net $nets($name)
     set found {}
     if {$type_of($inst) eq "cap"} {
         lappend found [list [dict get $net top] captop 1.62 -1.2]
         lappend found [list [dict get $net bottom] capbot [expr {$width($inst) - 0.35}] -0.9]
-    } elseif {$type_of($inst) eq "res"} {
+        if {$::mirrored($inst)} {
+            set flipped {}
+            foreach terminal $found {
+                lassign $terminal net side x y
+                lappend flipped [list $net $side [expr {$width($inst) - $x}] $y]
+            }
+            set found $flipped
+        }
+        return $found
+    }
+    if {$type_of($inst) eq "res"} {
         set cell $labels($inst)
-        set segments [lindex $size($kind_of($name)) 3]
+        set segments [lindex [size_of $name] 3]
         set corner [lindex [dict get $cell B] 1]
         if {$segments == 1} {
             set first R2
@@ -319,23 +414,17 @@ proc terminals {inst} {
         lappend found [list [dict get $net start] down {*}[dict get $cell $first]]
         lappend found [list [dict get $net end] ring $x $y $x $bar]
         lappend found [list [dict get $net b] bulk $corner $corner]
-        set placed_found {}
-        foreach terminal $found {
-            set points {}
-            foreach {x y} [lrange $terminal 2 end] {lappend points {*}[placed $inst $x $y]}
-            lappend placed_found [concat [lrange $terminal 0 1] $points]
-        }
-        return $placed_found
     } else {
         set cell $labels($inst)
         set first [expr {[dict exists $cell D0] ? "D0" : "D"}]
         set second [expr {[dict exists $cell S1] ? "S1" : "S"}]
         lassign [dict get $cell $first] x0 y0
         set pitch [expr {[lindex [dict get $cell $second] 0] - $x0}]
-        lassign $size($kind_of($name)) type w l nf
-        if {[lsearch $split $kind_of($name)] >= 0} {set nf 1}
+        lassign [size_of $name] type w l nf
+        if {$source_of($name) in $split} {set nf 1}
         for {set stripe 0} {$stripe <= $nf} {incr stripe} {
             set terminal [expr {$stripe % 2 ? "s" : "d"}]
+            if {[dict exists $net d$stripe]} {set terminal d$stripe}
             lappend found [list [dict get $net $terminal] down \
                                [expr {$x0 + $stripe * $pitch}] $y0]
         }
@@ -349,136 +438,319 @@ proc terminals {inst} {
         set corner [lindex [dict get $cell B] 1]
         lappend found [list [dict get $net b] bulk $corner $corner]
     }
-    if {$mirrored($inst)} {
-        set flipped {}
-        foreach terminal $found {
-            lassign $terminal net side x y
-            lappend flipped [list $net $side [expr {$width($inst) - $x}] $y]
-        }
-        set found $flipped
+    set out {}
+    foreach terminal $found {
+        set points {}
+        foreach {x y} [lrange $terminal 2 end] {lappend points {*}[placed $inst $x $y]}
+        lappend out [concat [lrange $terminal 0 1] $points]
     }
-    return $found
+    return $out
 }
 
-# CHANNELS AND TRUNKS
-# Channel 2r lies under row r and takes its drains, sources, bulks and plates; channel
-# 2r+1 lies over it and takes its gates. Every quasi-floating gate track has a VSS track
-# on each side, to keep it away from drain and bias lines, and so has INIT, whose edge
-# otherwise reached the gates through the pseudo-resistors' middle nodes.
-# Nets that follow VDD (the pMOS mirror gates and drains, their cascode bias and the
-# tail reference) lie beyond a VDD track, away from the nets that follow VSS. A VDD
-# follower beside a VSS-referred track drew a supply current into the mirror diodes
-# that reached V1 (design note "Supply coupling through the drawn core's routing").
-proc follows_vdd {net} {
-    return [expr {$net in {icore vbcp} || [string match *_d7 $net] ||
-                  [string match *_n7 $net] || [string match *_n8 $net]}]
+# Channel of a terminal: 2r under row r, 2r + 1 over it
+proc channel_of {inst side r} {
+    global flipped
+    set below [expr {$side in {down bulk captop capbot}}]
+    if {$flipped($inst)} {set below [expr {!$below}]}
+    return [expr {$below ? 2 * $r : 2 * $r + 1}]
 }
 
-proc track_order {used} {
-    set gates [lsort [lsearch -all -inline $used *_g]]
-    set rest [lsort [lsearch -all -inline -not $used *_g]]
-    if {"init" in $rest} {
-        lappend gates init
-        set rest [lsearch -all -inline -not $rest init]
-    }
-    set low {}
-    set high {}
-    foreach net $rest {
-        if {$net in {vss vdd}} continue
-        if {[follows_vdd $net]} {lappend high $net} else {lappend low $net}
-    }
-    if {$high ne "" || [lsearch $rest vdd] >= 0} {
-        set high [concat vdd $high]
-    }
-    set order {}
-    if {[lsearch $rest vss] >= 0 || $gates ne ""} {lappend order vss}
-    foreach gate $gates {lappend order $gate vss}
-    return [concat $order $low $high]
-}
-
-set row_index 0
-foreach row $rows {
-    set under {}
-    set over {}
-    foreach item [row_items $row] {
-        set inst [instance_name $item]
-        set row_of($inst) $row_index
-        foreach terminal [terminals $inst] {
-            set net [lindex $terminal 0]
-            switch [lindex $terminal 1] {
-                up {lappend over $net}
-                ring {}
-                default {lappend under $net}
-            }
+# ROW WIDTHS AND X POSITIONS
+proc item_gap {left right} {
+    global type_of nets device_of gap well_gap cap_gap
+    set a [instance_name [lindex $left end]]
+    set b [instance_name [lindex $right 0]]
+    if {$type_of($a) eq "cap" || $type_of($b) eq "cap"} {return $cap_gap}
+    set wells {}
+    foreach inst [list $a $b] {
+        if {$type_of($inst) eq "pmos"} {
+            lappend wells [dict get $nets($device_of($inst)) b]
+        } else {
+            lappend wells ""
         }
     }
-    set channel([expr {2 * $row_index}]) [track_order [lsort -unique $under]]
-    set channel([expr {2 * $row_index + 1}]) [track_order [lsort -unique $over]]
-    incr row_index
+    if {[lindex $wells 0] ne [lindex $wells 1]} {return $well_gap}
+    return $gap
 }
-set channels [expr {2 * $row_index}]
 
-set seen {}
-for {set index 0} {$index < $channels} {incr index} {
-    foreach net [lsort -unique $channel($index)] {dict incr seen $net}
-}
-set trunk_nets {}
-dict for {net count} $seen {
-    if {$count > 1 || [lsearch $ports $net] >= 0} {lappend trunk_nets $net}
-}
-set trunks [track_order $trunk_nets]
-set left [expr {[llength $trunks] * $pitch + 2.0}]
-
-# ROW POSITIONS
-set y 0.0
-for {set r 0} {$r < $row_index} {incr r} {
-    set row [lindex $rows $r]
-    set count [llength $channel([expr {2 * $r}])]
-    for {set track 0} {$track < $count} {incr track} {
-        lappend track_y([expr {2 * $r}]) [expr {$y + 0.4 + $track * $pitch}]
+proc item_width {item} {
+    global width stack_shift
+    set widest 0.0
+    set shift 0.0
+    foreach member $item {
+        set widest [expr {max($widest, $shift + $width([instance_name $member]))}]
+        set shift [expr {$shift + $stack_shift}]
     }
-    set y [expr {$y + 0.4 + $count * $pitch}]
-    set has_cap 0
-    set tallest 0.0
+    return $widest
+}
+
+proc row_width {row} {
+    set total 0.0
+    set previous ""
     foreach item $row {
-        if {[is_room $item]} continue
-        set stack 0.0
-        foreach member $item {
-            set inst [instance_name $member]
-            if {$type_of($inst) eq "cap"} {set has_cap 1}
-            set stack [expr {$stack + $height($inst) + $stack_gap}]
+        if {[is_room $item]} {
+            set total [expr {$total + $item}]
+            continue
         }
-        set tallest [expr {max($tallest, $stack - $stack_gap)}]
+        if {$previous ne ""} {set total [expr {$total + [item_gap $previous $item]}]}
+        set total [expr {$total + [item_width $item]}]
+        set previous $item
     }
-    set base($r) [expr {$y + ($has_cap ? $foot_cap : $foot_mos)}]
-    set y [expr {$base($r) + $tallest + 0.6}]
-    set count [llength $channel([expr {2 * $r + 1}])]
-    for {set track 0} {$track < $count} {incr track} {
-        lappend track_y([expr {2 * $r + 1}]) [expr {$y + $track * $pitch}]
-    }
-    set y [expr {$y + $count * $pitch + 0.6}]
+    return $total
+}
 
-    set x $left
+set widest_row 0.0
+foreach row $all_rows {set widest_row [expr {max($widest_row, [row_width $row])}]}
+
+# Left room for the trunks of nets that find no spine, set once they are known
+proc place_row_x {row left} {
+    global widest_row origin_x
+    set x [expr {$left + ($widest_row - [row_width $row]) / 2.0}]
+    set previous ""
     foreach item $row {
         if {[is_room $item]} {
             set x [expr {$x + $item}]
             continue
         }
-        set level $base($r)
+        if {$previous ne ""} {set x [expr {$x + [item_gap $previous $item]}]}
         set shift 0.0
-        set widest 0.0
+        foreach member $item {
+            set origin_x([instance_name $member]) [expr {$x + $shift}]
+            set shift [expr {$shift + $::stack_shift}]
+        }
+        set x [expr {$x + [item_width $item]}]
+        set previous $item
+    }
+}
+
+# CHANNEL CONTENTS
+set row_count [llength $rows]
+set channels [expr {2 * $row_count}]
+for {set index 0} {$index < $channels} {incr index} {set channel_nets($index) {}}
+
+proc collect {left} {
+    global rows overlays_of row_count origin_x channel_nets reach row_of terminal_list
+    array unset reach
+    for {set r 0} {$r < $row_count} {incr r} {
+        place_row_x [lindex $rows $r] $left
+        if {[info exists overlays_of($r)]} {place_row_x $overlays_of($r) $left}
+    }
+    for {set r 0} {$r < $row_count} {incr r} {
+        set members [row_items [lindex $rows $r]]
+        if {[info exists overlays_of($r)]} {lappend members {*}[row_items $overlays_of($r)]}
+        foreach item $members {
+            set inst [instance_name $item]
+            set row_of($inst) $r
+            set terminal_list($inst) [terminals $inst]
+            foreach terminal $terminal_list($inst) {
+                lassign $terminal net side x
+                if {$side in {pad ring}} continue
+                set index [channel_of $inst $side $r]
+                lappend reach($index,$net) [expr {$origin_x($inst) + $x}]
+            }
+        }
+    }
+}
+
+# TRACK ORDER BY RAIL
+# Nets that follow VDD (the pMOS mirror gates and drains, their cascode bias and the tail
+# reference) lie between two VDD tracks, and VSS lies between VDD and every net that
+# follows VSS. A VDD follower beside a VSS-referred track draws a supply current into the
+# mirror diodes that reaches V1 (design note "Supply coupling through the drawn core's
+# routing"). Every quasi-floating gate and INIT has a VSS track on each side.
+proc follows_vdd {net} {
+    return [expr {$net in {icore vbcp} || [string match *_d7 $net] ||
+                  [string match *_n7 $net] || [string match *_n8 $net]}]
+}
+proc is_gate {net} {return [expr {[string match *_g $net] || $net eq "init"}]}
+
+# Tracks of a channel as lists of nets, bottom up; nets in one band whose spans are apart
+# share a track.
+proc pack {nets spans} {
+    set tracks {}
+    set ends {}
+    foreach net [lsort -command [list by_start $spans] $nets] {
+        lassign [dict get $spans $net] start end
+        set placed 0
+        for {set t 0} {$t < [llength $tracks]} {incr t} {
+            if {[lindex $ends $t] + 1.0 < $start} {
+                lset tracks $t [concat [lindex $tracks $t] $net]
+                lset ends $t $end
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend tracks [list $net]
+            lappend ends $end
+        }
+    }
+    return $tracks
+}
+proc by_start {spans a b} {
+    set difference [expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}]
+    return [expr {$difference < 0 ? -1 : ($difference > 0 ? 1 : [string compare $a $b])}]
+}
+
+proc order_tracks {nets spans} {
+    set gates [lsort [lmap net $nets {expr {[is_gate $net] ? $net : [continue]}}]]
+    set low {}
+    set high {}
+    foreach net $nets {
+        if {$net in {vss vdd} || [is_gate $net]} continue
+        if {[follows_vdd $net]} {lappend high $net} else {lappend low $net}
+    }
+    set tracks {}
+    if {$gates ne "" || $low ne "" || "vss" in $nets} {lappend tracks vss}
+    foreach gate [pack $gates $spans] {lappend tracks $gate vss}
+    foreach track [pack $low $spans] {lappend tracks $track}
+    if {$high ne "" || "vdd" in $nets} {
+        if {[lindex $tracks end] ne "vss" && $tracks ne ""} {lappend tracks vss}
+        lappend tracks vdd
+        foreach track [pack $high $spans] {lappend tracks $track}
+        if {$high ne ""} {lappend tracks vdd}
+    }
+    return $tracks
+}
+
+# SPINES
+# A net wired in more than one channel gets one Metal4 vertical, near the middle of its
+# terminals, at a place no other Metal4 uses over the same channels.
+set left 1.0
+collect $left
+
+set occupied {}
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach inst [array names row_of] {
+        if {$row_of($inst) != $r || $type_of($inst) ne "cap"} continue
+        foreach terminal $terminal_list($inst) {
+            lassign $terminal net side x
+            lappend occupied [list [expr {$origin_x($inst) + $x}] [expr {2 * $r}] [expr {2 * $r + 0.5}]]
+        }
+    }
+}
+
+proc free_at {x low high} {
+    global occupied spine_space
+    foreach used $occupied {
+        lassign $used ux ulow uhigh
+        if {abs($ux - $x) < $spine_space && $low <= $uhigh && $high >= $ulow} {return 0}
+    }
+    return 1
+}
+
+set spread {}
+foreach key [array names reach] {
+    lassign [split $key ,] index net
+    dict lappend spread $net $index
+    lappend all_x($net) {*}$reach($key)
+}
+dict for {net indexes} $spread {
+    if {[llength $indexes] < 2} continue
+    set low [tcl::mathfunc::min {*}$indexes]
+    set high [tcl::mathfunc::max {*}$indexes]
+    set xs [lsort -real $all_x($net)]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    set chosen ""
+    for {set step 0} {$step < 4000} {incr step} {
+        foreach candidate [list [expr {$middle + $step * 0.05}] [expr {$middle - $step * 0.05}]] {
+            if {$candidate > $left && [free_at $candidate $low $high]} {
+                set chosen [expr {round($candidate * 200.0) / 200.0}]
+                break
+            }
+        }
+        if {$chosen ne ""} break
+    }
+    if {$chosen eq ""} {error "no room for the spine of $net"}
+    set spine($net) $chosen
+    lappend occupied [list $chosen $low $high]
+    foreach index $indexes {lappend reach($index,$net) $chosen}
+}
+
+# TRACKS OF EVERY CHANNEL
+for {set index 0} {$index < $channels} {incr index} {
+    set spans {}
+    set nets_here {}
+    foreach key [array names reach $index,*] {
+        set net [lindex [split $key ,] 1]
+        dict set spans $net [list [tcl::mathfunc::min {*}$reach($key)] [tcl::mathfunc::max {*}$reach($key)]]
+        lappend nets_here $net
+    }
+    set channel($index) [order_tracks [lsort $nets_here] $spans]
+    set channel_spans($index) $spans
+}
+
+# ROW POSITIONS
+proc has_cap {row} {
+    foreach item [row_items $row] {
+        if {$::type_of([instance_name $item]) eq "cap"} {return 1}
+    }
+    return 0
+}
+
+proc row_height {row} {
+    global height stack_gap
+    set tallest 0.0
+    foreach item $row {
+        if {[is_room $item]} continue
+        set stack 0.0
+        foreach member $item {
+            set stack [expr {$stack + $height([instance_name $member]) + $stack_gap}]
+        }
+        set tallest [expr {max($tallest, $stack - $stack_gap)}]
+    }
+    return $tallest
+}
+
+proc place_row_y {row base} {
+    global origin_y height stack_gap
+    foreach item $row {
+        if {[is_room $item]} continue
+        set level $base
         foreach member $item {
             set inst [instance_name $member]
-            select cell $inst
-            if {$mirrored($inst)} {sideways}
-            move to [um [expr {$x + $shift}]] [um $level]
-            set origin($inst) [list [expr {$x + $shift}] $level]
-            set widest [expr {max($widest, $shift + $width($inst))}]
+            set origin_y($inst) $level
             set level [expr {$level + $height($inst) + $stack_gap}]
-            set shift [expr {$shift + $stack_shift}]
         }
-        set x [expr {$x + $widest + $gap}]
     }
+}
+
+set y 0.0
+set caps_top -1e9
+for {set r 0} {$r < $row_count} {incr r} {
+    set row [lindex $rows $r]
+    set below [expr {2 * $r}]
+    set count [llength $channel($below)]
+    set track_y($below) {}
+    for {set track 0} {$track < $count} {incr track} {
+        lappend track_y($below) [expr {$y + 0.4 + $track * $pitch}]
+    }
+    set y [expr {$y + 0.4 + $count * $pitch}]
+    if {[info exists overlays_of($r)]} {
+        set overlay_base [expr {max($y + $foot_cap, $caps_top + $cap_clear)}]
+        place_row_y $overlays_of($r) $overlay_base
+        set caps_top [expr {$overlay_base + [row_height $overlays_of($r)]}]
+    }
+    set base [expr {$y + ([has_cap $row] ? $foot_cap : $foot_mos)}]
+    if {[has_cap $row]} {set base [expr {max($base, $caps_top + $cap_clear)}]}
+    place_row_y $row $base
+    set y [expr {$base + [row_height $row] + 0.6}]
+    if {[has_cap $row]} {set caps_top [expr {max($caps_top, $y - 0.6)}]}
+    set above [expr {$below + 1}]
+    set count [llength $channel($above)]
+    set track_y($above) {}
+    for {set track 0} {$track < $count} {incr track} {
+        lappend track_y($above) [expr {$y + $track * $pitch}]
+    }
+    set y [expr {$y + $count * $pitch + 0.6}]
+}
+
+foreach inst [array names origin_x] {
+    select cell $inst
+    if {$mirrored($inst)} {sideways}
+    if {$flipped($inst)} {upsidedown}
+    move to [um $origin_x($inst)] [um $origin_y($inst)]
+    set origin($inst) [list $origin_x($inst) $origin_y($inst)]
 }
 
 # FLATTEN
@@ -491,16 +763,21 @@ erase labels
 # STUBS
 proc track_of {index net} {
     global channel track_y
-    return [lindex $track_y($index) [lsearch $channel($index) $net]]
+    set t 0
+    foreach track $channel($index) {
+        if {$net in $track} {return [lindex $track_y($index) $t]}
+        incr t
+    }
+    error "$net has no track in channel $index"
 }
 
 # Segments of a folded resistor in series, joined in turn at the head and at the foot.
 # The straps keep the 0.29 um height of the contact pads, to stay narrower than a wide line,
 # and run on Metal2 as well, since the via pads alone are under the M2.d area.
 proc fold {inst} {
-    global origin labels size kind_of device_of
+    global origin labels device_of
     lassign $origin($inst) x0 y0
-    set segments [lindex $size($kind_of($device_of($inst))) 3]
+    set segments [lindex [size_of $device_of($inst)] 3]
     for {set i 0} {$i < $segments - 1} {incr i} {
         set end [expr {$i % 2 ? "R2" : "R1"}]
         lassign [dict get $labels($inst) ${end}_$i] x1 y
@@ -514,15 +791,16 @@ proc fold {inst} {
     }
 }
 
+set wells {}
 foreach inst [array names origin] {
     lassign $origin($inst) x0 y0
     set r $row_of($inst)
     set tiny 0
     if {$type_of($inst) in {pmos nmos}} {
-        lassign $size($kind_of($device_of($inst))) type w l nf
+        lassign [size_of $device_of($inst)] type w l nf
         set tiny [expr {double($w) / $nf < 0.4}]
     }
-    foreach terminal [terminals $inst] {
+    foreach terminal $terminal_list($inst) {
         lassign $terminal net side rx ry
         set x [expr {$x0 + $rx}]
         set y [expr {$y0 + $ry}]
@@ -539,9 +817,8 @@ foreach inst [array names origin] {
             }
             continue
         }
-        set index [expr {$side eq "up" ? 2 * $r + 1 : 2 * $r}]
-        set ty [track_of $index $net]
-        lappend reach($index,$net) $x
+        if {$side eq "bulk" && $type_of($inst) eq "pmos"} {lappend wells [list $x $y $net]}
+        set ty [track_of [channel_of $inst $side $r] $net]
         switch $side {
             down {
                 if {$tiny} {rect metal1 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]}
@@ -583,54 +860,60 @@ foreach inst [array names origin] {
     if {$type_of($inst) eq "res"} {fold $inst}
 }
 
-# TRACKS
-set index_of_trunk 0
-foreach net $trunks {
-    set trunk_x [expr {1.0 + $index_of_trunk * $pitch}]
-    lappend trunk_at($net) $trunk_x
-    incr index_of_trunk
-}
+# TRACKS AND SPINES
 for {set index 0} {$index < $channels} {incr index} {
-    set far 0.0
-    foreach net $channel($index) {
-        if {[info exists reach($index,$net)]} {
-            set far [expr {max($far, [tcl::mathfunc::max {*}$reach($index,$net)])}]
+    if {$channel($index) eq ""} continue
+    set all {}
+    dict for {net span} $channel_spans($index) {lappend all {*}$span}
+    set first [tcl::mathfunc::min {*}$all]
+    set last [tcl::mathfunc::max {*}$all]
+    foreach track $channel($index) ty $track_y($index) {
+        foreach net $track {
+            if {$net in {vss vdd}} {
+                set xs [list $first $last]
+            } else {
+                set xs [dict get $channel_spans($index) $net]
+            }
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [tcl::mathfunc::max {*}$xs]
+            # A track that serves one stub alone is lengthened to the Metal3 minimum area (M3.d).
+            if {$high - $low < 0.5} {
+                set middle [expr {($low + $high) / 2.0}]
+                set low [expr {$middle - 0.25}]
+                set high [expr {$middle + 0.25}]
+            }
+            hwire metal3 $ty $low $high
+            if {[info exists spine($net)]} {
+                square via3 $spine($net) $ty 0.2
+                lappend spine_y($net) $ty
+            }
+            if {$net in $ports && ![info exists port_at($net)]} {
+                set port_at($net) [list [tcl::mathfunc::min {*}$xs] $ty]
+            }
         }
     }
-    foreach net $channel($index) ty $track_y($index) {
-        if {[info exists reach($index,$net)]} {
-            set xs $reach($index,$net)
-        } else {
-            set xs [list $far]
-        }
-        if {$net eq "vss"} {lappend xs $far}
-        if {[info exists trunk_at($net)]} {
-            set xs [concat $xs $trunk_at($net)]
-            foreach trunk_x $trunk_at($net) {square via3 $trunk_x $ty 0.2}
-            lappend trunk_span($net) $ty
-        }
-        hwire metal3 $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    }
+}
+foreach net [array names spine] {
+    set low [tcl::mathfunc::min {*}$spine_y($net)]
+    set high [tcl::mathfunc::max {*}$spine_y($net)]
+    vwire metal4 $spine($net) $low $high
 }
 
-# TRUNKS AND PORTS
-foreach net [lsort -unique $trunks] {
-    set low [tcl::mathfunc::min {*}$trunk_span($net)]
-    set high [tcl::mathfunc::max {*}$trunk_span($net)]
-    set high [expr {max($high, $low + 0.6)}]
-    foreach trunk_x $trunk_at($net) {vwire metal4 $trunk_x $low $high}
-    if {[lsearch $ports $net] >= 0} {
-        set trunk_x [lindex $trunk_at($net) 0]
-        box [um [expr {$trunk_x - 0.1}]] [um [expr {$high - 0.1}]] \
-            [um [expr {$trunk_x + 0.1}]] [um [expr {$high + 0.1}]]
-        label $net c metal4
-        port make
-    }
+# PORTS
+foreach net $ports {
+    if {![info exists port_at($net)]} {error "port $net has no track"}
+    lassign $port_at($net) x ty
+    box [um $x] [um [expr {$ty - 0.1}]] [um [expr {$x + 0.2}]] [um [expr {$ty + 0.1}]]
+    label $net c metal3
+    port make
 }
 
 # WRITE
 select top cell
 puts "renpilot_core size [box size] um"
+set handle [open $build/renpilot_core.wells w]
+foreach well $wells {puts $handle [format "%.3f %.3f %s" {*}$well]}
+close $handle
 gds write $build/renpilot_core.gds
 save $build/renpilot_core.mag
 quit -noprompt
