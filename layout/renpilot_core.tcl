@@ -194,20 +194,20 @@ proc mirror_row {o} {
     return [concat $row [list ${o}_m7c ${o}_m8c ${o}_m7 ${o}_m8]]
 }
 proc degen_row {o} {
-    return [list [list ${o}_r3 ${o}_r5] [list ${o}_r4 ${o}_r6]]
+    return [list [list ${o}_r3 ${o}_r5 ${o}_r4 ${o}_r6]]
 }
 
 # Tails and the reference interleaved A B C C B A, so the three share one centroid.
 set rows {}
 set overlays {}
 lappend rows [list xota1_mt.0 xota2_mt.0 mb.0 ~mb.1 ~xota2_mt.1 ~xota1_mt.1 mcn mdp mdn msp]
-foreach o {xota1 xota2} {
+# The cascode bias resistors and decoupling caps fill the rows of the two transconductors.
+foreach o {xota1 xota2} resistor {rdn rsp} cap {cbn cbp} {
     lappend rows [mirror_row $o]
     set overlays_of([llength $rows]) [gate_caps $o]
     lappend rows [qfg_row $o]
-    lappend rows [degen_row $o]
-    lappend rows [coupler_row $o]
-    if {$o eq "xota1"} {lappend rows [list rdn rsp cbn cbp]}
+    lappend rows [concat [degen_row $o] $resistor]
+    lappend rows [concat [coupler_row $o] $cap]
 }
 # GEOMETRY HELPERS
 proc um {value} {return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]}
@@ -564,8 +564,8 @@ proc follows_vdd {net} {
 }
 proc is_gate {net} {return [expr {[string match *_g $net] || $net eq "init"}]}
 
-# Tracks of a channel as lists of nets, bottom up; nets in one band whose spans are apart
-# share a track.
+# Tracks of a channel as lists of nets, bottom up. Nets of one band whose spans are apart
+# share a track, except the gates, which keep a VSS track on each side.
 proc pack {nets spans} {
     set tracks {}
     set ends {}
@@ -602,7 +602,7 @@ proc order_tracks {nets spans} {
     }
     set tracks {}
     if {$gates ne "" || $low ne "" || "vss" in $nets} {lappend tracks vss}
-    foreach gate [pack $gates $spans] {lappend tracks $gate vss}
+    foreach gate $gates {lappend tracks $gate vss}
     foreach track [pack $low $spans] {lappend tracks $track}
     if {$high ne "" || "vdd" in $nets} {
         if {[lindex $tracks end] ne "vss" && $tracks ne ""} {lappend tracks vss}
