@@ -21,3 +21,13 @@ layout-rules: build/layout/renpilot_core.gds
 
 doc/layout.png: build/layout/renpilot_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/renpilot_core.gds $@
+
+# Magic's netlist as signoff matches it, with an n-well junction added for each drawn well
+build/layout/renpilot_core.spice: build/layout/renpilot_core.gds layout/wells.py
+	signoff extract signoff/renpilot_core.toml renpilot_core
+	$(PYTHON_EXE) layout/wells.py build/layout/renpilot_core.gds build/extracted/renpilot_core.spice \
+	    --points build/layout/renpilot_core.wells --out $@
+
+layout-wells: build/layout/renpilot_core.spice
+layout: layout-wells
+.PHONY: layout-wells
