@@ -202,12 +202,13 @@ set rows {}
 set overlays {}
 lappend rows [list xota1_mt.0 xota2_mt.0 mb.0 ~mb.1 ~xota2_mt.1 ~xota1_mt.1 mcn mdp mdn msp]
 # The cascode bias resistors and decoupling caps fill the rows of the two transconductors.
+# The couplers lie over the degeneration resistors of their own transconductor.
 foreach o {xota1 xota2} resistor {rdn rsp} cap {cbn cbp} {
     lappend rows [mirror_row $o]
     set overlays_of([llength $rows]) [gate_caps $o]
     lappend rows [qfg_row $o]
+    set overlays_of([llength $rows]) [concat [coupler_row $o] $cap]
     lappend rows [concat [degen_row $o] $resistor]
-    lappend rows [concat [coupler_row $o] $cap]
 }
 # GEOMETRY HELPERS
 proc um {value} {return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]}
