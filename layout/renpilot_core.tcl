@@ -593,8 +593,10 @@ proc by_start {spans a b} {
     return [expr {$difference < 0 ? -1 : ($difference > 0 ? 1 : [string compare $a $b])}]
 }
 
+# The second half's gate takes the lower track. In the other order the first half's
+# coupling ratio came out 0.7% below the second's, against 0.3% in this one.
 proc order_tracks {nets spans} {
-    set gates [lsort [lmap net $nets {expr {[is_gate $net] ? $net : [continue]}}]]
+    set gates [lsort -decreasing [lmap net $nets {expr {[is_gate $net] ? $net : [continue]}}]]
     set low {}
     set high {}
     foreach net $nets {
