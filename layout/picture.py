@@ -17,7 +17,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=400)
     args = parser.parse_args()
     if not Path(args.gds).is_file():
         sys.exit(f"picture: {args.gds}: no such file")
@@ -32,9 +32,9 @@ def main():
         if layer.name.split(".")[0] in HIDDEN or layer.source.split("@")[0] in ("6/0", "19/0", "29/0", "49/0", "66/0", "125/0", "129/0"):
             layer.visible = False
     view.max_hier()
-    view.zoom_fit()
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
 
-    box = view.box()
     height = round(args.width * box.height() / box.width())
     view.save_image(args.png, args.width, height)
 
