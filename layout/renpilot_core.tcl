@@ -210,6 +210,7 @@ foreach o {xota1 xota2} resistor {rdn rsp} cap {cbn cbp} {
     set overlays_of([llength $rows]) [concat [coupler_row $o] $cap]
     lappend rows [concat [degen_row $o] $resistor]
 }
+
 # GEOMETRY HELPERS
 proc um {value} {return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]}
 

@@ -44,7 +44,7 @@ device. Until signoff takes ddnwpsub, `layout/wells.py` in check mode and its te
 
 An ad hoc AC deck (not a bench) held every net of the extracted core at AC ground except
 one half's gate and pseudo-resistor nodes, drove that half's well, and read k' at 100
-kHz from the operating point of the core's qfg run at tt. The junctions lower k' by
+kHz from the operating point of the core's qfg run at tt (layout of commit 57f19f3). The junctions lower k' by
 about 0.3%, through the middle node's well. Without the extracted capacitors k' is
 0.2747 on every half.
 
