@@ -629,16 +629,25 @@ for {set r 0} {$r < $row_count} {incr r} {
         if {$row_of($inst) != $r || $type_of($inst) ne "cap"} continue
         foreach terminal $terminal_list($inst) {
             lassign $terminal net side x
-            lappend occupied [list [expr {$origin_x($inst) + $x}] [expr {2 * $r}] [expr {2 * $r + 0.5}]]
+            lappend occupied [list [expr {$origin_x($inst) + $x}] [expr {2 * $r}] [expr {2 * $r + 0.5}] $net]
         }
     }
 }
 
-proc free_at {x low high} {
-    global occupied spine_space
+# INIT's spine keeps 3 um from the verticals of the gates and pseudo-resistor nodes. At the
+# least spacing it ran beside a gate's spine and coupled 1.7 fF into it, which stepped that
+# gate by about 4 mV when INIT fell.
+proc is_quiet {net} {return [expr {[string match *_g $net] || [string match *_xr_? $net]}]}
+proc clearance {a b} {
+    if {($a eq "init" && [is_quiet $b]) || ($b eq "init" && [is_quiet $a])} {return 3.0}
+    return $::spine_space
+}
+
+proc free_at {x low high net} {
+    global occupied
     foreach used $occupied {
-        lassign $used ux ulow uhigh
-        if {abs($ux - $x) < $spine_space && $low <= $uhigh && $high >= $ulow} {return 0}
+        lassign $used ux ulow uhigh other
+        if {abs($ux - $x) < [clearance $net $other] && $low <= $uhigh && $high >= $ulow} {return 0}
     }
     return 1
 }
@@ -658,7 +667,7 @@ dict for {net indexes} $spread {
     set chosen ""
     for {set step 0} {$step < 4000} {incr step} {
         foreach candidate [list [expr {$middle + $step * 0.05}] [expr {$middle - $step * 0.05}]] {
-            if {$candidate > $left && [free_at $candidate $low $high]} {
+            if {$candidate > $left && [free_at $candidate $low $high $net]} {
                 set chosen [expr {round($candidate * 200.0) / 200.0}]
                 break
             }
@@ -667,7 +676,7 @@ dict for {net indexes} $spread {
     }
     if {$chosen eq ""} {error "no room for the spine of $net"}
     set spine($net) $chosen
-    lappend occupied [list $chosen $low $high]
+    lappend occupied [list $chosen $low $high $net]
     foreach index $indexes {lappend reach($index,$net) $chosen}
 }
 
