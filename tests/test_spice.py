@@ -170,3 +170,50 @@ def test_report_fails_on_the_schematic_core_unless_accepted(capsys, monkeypatch)
     monkeypatch.setenv("RENPILOT_SCHEMATIC_CORE", "1")
     spice.report({"f0_high_khz": 981.5}, False, "f0")
     assert capsys.readouterr().out == "f0_high_khz = 981.5\n"
+
+
+CORE = """.subckt renpilot_core vdd vss v1
+X0 v1 g s vdd sg13_lv_pmos w=2u l=0.5u
+X1 a b vss rppd l=25u w=0.5u
+C0 v1 vss 1.2f
+.ends
+Xtop v1 vdd 0 renpilot_core
+"""
+
+WELLS = """* netlist with wells
+.subckt renpilot_core vdd vss v1
+X0 v1 g s vdd sg13_lv_pmos w=2u l=0.5u
+X1 a b vss rppd l=25u w=0.5u
+C0 v1 vss 1.2f
+* Xnwell0: n-well junction of vdd
+Xnwell0 vdd vss ddnwpsub ab=33.9p pb=23.4u
+Xnwell1 xota1_m vss ddnwpsub ab=12.5p pb=14.2u
+.ends
+"""
+
+
+def test_wells_go_inside_the_core_before_its_end():
+    text = spice.with_wells(CORE, WELLS)
+    core = spice.core_block(text)
+    assert "Xnwell0 vdd vss ddnwpsub ab=33.9p pb=23.4u" in core
+    assert "Xnwell1 xota1_m vss ddnwpsub ab=12.5p pb=14.2u" in core
+    assert core[:3] == CORE.splitlines()[1:4]
+    assert text.splitlines()[-1] == "Xtop v1 vdd 0 renpilot_core"
+
+
+def test_wells_of_another_layout_fail():
+    other = WELLS.replace("l=25u", "l=26u")
+    with pytest.raises(spice.SpiceError, match="different layouts"):
+        spice.with_wells(CORE, other)
+
+
+def test_a_wells_netlist_without_junctions_fails():
+    bare = "\n".join(line for line in WELLS.splitlines() if "ddnwpsub" not in line)
+    with pytest.raises(spice.SpiceError, match="no n-well junction"):
+        spice.with_wells(CORE, bare)
+
+
+def test_the_schematic_core_gets_no_wells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt renpilot_core vdd vss\nXota a b renpilot_ota\n.ends\n")
+    assert spice.netlist({"SIGNOFF_NETLIST": str(path)}) == f".include {path}"

@@ -49,12 +49,59 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+WELLS = ROOT / "build" / "layout" / "renpilot_core.spice"
+DIODES = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
+
+
+def with_wells(text, wells_text):
+    """The netlist with the drawn core's n-well junctions added inside renpilot_core.
+
+    signoff takes no ddnwpsub, so its extracted core has no wells. The extraction step's
+    netlist (layout/wells.py) holds the same devices plus one junction for each drawn well,
+    and those junction lines go into the core here. Any other difference between the two
+    means they come from different layouts, and the deck is not built.
+    """
+    core = core_block(text)
+    drawn = core_block(wells_text)
+    junctions = [line for line in drawn if line[:1] in "xX" and
+                 [word for word in line.split() if "=" not in word][-1:] == ["ddnwpsub"]]
+    devices = [line for line in drawn if line not in junctions and not line.startswith("*")]
+    if not junctions:
+        raise SpiceError(f"{WELLS} holds no n-well junction")
+    if devices != [line for line in core if not line.startswith("*")]:
+        raise SpiceError(f"{WELLS} and the simulated renpilot_core come from different layouts; "
+                         "run make layout")
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "renpilot_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            lines.append("* n-well junctions of the drawn wells, from layout/wells.py")
+            lines.extend(junctions)
+            inside = False
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def netlist(env):
+    """The netlist's lines for a deck; an extracted core gets its n-well junctions."""
+    path = Path(env["SIGNOFF_NETLIST"])
+    text = path.read_text()
+    if not extracted_core(text):
+        return f".include {path}"
+    if not WELLS.is_file():
+        raise SpiceError(f"{WELLS} is missing; run make layout")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / DIODES
+    return f".include {kit}\n" + with_wells(text, WELLS.read_text())
+
+
 def deck(title, body, env, trim=False):
     """A whole deck: models, the listed cells, the unlisted top level, then the bench body."""
     parts = [
         f"* {title}",
         header(env["SIGNOFF_HEADER"], trim),
-        f".include {env['SIGNOFF_NETLIST']}",
+        netlist(env),
         f".include {ROOT / 'cells' / 'renpilot_analog.spice'}",
         body,
         ".end",

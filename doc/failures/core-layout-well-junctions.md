@@ -38,7 +38,15 @@ netlist without the wells.
 
 The schematic's diodes cannot be matched by Magic's extraction, which draws no n-well
 device. Until signoff takes ddnwpsub, `layout/wells.py` in check mode and its test
-(tests/test_layout_wells.py) stand in for the comparison.
+(tests/test_layout_wells.py) stand in for the comparison, and the item is listed in
+signoff/pending.
+
+The benches still see the wells. When the deck's renpilot_core is the extracted one,
+tools/spice.py compares its devices with those of build/layout/renpilot_core.spice, and
+only if they are equal does it add that netlist's junction lines inside the core and
+include the kit's diodes.lib. A layout that changed after `make layout` stops the bench.
+The core's schematic cells carry no junctions, so design runs on the schematic core
+see none.
 
 ## Effect on the coupling ratio
 
