@@ -104,10 +104,76 @@ let pres_gohm = abs(10m / ($iup - i(vstep))) / 1e9
 print pres_gohm
 option abstol=1e-12
 
+* CASCODE MARGINS AND COPY VDS AT CODE 4
+alter vstep dc = 0
+op
+let least = 1
+set least_dev = none
+foreach dev xm4c xmpnc xmcpc xmic xmc1 xmc2
+  let margin = abs(@n.xb.{$dev}.nsg13_lv_nmos[vds]) - @n.xb.{$dev}.nsg13_lv_nmos[vdss]
+  if margin < least
+    let least = margin
+    set least_dev = $dev
+  end
+end
+foreach dev xmq1 xmq2 xmr0c
+  let margin = abs(@n.xb.{$dev}.nsg13_lv_pmos[vds]) - @n.xb.{$dev}.nsg13_lv_pmos[vdss]
+  if margin < least
+    let least = margin
+    set least_dev = $dev
+  end
+end
+let cascode_margin_mv = 1e3 * least
+echo "cascode_margin_mv = $&cascode_margin_mv"
+echo "cascode_margin_device = $least_dev"
+
+* COPIES AGAINST THEIR DIODE
+let worst = 0
+set worst_dev = none
+foreach dev xm4 xmpn xmc0
+  let diff = abs(@n.xb.{$dev}.nsg13_lv_nmos[vds] - @n.xb.xm3.nsg13_lv_nmos[vds])
+  if diff > worst
+    let worst = diff
+    set worst_dev = "$dev against xm3"
+  end
+end
+foreach dev xmo1 xmo2
+  let diff = abs(@n.xb.{$dev}.nsg13_lv_nmos[vds] - @n.xb.xmb0.nsg13_lv_nmos[vds])
+  if diff > worst
+    let worst = diff
+    set worst_dev = "$dev against xmb0"
+  end
+end
+foreach dev xmr0
+  let diff = abs(@n.xb.{$dev}.nsg13_lv_pmos[vds] - @n.xb.xmpm.nsg13_lv_pmos[vds])
+  if diff > worst
+    let worst = diff
+    set worst_dev = "$dev against xmpm"
+  end
+end
+foreach dev xmp1 xmp2
+  let diff = abs(@n.xb.{$dev}.nsg13_lv_pmos[vds] - @n.xb.xmpd.nsg13_lv_pmos[vds])
+  if diff > worst
+    let worst = diff
+    set worst_dev = "$dev against xmpd"
+  end
+end
+let copy_vds_mv = 1e3 * worst
+echo "copy_vds_mv = $&copy_vds_mv"
+echo "copy_vds_device = $worst_dev"
+
 * SUPPLY TO VCM
 alter vstep dc = 0
 ac dec 20 10k 2meg
 let gain = vdb(vcm)
 meas ac vcm_vdd_db max gain
+
+* SUPPLY TO VCM AT 1.2 V AND 100 C
+alter vdd dc = 1.2
+option temp = 100
+op
+ac dec 20 10k 2meg
+let gain = vdb(vcm)
+meas ac vcm_vdd_hot_db max gain
 .endc
 .end

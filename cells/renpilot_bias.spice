@@ -6,44 +6,66 @@
 * own well. XM2 has its well at vdd and its source k I R below XM1's. Shifted by
 * k I R, XM2 sees XM1's source with its well I R higher and its gate k I R higher,
 * as a pair half whose gate follows its well at k. The loop therefore holds
-* (k gm + gmb) R, exactly ln(K) in weak inversion. k = 0.29 is the coupling ratio
-* measured at the pair half's gate.
+* (k gm + gmb) R, which is ln(K) in weak inversion.
 XM1 p1 vp vs1 vs1 sg13_lv_pmos w=2u l=0.5u               $ half a pair half, 1 uA
 XM1c vp vcq p1 vs1 sg13_lv_pmos w=2u l=0.5u              $ cascodes keep the VSD of XM1 and XM2 apart by k I R only
 XM2 p2 vp vr vdd sg13_lv_pmos w=8u l=0.5u ng=4           $ K = 4, own well at vdd
 XM2c vn vcq p2 vs1 sg13_lv_pmos w=8u l=0.5u ng=4         $ matches XM2, as XM1c matches XM1
-XM3c vn vcn n3 vss sg13_lv_nmos w=8u l=1u ng=8           $ cascodes match the mirror VDS across the core
-XM3 n3 vn vss vss sg13_lv_nmos w=8u l=8u ng=8            $ eight mirror units of 0.125 uA
+XM3 vn vn vss vss sg13_lv_nmos w=8u l=8u ng=8            $ eight mirror units of 0.125 uA, a plain diode
 XM4c vp vcn n4 vss sg13_lv_nmos w=8u l=1u ng=8           $ matches XM3c
 XM4 n4 vn vss vss sg13_lv_nmos w=8u l=8u ng=8            $ matches XM3, so both branches carry 1 uA
 
 * CORE PMOS CASCODE BIAS
 * The bias is referred to vs1, so XM1 keeps its VSD whatever the drop.
-* XMcq's current flows in XR1, which is sized for it.
+* XMcq's current flows in R1, which is sized for it. Its sink has no cascode
+* because vcq sits near the mirror's own VDS.
 XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.15u l=12u          $ high density, 0.26 V on XM1 at slow_cold
-XMcqc vcq vcn ncq vss sg13_lv_nmos w=1u l=1u             $ cascode for the one-unit sink
-XMcqn ncq vn vss vss sg13_lv_nmos w=1u l=8u              $ one unit
+XMcqn vcq vn vss vss sg13_lv_nmos w=1u l=8u              $ one unit
 
-* LOOP RESISTORS AND TRIM
-* R1 (vdd to vs1) and R2 (vs1 to vr) in the ratio (1 - k) / 2.125 to k, trimmed
-* together. A set bit shorts one segment of each, so the code raises Gm. The
-* segments are binary in length, so the steps grow from 5% to 11% up the code.
-* Typical process lands at code 4, and code 7 still reaches slow_cold.
-* The six segment switches are equal.
-XR1 vdd r1a vss rppd w=1u l=92.8u b=0                    $ fixed part, all that is left at code 7
-XR1a r1a r1b vss rppd w=1u l=15.4u b=0                   $ bit 0, length fitted to the measured f0 law
-XR1b r1b r1c vss rppd w=1u l=30.7u b=0                   $ bit 1, fitted as XR1a
-XR1c r1c vs1 vss rppd w=1u l=61.4u b=0                   $ bit 2, fitted as XR1a
-XMs1a r1a t0b r1b vdd sg13_lv_pmos w=4u l=0.13u ng=2     $ on, small against the shortest segment
-XMs1b r1b t1b r1c vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMs1c r1c t2b vs1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XR2 vs1 r2a vss rppd w=1u l=80.5u b=0                    $ XR1 scaled to the tap ratio k
-XR2a r2a r2b vss rppd w=1u l=13.4u b=0                   $ XR1a scaled alike, so k holds at every code
-XR2b r2b r2c vss rppd w=1u l=26.6u b=0                   $ XR1b scaled alike
-XR2c r2c vr vss rppd w=1u l=53.3u b=0                    $ XR1c scaled alike
-XMs2a r2a t0b r2b vdd sg13_lv_pmos w=4u l=0.13u ng=2     $ as XMs1a
-XMs2b r2b t1b r2c vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMs2c r2c t2b vr vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* LOOP RESISTORS AND TRIM TAPS
+* R1 (vdd to vs1) and R2 (vs1 to vr) carry 2.125 I and I, so the tap ratio is
+* k = R2 / (2.125 R1 + R2). Every R2 segment is its R1 segment times r2scale.
+* The decoder closes one switch on each string. R1 runs from 212.9u of rppd at
+* code 0 to 122.4u at code 7. The segments were fitted to the measured f0 of the
+* extracted core at tt, for equal steps of 6.8%.
+.param ktap=0.25                                         $ loop tap ratio, set to the extracted k' of the pair
+.param r2scale={2.125 * ktap / (1 - ktap)}
+XR1 vdd a7 vss rppd w=1u l=122.44u b=0                   $ all that is left at code 7
+XR1f a7 a6 vss rppd w=1u l=9.42u b=0                     $ fitted lengths, each step about 8% of R1
+XR1e a6 a5 vss rppd w=1u l=10.35u b=0
+XR1d a5 a4 vss rppd w=1u l=11.41u b=0
+XR1c a4 a3 vss rppd w=1u l=12.60u b=0
+XR1b a3 a2 vss rppd w=1u l=13.95u b=0
+XR1a a2 a1 vss rppd w=1u l=15.49u b=0
+XR10 a1 a0 vss rppd w=1u l=17.26u b=0
+XR2 vs1 b7 vss rppd w=1u l={122.44u * r2scale} b=0
+XR2f b7 b6 vss rppd w=1u l={9.42u * r2scale} b=0
+XR2e b6 b5 vss rppd w=1u l={10.35u * r2scale} b=0
+XR2d b5 b4 vss rppd w=1u l={11.41u * r2scale} b=0
+XR2c b4 b3 vss rppd w=1u l={12.60u * r2scale} b=0
+XR2b b3 b2 vss rppd w=1u l={13.95u * r2scale} b=0
+XR2a b2 b1 vss rppd w=1u l={15.49u * r2scale} b=0
+XR20 b1 b0 vss rppd w=1u l={17.26u * r2scale} b=0
+
+* TAP SWITCHES
+* About 1% of R1 when on. The switches stay in the loop, so they are wide to keep
+* their own temperature coefficient out of f0.
+XMa0 a0 s0b vs1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMa1 a1 s1b vs1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMa2 a2 s2b vs1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMa3 a3 s3b vs1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMa4 a4 s4b vs1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMa5 a5 s5b vs1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMa6 a6 s6b vs1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMa7 a7 s7b vs1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMb0s b0 s0b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ as XMa0, on the R2 string
+XMb1s b1 s1b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMb2s b2 s2b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMb3s b3 s3b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMb4s b4 s4b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMb5s b5 s5b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMb6s b6 s6b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMb7s b7 s7b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * PMOS MIRROR FROM THE CORE
 XMpn npm vn vss vss sg13_lv_nmos w=4u l=8u ng=4          $ four units, 0.5 uA
@@ -64,20 +86,95 @@ XMsu3 sy vss su2 vdd sg13_lv_pmos w=0.15u l=50u
 XMsc sy vcn sn vss sg13_lv_nmos w=4u l=1u ng=4           $ detector cascode at the width of XMsn
 XMsn sn vn vss vss sg13_lv_nmos w=4u l=8u ng=4           $ one core current, well above the pull-up
 
-* TRIM INVERTERS
-XMi0p t0b trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ twice XMi0n, static switch gate drive only
-XMi0n t0b trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u     $ minimum, the trim inputs are static
+* TRIM DECODER
+* Static CMOS from the TRIM pins, so every device is at the minimum size.
+XMi0p t0b trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ twice XMi0n
+XMi0n t0b trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMj0p t0 t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMj0n t0 t0b vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMi1p t1b trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMi1n t1b trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMj1p t1 t1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMj1n t1 t1b vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMi2p t2b trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMi2n t2b trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMj2p t2 t2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMj2n t2 t2b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* CASCODE BIAS
+* one NAND3 a tap, low on the selected code
+XMd0p0 s0b t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd0p1 s0b t1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd0p2 s0b t2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd0n2 s0b t2b d0m vss sg13_lv_nmos w=0.45u l=0.13u      $ three in series, so three times the inverter's width
+XMd0n1 d0m t1b d0l vss sg13_lv_nmos w=0.45u l=0.13u
+XMd0n0 d0l t0b vss vss sg13_lv_nmos w=0.45u l=0.13u
+XMd1p0 s1b t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd1p1 s1b t1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd1p2 s1b t2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd1n2 s1b t2b d1m vss sg13_lv_nmos w=0.45u l=0.13u
+XMd1n1 d1m t1b d1l vss sg13_lv_nmos w=0.45u l=0.13u
+XMd1n0 d1l t0 vss vss sg13_lv_nmos w=0.45u l=0.13u
+XMd2p0 s2b t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd2p1 s2b t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd2p2 s2b t2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd2n2 s2b t2b d2m vss sg13_lv_nmos w=0.45u l=0.13u
+XMd2n1 d2m t1 d2l vss sg13_lv_nmos w=0.45u l=0.13u
+XMd2n0 d2l t0b vss vss sg13_lv_nmos w=0.45u l=0.13u
+XMd3p0 s3b t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd3p1 s3b t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd3p2 s3b t2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd3n2 s3b t2b d3m vss sg13_lv_nmos w=0.45u l=0.13u
+XMd3n1 d3m t1 d3l vss sg13_lv_nmos w=0.45u l=0.13u
+XMd3n0 d3l t0 vss vss sg13_lv_nmos w=0.45u l=0.13u
+XMd4p0 s4b t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd4p1 s4b t1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd4p2 s4b t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd4n2 s4b t2 d4m vss sg13_lv_nmos w=0.45u l=0.13u
+XMd4n1 d4m t1b d4l vss sg13_lv_nmos w=0.45u l=0.13u
+XMd4n0 d4l t0b vss vss sg13_lv_nmos w=0.45u l=0.13u
+XMd5p0 s5b t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd5p1 s5b t1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd5p2 s5b t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd5n2 s5b t2 d5m vss sg13_lv_nmos w=0.45u l=0.13u
+XMd5n1 d5m t1b d5l vss sg13_lv_nmos w=0.45u l=0.13u
+XMd5n0 d5l t0 vss vss sg13_lv_nmos w=0.45u l=0.13u
+XMd6p0 s6b t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd6p1 s6b t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd6p2 s6b t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd6n2 s6b t2 d6m vss sg13_lv_nmos w=0.45u l=0.13u
+XMd6n1 d6m t1 d6l vss sg13_lv_nmos w=0.45u l=0.13u
+XMd6n0 d6l t0b vss vss sg13_lv_nmos w=0.45u l=0.13u
+XMd7p0 s7b t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd7p1 s7b t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd7p2 s7b t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMd7n2 s7b t2 d7m vss sg13_lv_nmos w=0.45u l=0.13u
+XMd7n1 d7m t1 d7l vss sg13_lv_nmos w=0.45u l=0.13u
+XMd7n0 d7l t0 vss vss sg13_lv_nmos w=0.45u l=0.13u
+
+* CASCODE BIAS OF THE VN MIRRORS
+* vcn is a replica of a mirror unit under a cascode unit, both diodes. Every copy
+* then sits at the VGS of a unit, which is the VDS of the plain diode XM3, at any
+* temperature and code. A cascode inside the diode's loop would run in triode and
+* move the diode off its copies, so XM3 and XMb0 have none.
 XMcnp vcn vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4        $ 0.5 uA, so vcn settles in a few us on its 2 pF
-XMcnd vcn vcn vss vss sg13_lv_nmos w=1.2u l=20u ng=4     $ high density, puts the cascode sources near 0.12 V
+XMcnd vcn vcn ncn vss sg13_lv_nmos w=5u l=1u ng=5        $ five cascode units, their VDS is lower than the copies' cascodes
+XMcnb ncn ncn vss vss sg13_lv_nmos w=4u l=8u ng=4        $ four mirror units
 XCcn vcn vss cap_cmim w=36u l=36u                        $ holds vcn against the drains of the cascodes it drives
+
+* CASCODE BIAS OF THE IBIAS MIRRORS
+* The same replica for the copies of XMb0, fed from IBIAS through vbp so that its
+* density does not follow the trim code. vbp flows only once XMc2 conducts, so a
+* small copy of the core current starts vcb.
+XMcbp vcb vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=2        $ 0.5 uA, a quarter of XMpd, a finger of XMb0
+XMcbk vcb vpm vdd vdd sg13_lv_pmos w=1u l=8u             $ about 20 nA, the start path only
+XMcbd vcb vcb ncb vss sg13_lv_nmos w=6u l=2u             $ a finger and a half of XMc1, its VDS is lower than the copies' cascodes
+XMcbb ncb ncb vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0
+XCcb vcb vss cap_cmim w=18u l=18u                        $ holds vcb against the drains of XMc1 and XMc2
+* vcp sits too low at ss, 1.08 V for a cascode on vcn, so XMcpc takes the lower
+* vcb and runs dense. XMcpn then runs below the VDS of its diode, which only sets
+* the drop in XRcp.
 XMcpn ncp vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four units, as XMcnp
-XMcpc vcp vcn ncp vss sg13_lv_nmos w=4u l=1u ng=4        $ so vcp tracks vdd
+XMcpc vcp vcb ncp vss sg13_lv_nmos w=2u l=2u             $ so vcp tracks vdd
 * A cascode-density diode and an rppd drop, so the pMOS mirror devices keep about
 * 0.25 V at every corner. A long narrow diode alone put vcp at 0.19 V at ss, 1.08 V
 * and 100 C, and the VCM cascode went into triode.
@@ -89,38 +186,38 @@ XCcp vcp vdd cap_cmim w=36u l=36u                        $ as XCcn, holds vcp to
 * The pin is held a fixed drop below vdd, so the current of any resistance from
 * vdd to the pin does not follow the supply.
 XMcg nbt vcp ibias ibias sg13_lv_pmos w=16u l=0.5u ng=4  $ pin about 0.4 V below vdd
-XMbc nbt vcn nbm vss sg13_lv_nmos w=8u l=1u ng=4         $ cascode at the width of XMb0
-XMb0 nbm nbt vss vss sg13_lv_nmos w=8u l=2u ng=4         $ 2 uA reference, 2u fingers throughout
+XMb0 nbt nbt vss vss sg13_lv_nmos w=16u l=4u ng=4        $ 2 uA reference, 4u fingers throughout for matching
 
 * BUFFER REFERENCE
-XMo1 nb1 nbt vss vss sg13_lv_nmos w=8u l=2u ng=4         $ matches XMb0, 2 uA to the buffer
-XMc1 ibuf vcn nb1 vss sg13_lv_nmos w=8u l=1u ng=4        $ cascode at the width of XMo1
+XMo1 nb1 nbt vss vss sg13_lv_nmos w=16u l=4u ng=4        $ matches XMb0, 2 uA to the buffer
+XMc1 ibuf vcb nb1 vss sg13_lv_nmos w=16u l=2u ng=4       $ four fingers of XMcbd
 
 * PMOS MIRROR REFERENCE
-XMo2 nb2 nbt vss vss sg13_lv_nmos w=8u l=2u ng=4         $ 1.9 uA, 1:1, so the VCM mirror does not multiply its flicker noise
-XMc2 vbp vcn nb2 vss sg13_lv_nmos w=32u l=4u ng=16       $ long, its source must not follow vbp, wide for 1.9 uA
-XMpd pm0 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=8         $ reference of the 1:2 VCM mirror
-XMpc pm0 vcp vbp vdd sg13_lv_pmos w=8u l=1u ng=8         $ cascode at the width of XMpd
+XMo2 nb2 nbt vss vss sg13_lv_nmos w=16u l=4u ng=4        $ 1:1, so the VCM mirror does not multiply its flicker noise
+XMc2 vbp vcb nb2 vss sg13_lv_nmos w=32u l=4u ng=16       $ long, its source must not follow vbp
+XMpd pm0 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=8        $ reference of the 1:2 VCM mirror, 32 um2 a finger for matching
+XMpc pm0 vcp vbp vdd sg13_lv_pmos w=16u l=2u ng=8        $ cascode at the density of XMpd
 * pMOS mirror gate held to vdd, so VCM does not see the supply at high frequency.
 * Bottom plates of XCbp and XCcp go to vdd, so their parasitic does not load the gates.
 XCbp vbp vdd cap_cmim w=18u l=18u                        $ holds vbp to vdd at high frequency
 
 * VCM
-XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=16       $ twice the reference
-XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=16u l=1u ng=16       $ cascode at the width of XMp1
-XRv vcm vss vss rppd w=1u l=557u b=0                     $ 0.6 V at 4.2 uA, halves the VCM settling time
+XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=32u l=4u ng=16       $ twice the reference
+XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=32u l=2u ng=16       $ cascode at the density of XMp1
+.param lvcm=557u                                         $ XRv length, sets VCM (0.6 V at 4.2 uA)
+XRv vcm vss vss rppd w=1u l={lvcm} b=0                   $ low value halves the VCM settling time
 XCv vcm vss cap_cmim w=70u l=70u                         $ 7.3 pF, holds the supply gain under -40 dB near 100 kHz
 
 * VCM COPY FOR THE REPLICA SOURCE
-XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=2         $ a quarter of the reference
-XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=2u l=1u ng=2         $ cascode at the width of XMp2
-XRc vrs vss vss rppd w=0.5u l=2668u b=0                  $ VCM + 0.1 V at a quarter of the VCM current
+XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=2         $ a quarter of the reference
+XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=4u l=2u ng=2         $ cascode at the density of XMp2
+XRc vrs vss vss rppd w=0.5u l={4.79 * lvcm} b=0          $ about VCM + 0.1 V, follows XRv
 XCc vrs vss cap_cmim w=10u l=10u                         $ small, filters the copy only
 
 * REPLICA FEED
 * XMr0 feeds the replica's current into the copy, so the replica does not load it.
 XMr0 prc vpm vdd vdd sg13_lv_pmos w=24u l=2u ng=12       $ 12 units of a quarter of XMpm's current, as XMg0
-XMr0c vrs vcp prc vdd sg13_lv_pmos w=24u l=1u ng=12      $ cascode at the width of XMr0
+XMr0c vrs vcp prc vdd sg13_lv_pmos w=12u l=1u ng=6       $ twice the density of XMpmc, puts XMr0 on the VSD of XMpm
 
 * QFG GATE REPLICA
 XMrep vg vg vrs vcm sg13_lv_pmos w=4u l=0.5u ng=2        $ one pair half
@@ -139,6 +236,17 @@ XMic icore vcn icm vss sg13_lv_nmos w=24u l=1u ng=8      $ cascode at the width 
 XMw vq vq vcm vcm sg13_lv_pmos w=40u l=0.5u ng=20        $ ten pair devices at about 6 nA, the stack current
 XMpr vpr vpr vq vq sg13_lv_pmos w=0.6u l=0.13u ng=4      $ four pseudo-resistor devices
 XMps vpr vn vss vss sg13_lv_nmos w=0.15u l=24u           $ a twentieth of a unit, about 1 nA per stack device
+
+* N-WELL JUNCTIONS
+* The kit's pMOS model has no well capacitance. signoff refuses an instance of
+* the kit's ddnwpsub in a schematic (no .subckt ddnwpsub), so each well is its
+* ddnwpsub capacitance at its typical bias, from the kit's model on its own.
+* Well sizes are estimates with 1 um of enclosure round the devices.
+Cnwvs1 vs1 vss 26.6f                                     $ 14 x 10 um at 1.1 V, XM1, XM1c, XM2c and XMcq
+Cnwib ibias vss 18.8f                                    $ 10 x 6 um at 0.8 V, XMcg
+Cnwcm vcm vss 40.8f                                      $ 26 x 8 um at 0.6 V, XMrep and XMw
+Cnwvq vq vss 12.1f                                       $ 4 x 4 um at 0.4 V, XMpr
+Cnwdd vdd vss 218f                                       $ 70 x 24, 40 x 8 and 24 x 8 um at 1.2 V, the pMOS at vdd
 
 * PARASITIC ESTIMATES
 * Nets leaving the block carry 10 fF and local nets 2 fF. Each MIM adds 2% of its
@@ -161,6 +269,7 @@ Cpnb nbt vss 2f
 Cprs vrs vss 2f
 Cpvq vq vss 2f
 Cpcn vcn vss 2f
+Cpcb vcb vss 2f
 Cpcp vcp vss 2f
 Cpbp vbp vss 2f
 Cpbd vdd vss 60f                                         $ bottom plates of XCbp and XCcp

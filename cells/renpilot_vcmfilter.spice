@@ -16,6 +16,10 @@ XMfp vcm initb vcmf vcm sg13_lv_pmos w=2u l=0.5u ng=1  $ VSG = VCM when on
 XMip initb init vcm vcm sg13_lv_pmos w=0.3u l=0.5u     $ small, drives only the gate of XMfp
 XMin initb init vss vss sg13_lv_nmos w=0.3u l=2u       $ long, its hot leakage loads vcm once INIT is low
 
+* N-WELL JUNCTION
+* ddnwpsub capacitance of a 6 x 4 um well at 0.6 V, as in renpilot_bias
+Cnwf vcm vss 13.4f                                     $ XMfp and XMip
+
 * PARASITIC ESTIMATES
 Cwf vcmf vss 10f                                       $ wire on a net leaving the block
 Cwi initb vss 2f                                       $ local net
