@@ -91,7 +91,7 @@ def centre(env, folder, netlist, temp, code):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--code", type=int, default=4)
+    parser.add_argument("--code", type=int, default=3, help="the trim code chosen at tt")
     parser.add_argument("--k-pair", type=float, default=0.2415, help="coupling ratio of the drawn pair")
     parser.add_argument("--only", nargs="*", help="suspects to run")
     args = parser.parse_args()

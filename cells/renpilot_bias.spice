@@ -74,12 +74,13 @@ XMpm pp vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4          $ the first cut's refer
 XMpmc vpm vcp pp vdd sg13_lv_pmos w=8u l=1u ng=4         $ cascode at the width of XMpm
 
 * START-UP
-* The core biases its own cascodes, so sy lifts vn and vcn and pulls vcp down
-* together. The detector senses vn through a cascode on vcn, so sy falls only
+* The core biases its own cascodes, so sy lifts vn, vcn and vcb and pulls vcp
+* down together. The detector senses vn through a cascode on vcn, so sy falls only
 * when both are up. Once the core runs only the weak pull-up conducts.
 XMst vdd sy vn vss sg13_lv_nmos w=0.5u l=1u              $ small, only has to leave the zero-current state
 XMstn vdd sy vcn vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcn along with vn
 XMstp vcp sy vss vss sg13_lv_nmos w=0.3u l=1u            $ small, pulls vcp down along with vn
+XMstb vdd sy vcb vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcb, whose replica waits for vbp
 XMsu1 su1 vss vdd vdd sg13_lv_pmos w=0.15u l=50u         $ three long devices keep the idle pull-up current small
 XMsu2 su2 vss su1 vdd sg13_lv_pmos w=0.15u l=50u
 XMsu3 sy vss su2 vdd sg13_lv_pmos w=0.15u l=50u
@@ -163,10 +164,11 @@ XCcn vcn vss cap_cmim w=36u l=36u                        $ holds vcn against the
 
 * CASCODE BIAS OF THE IBIAS MIRRORS
 * The same replica for the copies of XMb0, fed from IBIAS through vbp so that its
-* density does not follow the trim code. vbp flows only once XMc2 conducts, so a
-* small copy of the core current starts vcb.
+* density does not follow the trim code. vbp flows only once XMc2 conducts, so the
+* start-up lifts vcb, and a small copy of the core current keeps the loop of vcb
+* and vbp out of its zero state.
 XMcbp vcb vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=2        $ 0.5 uA, a quarter of XMpd, a finger of XMb0
-XMcbk vcb vpm vdd vdd sg13_lv_pmos w=1u l=8u             $ about 20 nA, the start path only
+XMcbk vcb vpm vdd vdd sg13_lv_pmos w=1u l=8u             $ about 20 nA
 XMcbd vcb vcb ncb vss sg13_lv_nmos w=6u l=2u             $ a finger and a half of XMc1, its VDS is lower than the copies' cascodes
 XMcbb ncb ncb vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0
 XCcb vcb vss cap_cmim w=18u l=18u                        $ holds vcb against the drains of XMc1 and XMc2
