@@ -12,7 +12,7 @@ XM1c vp vcq p1 vs1 sg13_lv_pmos w=2u l=0.5u              $ cascodes keep the VSD
 XM2 p2 vp vr vdd sg13_lv_pmos w=8u l=0.5u ng=4           $ K = 4, own well at vdd
 XM2c vn vcq p2 vs1 sg13_lv_pmos w=8u l=0.5u ng=4         $ matches XM2, as XM1c matches XM1
 XM3 vn vn vss vss sg13_lv_nmos w=8u l=8u ng=8            $ eight mirror units of 0.125 uA, a plain diode
-XM4c vp vcn n4 vss sg13_lv_nmos w=8u l=1u ng=8           $ matches XM3c
+XM4c vp vcn n4 vss sg13_lv_nmos w=8u l=1u ng=8           $ cascode units, as on every copy of vn
 XM4 n4 vn vss vss sg13_lv_nmos w=8u l=8u ng=8            $ matches XM3, so both branches carry 1 uA
 
 * CORE PMOS CASCODE BIAS
@@ -88,7 +88,7 @@ XMsc sy vcn sn vss sg13_lv_nmos w=4u l=1u ng=4           $ detector cascode at t
 XMsn sn vn vss vss sg13_lv_nmos w=4u l=8u ng=4           $ one core current, well above the pull-up
 
 * TRIM DECODER
-* Static CMOS from the TRIM pins, so every device is at the minimum size.
+* The TRIM inputs are static, so the decoder uses minimum devices.
 XMi0p t0b trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ twice XMi0n
 XMi0n t0b trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMj0p t0 t0b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -192,12 +192,12 @@ XMb0 nbt nbt vss vss sg13_lv_nmos w=16u l=4u ng=4        $ 2 uA reference, 4u fi
 
 * BUFFER REFERENCE
 XMo1 nb1 nbt vss vss sg13_lv_nmos w=16u l=4u ng=4        $ matches XMb0, 2 uA to the buffer
-XMc1 ibuf vcb nb1 vss sg13_lv_nmos w=16u l=2u ng=4       $ four fingers of XMcbd
+XMc1 ibuf vcb nb1 vss sg13_lv_nmos w=16u l=2u ng=4       $ cascode at the density of XMcbd's fingers
 
 * PMOS MIRROR REFERENCE
 XMo2 nb2 nbt vss vss sg13_lv_nmos w=16u l=4u ng=4        $ 1:1, so the VCM mirror does not multiply its flicker noise
 XMc2 vbp vcb nb2 vss sg13_lv_nmos w=32u l=4u ng=16       $ long, its source must not follow vbp
-XMpd pm0 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=8        $ reference of the 1:2 VCM mirror, 32 um2 a finger for matching
+XMpd pm0 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=8        $ reference of the 1:2 VCM mirror, 64 um2 for matching
 XMpc pm0 vcp vbp vdd sg13_lv_pmos w=16u l=2u ng=8        $ cascode at the density of XMpd
 * pMOS mirror gate held to vdd, so VCM does not see the supply at high frequency.
 * Bottom plates of XCbp and XCcp go to vdd, so their parasitic does not load the gates.

@@ -19,7 +19,18 @@ Bias bench at code 4 before the change (commit 024cb1a) and after, schematic:
 | tt, before | 2.046 | 84.5 (XMr0c) | 47.4 (XMo2 against XMb0) |
 | slow_cold, before | 2.026 | 10.7 (XMr0c) | 45.3 (XMo2 against XMb0) |
 | fast_hot, before | 2.238 | 42.9 (XMr0c) | 170.0 (XMr0 against XMpm) |
+| tt, after | 2.008 | 77.5 (XMr0c) | 12.0 (XMr0 against XMpm) |
+| slow_cold, after | 1.991 | -40.3 (XMr0c) | 26.6 (XMr0 against XMpm) |
+| fast_hot, after | 2.028 | 249.1 (XMq2) | 41.2 (XMr0 against XMpm) |
 
-The figures after the change are in doc/temperature_drift.md with their run.
+The runs are `signoff sim signoff/renpilotfilter.toml bias --corner tt,slow_cold,fast_hot --samples 0 -j 2`, on commit 0a60413 for the rows after. The bench prints the device names in its log. The vn and IBIAS copies now sit within 10 mV of their diodes at every corner. The largest difference left is on the pMOS copy XMr0, whose diode XMpm still has an in-loop cascode, because a plain pMOS diode would take the headroom that the VCM branch needs at ss, 1.08 V.
+
+VDD to VCM from the same runs (largest from 10 kHz to 2 MHz, dB):
+
+| Corner | At the corner, before | After | At 1.2 V and 100 C, before | After |
+|---|---|---|---|---|
+| tt | -40.50 | -41.78 | -36.70 | -40.34 |
+| slow_cold | -38.11 | -38.50 | -36.23 | -39.48 |
+| fast_hot | -39.03 | -40.18 | -37.57 | -39.02 |
 
 The branch that feeds the replica source (XMr0, XMr0c into vrs at VCM + 0.1 V) keeps only vdd - vrs for both devices, 0.32 V at ss, 1.08 V. It cannot keep its cascode saturated there until VCM comes down.
