@@ -35,45 +35,106 @@ linearize i(Vo)
 wrdata ota_tran.txt i(Vo)
 
 * MIRROR VDS AT THE OPERATING POINT
+* Each copy against its own diode; the largest difference is printed with its copy.
 op
-let mirror = vector(3)
-let mirror[0] = abs(@n.xota.xm3.nsg13_lv_nmos[vds] - @n.xota.xm5.nsg13_lv_nmos[vds])
-let mirror[1] = abs(@n.xota.xm4.nsg13_lv_nmos[vds] - @n.xota.xm6.nsg13_lv_nmos[vds])
-let mirror[2] = abs(@n.xota.xm7.nsg13_lv_pmos[vds] - @n.xota.xm8.nsg13_lv_pmos[vds])
-let mirror_vds_mismatch_mv = 1e3 * vecmax(mirror)
+let mirror_vds_mismatch_mv = 0
+set mirror_device = none
+let difference = 1e3 * abs(abs(@n.xota.xm3.nsg13_lv_nmos[vds]) - abs(@n.xota.xm5.nsg13_lv_nmos[vds]))
+if difference >= mirror_vds_mismatch_mv
+  let mirror_vds_mismatch_mv = difference
+  set mirror_device = xm5
+end
+let difference = 1e3 * abs(abs(@n.xota.xm4.nsg13_lv_nmos[vds]) - abs(@n.xota.xm6.nsg13_lv_nmos[vds]))
+if difference >= mirror_vds_mismatch_mv
+  let mirror_vds_mismatch_mv = difference
+  set mirror_device = xm6
+end
+let difference = 1e3 * abs(abs(@n.xota.xm7.nsg13_lv_pmos[vds]) - abs(@n.xota.xm8.nsg13_lv_pmos[vds]))
+if difference >= mirror_vds_mismatch_mv
+  let mirror_vds_mismatch_mv = difference
+  set mirror_device = xm8
+end
 print mirror_vds_mismatch_mv
+echo "mirror VDS difference largest on $mirror_device"
 
-* CASCODE MARGIN AT THE V1 PEAK
+* CASCODE MARGIN AT THE V1 PEAKS
 * V1 swings 168 mV from VCM at 150 mVpp in; the output is held at each peak in turn.
+* The copies' cascodes must stay saturated. The input cascodes sit inside their diode's
+* loop and may enter triode, which the mirror VDS difference then shows, so their
+* margin is printed apart.
+set copies = 1e9
+set inputs = 1e9
+set cascode_device = none
+set loop_device = none
 alter Vo dc = 0.168
 op
-let margin = vector(6)
-let margin[0] = abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss]
-let margin[1] = abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss]
-let margin[2] = abs(@n.xota.xm5c.nsg13_lv_nmos[vds]) - @n.xota.xm5c.nsg13_lv_nmos[vdss]
-let margin[3] = abs(@n.xota.xm6c.nsg13_lv_nmos[vds]) - @n.xota.xm6c.nsg13_lv_nmos[vdss]
-let margin[4] = abs(@n.xota.xm7c.nsg13_lv_pmos[vds]) - @n.xota.xm7c.nsg13_lv_pmos[vdss]
-let margin[5] = abs(@n.xota.xm8c.nsg13_lv_pmos[vds]) - @n.xota.xm8c.nsg13_lv_pmos[vdss]
-let least = vecmin(margin)
-set high = $&least
-
+let margin = 1e3 * (abs(@n.xota.xm5c.nsg13_lv_nmos[vds]) - @n.xota.xm5c.nsg13_lv_nmos[vdss])
+if margin < $copies
+  set copies = $&margin
+  set cascode_device = "xm5c at the high peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm6c.nsg13_lv_nmos[vds]) - @n.xota.xm6c.nsg13_lv_nmos[vdss])
+if margin < $copies
+  set copies = $&margin
+  set cascode_device = "xm6c at the high peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm8c.nsg13_lv_pmos[vds]) - @n.xota.xm8c.nsg13_lv_pmos[vdss])
+if margin < $copies
+  set copies = $&margin
+  set cascode_device = "xm8c at the high peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss])
+if margin < $inputs
+  set inputs = $&margin
+  set loop_device = "xm3c at the high peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss])
+if margin < $inputs
+  set inputs = $&margin
+  set loop_device = "xm4c at the high peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm7c.nsg13_lv_pmos[vds]) - @n.xota.xm7c.nsg13_lv_pmos[vdss])
+if margin < $inputs
+  set inputs = $&margin
+  set loop_device = "xm7c at the high peak"
+end
 alter Vo dc = -0.168
 op
-let margin = vector(6)
-let margin[0] = abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss]
-let margin[1] = abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss]
-let margin[2] = abs(@n.xota.xm5c.nsg13_lv_nmos[vds]) - @n.xota.xm5c.nsg13_lv_nmos[vdss]
-let margin[3] = abs(@n.xota.xm6c.nsg13_lv_nmos[vds]) - @n.xota.xm6c.nsg13_lv_nmos[vdss]
-let margin[4] = abs(@n.xota.xm7c.nsg13_lv_pmos[vds]) - @n.xota.xm7c.nsg13_lv_pmos[vdss]
-let margin[5] = abs(@n.xota.xm8c.nsg13_lv_pmos[vds]) - @n.xota.xm8c.nsg13_lv_pmos[vdss]
-let least = vecmin(margin)
-set low = $&least
-
+let margin = 1e3 * (abs(@n.xota.xm5c.nsg13_lv_nmos[vds]) - @n.xota.xm5c.nsg13_lv_nmos[vdss])
+if margin < $copies
+  set copies = $&margin
+  set cascode_device = "xm5c at the low peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm6c.nsg13_lv_nmos[vds]) - @n.xota.xm6c.nsg13_lv_nmos[vdss])
+if margin < $copies
+  set copies = $&margin
+  set cascode_device = "xm6c at the low peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm8c.nsg13_lv_pmos[vds]) - @n.xota.xm8c.nsg13_lv_pmos[vdss])
+if margin < $copies
+  set copies = $&margin
+  set cascode_device = "xm8c at the low peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm3c.nsg13_lv_nmos[vds]) - @n.xota.xm3c.nsg13_lv_nmos[vdss])
+if margin < $inputs
+  set inputs = $&margin
+  set loop_device = "xm3c at the low peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm4c.nsg13_lv_nmos[vds]) - @n.xota.xm4c.nsg13_lv_nmos[vdss])
+if margin < $inputs
+  set inputs = $&margin
+  set loop_device = "xm4c at the low peak"
+end
+let margin = 1e3 * (abs(@n.xota.xm7c.nsg13_lv_pmos[vds]) - @n.xota.xm7c.nsg13_lv_pmos[vdss])
+if margin < $inputs
+  set inputs = $&margin
+  set loop_device = "xm7c at the low peak"
+end
 alter Vo dc = 0
-let both = vector(2)
-let both[0] = $high
-let both[1] = $low
-let cascode_margin_mv = 1e3 * vecmin(both)
-print cascode_margin_mv
+let cascode_margin_mv = $copies
+let loop_margin_mv = $inputs
+print cascode_margin_mv loop_margin_mv
+echo "cascode margin least on $cascode_device"
+echo "input cascode margin least on $loop_device"
 .endc
 .end

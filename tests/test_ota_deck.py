@@ -38,6 +38,11 @@ def stand_in(vds3=0.2, vds5=0.2, vsd7=0.2, vsd8=0.2, nmos_out=0.3, pmos_out=0.3,
 
 def run(tmp_path, block=None, **devices):
     """Figures the block printed; a run with an ngspice error gives none, as the bench runner does."""
+    return run_logged(tmp_path, block, **devices)[0]
+
+
+def run_logged(tmp_path, block=None, **devices):
+    """Figures and log text of one run of the block."""
     deck = f"""* stand-in transconductor
 .lib {KIT / 'models/cornerMOSlv.lib'} mos_tt
 .temp 27
@@ -50,9 +55,10 @@ Xota out renpilot_stand
 .end
 """
     try:
-        return spice.run("deck", deck, tmp_path)
+        figures = spice.run("deck", deck, tmp_path)
     except spice.SpiceError:
-        return {}
+        figures = {}
+    return figures, (Path(tmp_path) / "deck.log").read_text(errors="replace")
 
 
 def margin(tmp_path, name, kind, out, **devices):
@@ -93,3 +99,23 @@ def test_cascode_margin_at_the_low_peak(tmp_path):
 def test_missing_device_gives_no_figure(tmp_path):
     figures = run(tmp_path, missing="xm6")
     assert "mirror_vds_mismatch_mv" not in figures
+
+
+def test_mirror_difference_names_its_copy(tmp_path):
+    assert "largest on xm5\n" in run_logged(tmp_path, vds3=0.3, vds5=0.2)[1]
+    assert "largest on xm8\n" in run_logged(tmp_path, vds3=0.25, vds5=0.2, vsd7=0.1, vsd8=0.3)[1]
+
+
+def test_cascode_margin_names_device_and_peak(tmp_path):
+    log = run_logged(tmp_path, nmos_out=0.5, pmos_out=0.25)[1]
+    assert "cascode margin least on xm8c at the high peak" in log
+    log = run_logged(tmp_path, nmos_out=0.25, pmos_out=0.5)[1]
+    assert "cascode margin least on xm5c at the low peak" in log
+
+
+def test_input_cascodes_kept_apart(tmp_path):
+    # the stand-in's input cascodes sit at 0.3 V whatever the output does
+    figures = run(tmp_path, nmos_out=0.25, pmos_out=0.5)
+    inputs = [margin(tmp_path, "xm3c", "nmos", 0), margin(tmp_path, "xm7c", "pmos", 0)]
+    assert figures["loop_margin_mv"] == pytest.approx(1e3 * min(inputs), abs=0.5)
+    assert figures["loop_margin_mv"] > figures["cascode_margin_mv"] + 20
