@@ -35,6 +35,11 @@ Ip1 0 xdut.xota1.x2.g dc 0 ac 0
 Ip2 0 xdut.xota2.x1.g dc 0 ac 0
 Ip3 0 xdut.xota2.x2.g dc 0 ac 0
 
+* AC PROBES INTO THE PAIR INPUTS, FOR THE COUPLING RATIO
+Ik0 0 vcmf dc 0 ac 0
+Ik1 0 v1 dc 0 ac 0
+Ik2 0 voutf dc 0 ac 0
+
 .control
 set wr_singlescale
 
@@ -42,6 +47,21 @@ set wr_singlescale
 op
 let vg = v(vg)
 wrdata op_gates.txt v(xdut.xota1.x1.g)-vg v(xdut.xota1.x2.g)-vg v(xdut.xota2.x1.g)-vg v(xdut.xota2.x2.g)-vg
+
+* COUPLING RATIO OF EACH PAIR HALF
+* Each input is driven alone at 100 kHz, well above the gates' corner.
+alter Ik0 ac = 1
+ac lin 1 100k 100k
+wrdata coupling_0.txt mag(v(xdut.xota1.x1.g)) mag(v(vcmf))
+alter Ik0 ac = 0
+alter Ik1 ac = 1
+ac lin 1 100k 100k
+wrdata coupling_1.txt mag(v(xdut.xota2.x1.g)) mag(v(v1))
+alter Ik1 ac = 0
+alter Ik2 ac = 1
+ac lin 1 100k 100k
+wrdata coupling_2.txt mag(v(xdut.xota1.x2.g)) mag(v(xdut.xota2.x2.g)) mag(v(voutf))
+alter Ik2 ac = 0
 
 * PHASE OF EACH GATE AGAINST ITS INJECTED CURRENT
 alter Ip0 ac = 1

@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import qfg_post  # noqa: E402
 
 GATES = 4
 
@@ -18,6 +20,7 @@ def main():
         for probe in range(GATES):
             table = measure.read_table(folder / f"ac_{probe}.txt", 2)
             corners.append(measure.phase_corner(table[:, 0], table[:, 1]))
+        ratios = qfg_post.coupling(folder)
     except (KeyError, measure.MeasureError) as error:
         print(f"core qfg post failed: {error}", file=sys.stderr)
         sys.exit(1)
@@ -25,6 +28,7 @@ def main():
     print(f"gate_op_mv = {1e3 * measure.worst_abs(op):.6g}")
     print(f"corner_khz = {max(corners) / 1e3:.6g}")
     print(f"corner_min_khz = {min(corners) / 1e3:.6g}")
+    qfg_post.print_coupling(ratios)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,36 @@ import measure  # noqa: E402
 GATES = 12
 RELEASE = 11.5e-6
 
+# Core pair halves in the order the coupling tables hold them, each with its table
+# and the columns of its gate and of its input
+HALVES = [("ota1_x1", 0, 1, 2), ("ota2_x1", 1, 1, 2), ("ota1_x2", 2, 1, 3), ("ota2_x2", 2, 2, 3)]
+
+
+def ratio(gate, bulk):
+    """Coupling ratio k' of a pair half from the AC magnitudes of its gate and its input."""
+    if not bulk > 0:
+        raise measure.MeasureError("input not driven")
+    value = gate / bulk
+    if not 0 < value < 1:
+        raise measure.MeasureError(f"coupling ratio {value:.4g} outside 0 to 1")
+    return value
+
+
+def coupling(folder):
+    """k' of every core pair half, from the tables coupling_0.txt to coupling_2.txt."""
+    tables = [measure.read_table(Path(folder) / f"coupling_{index}.txt", columns)
+              for index, columns in enumerate((3, 3, 4))]
+    return {name: ratio(float(tables[table][0, gate]), float(tables[table][0, bulk]))
+            for name, table, gate, bulk in HALVES}
+
+
+def print_coupling(ratios):
+    values = list(ratios.values())
+    for name, value in ratios.items():
+        print(f"kprime_{name} = {value:.6g}")
+    print(f"kprime_min = {min(values):.6g}")
+    print(f"kprime_spread_pct = {100 * (max(values) - min(values)) / min(values):.6g}")
+
 
 def main():
     try:
@@ -26,6 +56,7 @@ def main():
         for probe in range(GATES):
             table = measure.read_table(folder / f"ac_{probe}.txt", 2)
             corners.append(measure.phase_corner(table[:, 0], table[:, 1]))
+        ratios = coupling(folder)
     except (KeyError, measure.MeasureError) as error:
         print(f"qfg post failed: {error}", file=sys.stderr)
         sys.exit(1)
@@ -37,6 +68,7 @@ def main():
     print(f"junction_mv = {1e3 * junction:.6g}")
     print(f"corner_khz = {max(corners) / 1e3:.6g}")
     print(f"corner_min_khz = {min(corners) / 1e3:.6g}")
+    print_coupling(ratios)
 
 
 if __name__ == "__main__":

@@ -5,19 +5,21 @@ XMb icore icore vdd vdd sg13_lv_pmos w=6u l=3u ng=2  $ tails' L and fingers, 3/4
 
 * NMOS CASCODE BIAS
 * A replica of the cascodes at their current density over an rppd puts the mirror
-* VDS at Ib Rdn - I R3, 0.10 to 0.16 V from slow_cold to fast_hot, so it follows the
-* core current and the resistor corner. A long diode here tracked neither and put
-* the input cascodes 170 mV into triode when hot.
+* node (VDS plus the degeneration drop) at Ib Rdn, so it follows the core current and
+* the resistor corner. A long diode here tracked neither and put the input cascodes
+* 170 mV into triode when hot. Rdn is set low for the V1 low peak at fast_hot, which
+* leaves the input cascodes about 40 mV into triode there (they sit in their diode's
+* loop) and the mirror devices below their VDSsat when slow and hot.
 XMcn vbcn icore vdd vdd sg13_lv_pmos w=2u l=3u ng=1  $ a third of XMb for the replica current
-XMdn vbcn vbcn rdn vss sg13_lv_nmos w=1u l=1u ng=1   $ cascode replica at the cascodes' current density
-XRdn rdn vss vss rppd w=0.5u l=310u b=0              $ 161 kOhm, sets the mirror VDS
+XMdn vbcn vbcn rdn vss sg13_lv_nmos w=3u l=1u ng=1   $ cascode replica near the cascodes' current density
+XRdn rdn vss vss rppd w=0.5u l=168u b=0              $ 89 kOhm, sets the mirror node
 
 * PMOS CASCODE BIAS
-* XMdp sits about 0.11 V above the cascode VSG when slow and cold, which leaves the
-* output cascode saturated at VCM + 168 mV with 1.08 V.
-XMsp vbcp vbcn rsp vss sg13_lv_nmos w=1u l=1u ng=1   $ matches XMdn, copies its current
-XRsp rsp vss vss rppd w=0.5u l=310u b=0              $ matches XRdn
-XMdp vbcp vbcp vdd vdd sg13_lv_pmos w=2u l=4u ng=1   $ long, for a VSG above the cascodes
+* The VSG of XMdp over that of the cascodes sets the pMOS mirror's VSD, about 0.09 V
+* at ss and 100 C.
+XMsp vbcp vbcn rsp vss sg13_lv_nmos w=3u l=1u ng=1   $ matches XMdn, copies its current
+XRsp rsp vss vss rppd w=0.5u l=168u b=0              $ matches XRdn
+XMdp vbcp vbcp vdd vdd sg13_lv_pmos w=5u l=2u ng=1   $ W/L 2.5; longer puts the pMOS mirror in saturation and XM8c in triode
 
 * DECOUPLING
 XCbn vbcn vss cap_cmim w=5u l=5u                     $ small, holds vbcn at high frequency

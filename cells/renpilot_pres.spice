@@ -7,14 +7,17 @@
 * high-pass corner still well below 2.5 kHz when hot.
 XMa a p m m sg13_lv_pmos w=1u l=0.5u ng=1             $ L avoids the halo, W for the hot gate error
 XMb b p m m sg13_lv_pmos w=1u l=0.5u ng=1             $ matches XMa, so the I-V stays odd
+* Both pass devices are drawn in one n-well with one tap, sharing their source at m.
 
 * HALF-SWING COUPLERS
 * The couplers hold the shared n-well near the midpoint and the gates follow it, so
-* the I-V stays odd at 1 MHz and the swing is not rectified. Without the n-well's
-* capacitance to the substrate, which neither the MOS model nor the extraction
-* gives, m swings 0.56 of the gate with XCb at 5.5 um, so XCa and XCb are equal.
-XCa m a cap_cmim w=5u l=5u                            $ equal to XCb, m at the midpoint
-XCb m b cap_cmim w=5u l=5u                            $ equal to XCa
+* the I-V stays odd at 1 MHz and the swing is not rectified. The well's junction to
+* the substrate hangs on m beside XCa, so XCb is larger by about that junction
+* (11.0 to 11.7 fF at VG from slow_cold to fast_hot, because reverse bias and
+* temperature move it in opposite directions). The best XCb is 5.7 um at slow_cold,
+* 5.85 um at tt and 6.0 um at fast_hot, so the middle one is used.
+XCa m a cap_cmim w=5u l=5u                            $ 38 fF
+XCb m b cap_cmim w=5.8u l=5.8u                        $ 51 fF, XCa plus the well junction
 XCp p m cap_cmim w=6u l=6u                            $ holds p against the switch release charge
 
 * GATE BIAS AND KEEPER
