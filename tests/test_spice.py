@@ -217,3 +217,9 @@ def test_the_schematic_core_gets_no_wells(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt renpilot_core vdd vss\nXota a b renpilot_ota\n.ends\n")
     assert spice.netlist({"SIGNOFF_NETLIST": str(path)}) == f".include {path}"
+
+
+def test_a_netlist_without_the_core_gets_no_wells(tmp_path):
+    path = tmp_path / "netlist.spice"
+    path.write_text(".subckt renpilot_bias vdd vss\nXM1 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n")
+    assert spice.netlist({"SIGNOFF_NETLIST": str(path)}) == f".include {path}"

@@ -88,7 +88,7 @@ def netlist(env):
     """The netlist's lines for a deck; an extracted core gets its n-well junctions."""
     path = Path(env["SIGNOFF_NETLIST"])
     text = path.read_text()
-    if not extracted_core(text):
+    if not holds_core(text) or not extracted_core(text):
         return f".include {path}"
     if not WELLS.is_file():
         raise SpiceError(f"{WELLS} is missing; run make layout")
@@ -233,6 +233,11 @@ def core_block(text):
     if not block:
         raise SpiceError("the netlist holds no renpilot_core")
     return block
+
+
+def holds_core(text):
+    """True when the netlist defines renpilot_core; a block bench's netlist may not."""
+    return any(line.split()[:2] == [".subckt", "renpilot_core"] for line in text.splitlines())
 
 
 def extracted_core(text):
