@@ -17,10 +17,12 @@ Rt2h trim2 vdd 1e12
 Rt2l trim2 0 1k
 
 * LOADS
+* The diodes that take these currents in the filter, XMb of renpilot_mirror and XMref
+* of renpilot_buffer, so the cascodes above them see their drains' real voltage.
 Vic vdd icl 0
-XLc icore icore icl icl sg13_lv_pmos w=2u l=2u
+XLc icore icore icl icl sg13_lv_pmos w=6u l=3u ng=2
 Vib vdd ibl 0
-XLb ibuf ibuf ibl ibl sg13_lv_pmos w=2u l=2u
+XLb ibuf ibuf ibl ibl sg13_lv_pmos w=4u l=1u ng=2
 
 XB vddb 0 ibias trim0 trim1 trim2 vcm vg vpr icore ibuf renpilot_bias
 

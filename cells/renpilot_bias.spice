@@ -28,7 +28,7 @@ XMcqn vcq vn vss vss sg13_lv_nmos w=1u l=8u              $ one unit
 * The decoder closes one switch on each string. R1 runs from 212.9u of rppd at
 * code 0 to 122.4u at code 7. The segments were fitted to the measured f0 of the
 * extracted core at tt, for equal steps of 6.8%.
-.param ktap=0.25                                         $ loop tap ratio, set to the extracted k' of the pair
+.param ktap=0.263                                        $ loop tap ratio, set to the extracted k' of the pair
 .param r2scale={2.125 * ktap / (1 - ktap)}
 XR1 vdd a7 vss rppd w=1u l=122.44u b=0                   $ all that is left at code 7
 XR1f a7 a6 vss rppd w=1u l=9.42u b=0                     $ fitted lengths, each step about 8% of R1
@@ -158,7 +158,7 @@ XMd7n0 d7l t0 vss vss sg13_lv_nmos w=0.45u l=0.13u
 * temperature and code. A cascode inside the diode's loop would run in triode and
 * move the diode off its copies, so XM3 and XMb0 have none.
 XMcnp vcn vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4        $ 0.5 uA, so vcn settles in a few us on its 2 pF
-XMcnd vcn vcn ncn vss sg13_lv_nmos w=5u l=1u ng=5        $ five cascode units, their VDS is lower than the copies' cascodes
+XMcnd vcn vcn ncn vss sg13_lv_nmos w=4u l=1u ng=4        $ four cascode units, at the copies' cascode density
 XMcnb ncn ncn vss vss sg13_lv_nmos w=4u l=8u ng=4        $ four mirror units
 XCcn vcn vss cap_cmim w=36u l=36u                        $ holds vcn against the drains of the cascodes it drives
 
@@ -169,7 +169,7 @@ XCcn vcn vss cap_cmim w=36u l=36u                        $ holds vcn against the
 * and vbp out of its zero state.
 XMcbp vcb vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=2        $ 0.5 uA, a quarter of XMpd, a finger of XMb0
 XMcbk vcb vpm vdd vdd sg13_lv_pmos w=1u l=8u             $ about 20 nA
-XMcbd vcb vcb ncb vss sg13_lv_nmos w=6u l=2u             $ a finger and a half of XMc1, its VDS is lower than the copies' cascodes
+XMcbd vcb vcb ncb vss sg13_lv_nmos w=4u l=2u             $ one finger of XMc1, at its density, so the copies sit at the VDS of XMb0
 XMcbb ncb ncb vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0
 XCcb vcb vss cap_cmim w=18u l=18u                        $ holds vcb against the drains of XMc1 and XMc2
 * vcp sits too low at ss, 1.08 V for a cascode on vcn, so XMcpc takes the lower
@@ -181,7 +181,7 @@ XMcpc vcp vcb ncp vss sg13_lv_nmos w=2u l=2u             $ so vcp tracks vdd
 * 0.25 V at every corner. A long narrow diode alone put vcp at 0.19 V at ss, 1.08 V
 * and 100 C, and the VCM cascode went into triode.
 XMcpd cpd cpd vdd vdd sg13_lv_pmos w=2u l=1u             $ 0.25 uA per square, as the cascodes
-XRcp cpd vcp vss rppd w=0.5u l=1000u b=0                 $ 0.26 V at 0.5 uA
+XRcp cpd vcp vss rppd w=0.5u l=640u b=0                  $ 0.17 V at 0.5 uA, leaves XMcpc saturated at ss, 1.08 V
 XCcp vcp vdd cap_cmim w=36u l=36u                        $ as XCcn, holds vcp to vdd
 
 * IBIAS INPUT
@@ -196,7 +196,7 @@ XMc1 ibuf vcb nb1 vss sg13_lv_nmos w=16u l=2u ng=4       $ cascode at the densit
 
 * PMOS MIRROR REFERENCE
 XMo2 nb2 nbt vss vss sg13_lv_nmos w=16u l=4u ng=4        $ 1:1, so the VCM mirror does not multiply its flicker noise
-XMc2 vbp vcb nb2 vss sg13_lv_nmos w=32u l=4u ng=16       $ long, its source must not follow vbp
+XMc2 vbp vcb nb2 vss sg13_lv_nmos w=24u l=4u ng=12       $ long, its source must not follow vbp; W puts XMo2 on the VDS of XMb0
 XMpd pm0 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=8        $ reference of the 1:2 VCM mirror, 64 um2 for matching
 XMpc pm0 vcp vbp vdd sg13_lv_pmos w=16u l=2u ng=8        $ cascode at the density of XMpd
 * pMOS mirror gate held to vdd, so VCM does not see the supply at high frequency.
@@ -213,13 +213,13 @@ XCv vcm vss cap_cmim w=70u l=70u                         $ 7.3 pF, holds the sup
 * VCM COPY FOR THE REPLICA SOURCE
 XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=2         $ a quarter of the reference
 XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=4u l=2u ng=2         $ cascode at the density of XMp2
-XRc vrs vss vss rppd w=0.5u l={4.79 * lvcm} b=0          $ about VCM + 0.1 V, follows XRv
+XRc vrs vss vss rppd w=0.5u l={4.2 * lvcm} b=0           $ VCM + 5%, follows XRv; sets VG and so the pseudo-resistor bias
 XCc vrs vss cap_cmim w=10u l=10u                         $ small, filters the copy only
 
 * REPLICA FEED
 * XMr0 feeds the replica's current into the copy, so the replica does not load it.
 XMr0 prc vpm vdd vdd sg13_lv_pmos w=24u l=2u ng=12       $ 12 units of a quarter of XMpm's current, as XMg0
-XMr0c vrs vcp prc vdd sg13_lv_pmos w=12u l=1u ng=6       $ twice the density of XMpmc, puts XMr0 on the VSD of XMpm
+XMr0c vrs vcp prc vdd sg13_lv_pmos w=24u l=1u ng=12      $ density of XMpmc, puts XMr0 on the VSD of XMpm
 
 * QFG GATE REPLICA
 XMrep vg vg vrs vcm sg13_lv_pmos w=4u l=0.5u ng=2        $ one pair half
