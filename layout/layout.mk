@@ -4,7 +4,10 @@ PYTHON_EXE ?= /opt/eda/bin/python
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
-build/layout/renpilot_core.gds: layout/renpilot_core.tcl layout/extblock.py
+# the drawn sizes come from the core's cells
+CORE_CELLS := $(addprefix cells/,renpilot_ota.spice renpilot_qfg.spice renpilot_pres.spice renpilot_mirror.spice)
+
+build/layout/renpilot_core.gds: layout/renpilot_core.tcl layout/extblock.py $(CORE_CELLS)
 	@mkdir -p build/layout
 	$(MAGIC) layout/renpilot_core.tcl </dev/null >build/layout/build.log 2>&1 || { tail -20 build/layout/build.log; exit 1; }
 	@grep "renpilot_core size" build/layout/build.log
