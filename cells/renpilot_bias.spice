@@ -25,27 +25,28 @@ XMcqn vcq vn vss vss sg13_lv_nmos w=1u l=8u              $ one unit
 * LOOP RESISTORS AND TRIM TAPS
 * R1 (vdd to vs1) and R2 (vs1 to vr) carry 2.125 I and I, so the tap ratio is
 * k = R2 / (2.125 R1 + R2). Every R2 segment is its R1 segment times r2scale.
-* The decoder closes one switch on each string. R1 runs from 212.9u of rppd at
-* code 0 to 122.4u at code 7. The segments were fitted to the measured f0 of the
-* extracted core at tt, for equal steps of 6.8%.
+* The decoder closes one switch on each string. R1 runs from 221.2u of rppd at
+* code 0 to 118.6u at code 7, in equal ratios of 9.3%, which give f0 steps of 7.5%
+* (f0 follows R1 to the power -0.81). The string is centred between the codes that
+* fast_hot and slow_cold need, measured on the extracted core with all eight codes.
 .param ktap=0.263                                        $ loop tap ratio, set to the extracted k' of the pair
 .param r2scale={2.125 * ktap / (1 - ktap)}
-XR1 vdd a7 vss rppd w=1u l=122.44u b=0                   $ all that is left at code 7
-XR1f a7 a6 vss rppd w=1u l=9.42u b=0                     $ fitted lengths, each step about 8% of R1
-XR1e a6 a5 vss rppd w=1u l=10.35u b=0
-XR1d a5 a4 vss rppd w=1u l=11.41u b=0
-XR1c a4 a3 vss rppd w=1u l=12.60u b=0
-XR1b a3 a2 vss rppd w=1u l=13.95u b=0
-XR1a a2 a1 vss rppd w=1u l=15.49u b=0
-XR10 a1 a0 vss rppd w=1u l=17.26u b=0
-XR2 vs1 b7 vss rppd w=1u l={122.44u * r2scale} b=0
-XR2f b7 b6 vss rppd w=1u l={9.42u * r2scale} b=0
-XR2e b6 b5 vss rppd w=1u l={10.35u * r2scale} b=0
-XR2d b5 b4 vss rppd w=1u l={11.41u * r2scale} b=0
-XR2c b4 b3 vss rppd w=1u l={12.60u * r2scale} b=0
-XR2b b3 b2 vss rppd w=1u l={13.95u * r2scale} b=0
-XR2a b2 b1 vss rppd w=1u l={15.49u * r2scale} b=0
-XR20 b1 b0 vss rppd w=1u l={17.26u * r2scale} b=0
+XR1 vdd a7 vss rppd w=1u l=118.60u b=0                   $ all that is left at code 7
+XR1f a7 a6 vss rppd w=1u l=11.05u b=0                    $ each step 9.3% of R1
+XR1e a6 a5 vss rppd w=1u l=12.08u b=0
+XR1d a5 a4 vss rppd w=1u l=13.20u b=0
+XR1c a4 a3 vss rppd w=1u l=14.43u b=0
+XR1b a3 a2 vss rppd w=1u l=15.78u b=0
+XR1a a2 a1 vss rppd w=1u l=17.25u b=0
+XR10 a1 a0 vss rppd w=1u l=18.85u b=0
+XR2 vs1 b7 vss rppd w=1u l={118.60u * r2scale} b=0
+XR2f b7 b6 vss rppd w=1u l={11.05u * r2scale} b=0
+XR2e b6 b5 vss rppd w=1u l={12.08u * r2scale} b=0
+XR2d b5 b4 vss rppd w=1u l={13.20u * r2scale} b=0
+XR2c b4 b3 vss rppd w=1u l={14.43u * r2scale} b=0
+XR2b b3 b2 vss rppd w=1u l={15.78u * r2scale} b=0
+XR2a b2 b1 vss rppd w=1u l={17.25u * r2scale} b=0
+XR20 b1 b0 vss rppd w=1u l={18.85u * r2scale} b=0
 
 * TAP SWITCHES
 * About 1% of R1 when on. The switches stay in the loop, so they are wide to keep

@@ -7,7 +7,7 @@ import spice
 
 CODES = range(8)
 TRIM_START = 4      # the reset code of renpilot_ctrl
-TRIM_STEP = 1.059   # nominal f0 ratio between neighbouring codes, used only to guess the first code
+TRIM_STEP = 1.075   # nominal f0 ratio between neighbouring codes, used only to guess the first code
 TRIM_TARGET = 1.0   # f0 aimed at by the search at 27 C, as a fraction of nominal
 AC_SWEEP = "ac dec 40 10k 10meg"
 
