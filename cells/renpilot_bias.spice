@@ -7,20 +7,20 @@
 * k I R, XM2 sees XM1's source with its well I R higher and its gate k I R higher,
 * as a pair half whose gate follows its well at k. The loop therefore holds
 * (k gm + gmb) R, which is ln(K) in weak inversion.
-XM1 p1 vp vs1 vs1 sg13_lv_pmos w=2u l=0.5u               $ half a pair half, 1 uA
-XM1c vp vcq p1 vs1 sg13_lv_pmos w=2u l=0.5u              $ cascodes keep the VSD of XM1 and XM2 apart by k I R only
-XM2 p2 vp vr vdd sg13_lv_pmos w=8u l=0.5u ng=4           $ K = 4, own well at vdd
-XM2c vn vcq p2 vs1 sg13_lv_pmos w=8u l=0.5u ng=4         $ matches XM2, as XM1c matches XM1
-XM3 vn vn vss vss sg13_lv_nmos w=8u l=8u ng=8            $ eight mirror units of 0.125 uA, a plain diode
-XM4c vp vcn n4 vss sg13_lv_nmos w=8u l=1u ng=8           $ cascode units, as on every copy of vn
-XM4 n4 vn vss vss sg13_lv_nmos w=8u l=8u ng=8            $ matches XM3, so both branches carry 1 uA
+XM1 p1 vp vs1 vs1 sg13_lv_pmos w=4u l=0.5u ng=2          $ a pair half's width and density, 2 uA
+XM1c vp vcq p1 vs1 sg13_lv_pmos w=4u l=0.5u ng=2         $ cascodes keep the VSD of XM1 and XM2 apart by k I R only
+XM2 p2 vp vr vdd sg13_lv_pmos w=32u l=0.5u ng=16         $ K = 8, own well at vdd
+XM2c vn vcq p2 vs1 sg13_lv_pmos w=32u l=0.5u ng=16       $ matches XM2, as XM1c matches XM1
+XM3 vn vn vss vss sg13_lv_nmos w=16u l=8u ng=16          $ sixteen mirror units of 0.125 uA, a plain diode
+XM4c vp vcn n4 vss sg13_lv_nmos w=16u l=1u ng=16         $ cascode units, as on every copy of vn
+XM4 n4 vn vss vss sg13_lv_nmos w=16u l=8u ng=16          $ matches XM3, so both branches carry 2 uA
 
 * CORE PMOS CASCODE BIAS
 * The bias is referred to vs1, so XM1 keeps its VSD whatever the drop.
 * XMcq's current flows in R1, which is sized for it. Its sink has no cascode
 * because vcq sits near the mirror's own VDS.
-XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.15u l=12u          $ high density, 0.26 V on XM1 at slow_cold
-XMcqn vcq vn vss vss sg13_lv_nmos w=1u l=8u              $ one unit
+XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.3u l=12u           $ high density, 0.26 V on XM1 at slow_cold
+XMcqn vcq vn vss vss sg13_lv_nmos w=2u l=8u ng=2         $ two units
 
 * LOOP RESISTORS AND TRIM TAPS
 * R1 (vdd to vs1) and R2 (vs1 to vr) carry 2.125 I and I, so the tap ratio is
@@ -31,22 +31,22 @@ XMcqn vcq vn vss vss sg13_lv_nmos w=1u l=8u              $ one unit
 * fast_hot and slow_cold need, measured on the extracted core with all eight codes.
 .param ktap=0.263                                        $ loop tap ratio, set to the extracted k' of the pair
 .param r2scale={2.125 * ktap / (1 - ktap)}
-XR1 vdd a7 vss rppd w=1u l=118.60u b=0                   $ all that is left at code 7
-XR1f a7 a6 vss rppd w=1u l=11.05u b=0                    $ each step 9.3% of R1
-XR1e a6 a5 vss rppd w=1u l=12.08u b=0
-XR1d a5 a4 vss rppd w=1u l=13.20u b=0
-XR1c a4 a3 vss rppd w=1u l=14.43u b=0
-XR1b a3 a2 vss rppd w=1u l=15.78u b=0
-XR1a a2 a1 vss rppd w=1u l=17.25u b=0
-XR10 a1 a0 vss rppd w=1u l=18.85u b=0
-XR2 vs1 b7 vss rppd w=1u l={118.60u * r2scale} b=0
-XR2f b7 b6 vss rppd w=1u l={11.05u * r2scale} b=0
-XR2e b6 b5 vss rppd w=1u l={12.08u * r2scale} b=0
-XR2d b5 b4 vss rppd w=1u l={13.20u * r2scale} b=0
-XR2c b4 b3 vss rppd w=1u l={14.43u * r2scale} b=0
-XR2b b3 b2 vss rppd w=1u l={15.78u * r2scale} b=0
-XR2a b2 b1 vss rppd w=1u l={17.25u * r2scale} b=0
-XR20 b1 b0 vss rppd w=1u l={18.85u * r2scale} b=0
+XR1 vdd a7 vss rppd w=1u l=81.03u b=0                   $ all that is left at code 7
+XR1f a7 a6 vss rppd w=1u l=7.96u b=0                    $ each step 9.3% of R1
+XR1e a6 a5 vss rppd w=1u l=8.75u b=0
+XR1d a5 a4 vss rppd w=1u l=9.61u b=0
+XR1c a4 a3 vss rppd w=1u l=10.55u b=0
+XR1b a3 a2 vss rppd w=1u l=11.59u b=0
+XR1a a2 a1 vss rppd w=1u l=12.73u b=0
+XR10 a1 a0 vss rppd w=1u l=13.98u b=0
+XR2 vs1 b7 vss rppd w=1u l={81.03u * r2scale} b=0
+XR2f b7 b6 vss rppd w=1u l={7.96u * r2scale} b=0
+XR2e b6 b5 vss rppd w=1u l={8.75u * r2scale} b=0
+XR2d b5 b4 vss rppd w=1u l={9.61u * r2scale} b=0
+XR2c b4 b3 vss rppd w=1u l={10.55u * r2scale} b=0
+XR2b b3 b2 vss rppd w=1u l={11.59u * r2scale} b=0
+XR2a b2 b1 vss rppd w=1u l={12.73u * r2scale} b=0
+XR20 b1 b0 vss rppd w=1u l={13.98u * r2scale} b=0
 
 * TAP SWITCHES
 * About 1% of R1 when on. The switches stay in the loop, so they are wide to keep
@@ -212,9 +212,9 @@ XRv vcm vss vss rppd w=1u l={lvcm} b=0                   $ low value halves the 
 XCv vcm vss cap_cmim w=70u l=70u                         $ 7.3 pF, holds the supply gain under -40 dB near 100 kHz
 
 * VCM COPY FOR THE REPLICA SOURCE
-XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=2         $ a quarter of the reference
-XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=4u l=2u ng=2         $ cascode at the density of XMp2
-XRc vrs vss vss rppd w=0.5u l={4.2 * lvcm} b=0           $ VCM + 5%, follows XRv; sets VG and so the pseudo-resistor bias
+XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=8        $ the reference's current, so the replica feed's error moves vrs little
+XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=16u l=2u ng=8        $ cascode at the density of XMp2
+XRc vrs vss vss rppd w=1u l={2.1 * lvcm} b=0             $ VCM + 5%, follows XRv; sets VG and so the pseudo-resistor bias
 XCc vrs vss cap_cmim w=10u l=10u                         $ small, filters the copy only
 
 * REPLICA FEED
