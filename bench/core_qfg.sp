@@ -35,10 +35,16 @@ Ip1 0 xdut.xota1.x2.g dc 0 ac 0
 Ip2 0 xdut.xota2.x1.g dc 0 ac 0
 Ip3 0 xdut.xota2.x2.g dc 0 ac 0
 
-* AC PROBES INTO THE PAIR INPUTS, FOR THE COUPLING RATIO
-Ik0 0 vcmf dc 0 ac 0
-Ik1 0 v1 dc 0 ac 0
-Ik2 0 voutf dc 0 ac 0
+* AC DRIVES OF THE PAIR INPUTS, FOR THE COUPLING RATIO
+* Each input hangs on its own source through a capacitor that is raised to 1 F for the
+* coupling runs alone, so the inputs not driven are held at AC ground there while the
+* DC state and the other analyses see no load.
+Vk0 k0 0 dc 0 ac 0
+Vk1 k1 0 dc 0 ac 0
+Vk2 k2 0 dc 0 ac 0
+Ck0 vcmf k0 1e-18
+Ck1 v1 k1 1e-18
+Ck2 voutf k2 1e-18
 
 .control
 set wr_singlescale
@@ -49,19 +55,27 @@ let vg = v(vg)
 wrdata op_gates.txt v(xdut.xota1.x1.g)-vg v(xdut.xota1.x2.g)-vg v(xdut.xota2.x1.g)-vg v(xdut.xota2.x2.g)-vg
 
 * COUPLING RATIO OF EACH PAIR HALF
-* Each input is driven alone at 100 kHz, well above the gates' corner.
-alter Ik0 ac = 1
+* Each input is driven alone at 100 kHz, well above the gates' corner, with the other
+* two held. A current into the closed filter moved the other inputs as well, and the
+* tails' movement put the second halves' ratios 13% apart at fast_hot.
+alter Ck0 = 1
+alter Ck1 = 1
+alter Ck2 = 1
+alter Vk0 ac = 1
 ac lin 1 100k 100k
-wrdata coupling_0.txt mag(v(xdut.xota1.x1.g)) mag(v(vcmf))
-alter Ik0 ac = 0
-alter Ik1 ac = 1
+wrdata coupling_0.txt mag(v(xdut.xota1.x1.g)) mag(v(xdut.xota1.x2.g)) mag(v(xdut.xota2.x1.g)) mag(v(xdut.xota2.x2.g)) mag(v(vcmf)) mag(v(v1)) mag(v(voutf))
+alter Vk0 ac = 0
+alter Vk1 ac = 1
 ac lin 1 100k 100k
-wrdata coupling_1.txt mag(v(xdut.xota2.x1.g)) mag(v(v1))
-alter Ik1 ac = 0
-alter Ik2 ac = 1
+wrdata coupling_1.txt mag(v(xdut.xota1.x1.g)) mag(v(xdut.xota1.x2.g)) mag(v(xdut.xota2.x1.g)) mag(v(xdut.xota2.x2.g)) mag(v(vcmf)) mag(v(v1)) mag(v(voutf))
+alter Vk1 ac = 0
+alter Vk2 ac = 1
 ac lin 1 100k 100k
-wrdata coupling_2.txt mag(v(xdut.xota1.x2.g)) mag(v(xdut.xota2.x2.g)) mag(v(voutf))
-alter Ik2 ac = 0
+wrdata coupling_2.txt mag(v(xdut.xota1.x1.g)) mag(v(xdut.xota1.x2.g)) mag(v(xdut.xota2.x1.g)) mag(v(xdut.xota2.x2.g)) mag(v(vcmf)) mag(v(v1)) mag(v(voutf))
+alter Vk2 ac = 0
+alter Ck0 = 1e-18
+alter Ck1 = 1e-18
+alter Ck2 = 1e-18
 
 * PHASE OF EACH GATE AGAINST ITS INJECTED CURRENT
 alter Ip0 ac = 1

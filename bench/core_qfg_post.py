@@ -20,7 +20,7 @@ def main():
         for probe in range(GATES):
             table = measure.read_table(folder / f"ac_{probe}.txt", 2)
             corners.append(measure.phase_corner(table[:, 0], table[:, 1]))
-        ratios = qfg_post.coupling(folder)
+        ratios = qfg_post.held_coupling(folder)
     except (KeyError, measure.MeasureError) as error:
         print(f"core qfg post failed: {error}", file=sys.stderr)
         sys.exit(1)

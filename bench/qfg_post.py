@@ -16,6 +16,12 @@ RELEASE = 11.5e-6
 # and the columns of its gate and of its input
 HALVES = [("ota1_x1", 0, 1, 2), ("ota2_x1", 1, 1, 2), ("ota1_x2", 2, 1, 3), ("ota2_x2", 2, 2, 3)]
 
+# Inputs of the core's pairs in the order of the held tables, and each half with the
+# input that drives it, in the order of the tables' gate columns
+INPUTS = ["vcmf", "v1", "voutf"]
+HELD_HALVES = [("ota1_x1", "vcmf"), ("ota1_x2", "voutf"), ("ota2_x1", "v1"), ("ota2_x2", "voutf")]
+HELD = 1e-3  # most that an input held at AC ground may move, against the driven one
+
 
 def ratio(gate, bulk):
     """Coupling ratio k' of a pair half from the AC magnitudes of its gate and its input."""
@@ -28,11 +34,41 @@ def ratio(gate, bulk):
 
 
 def coupling(folder):
-    """k' of every core pair half, from the tables coupling_0.txt to coupling_2.txt."""
+    """k' of every core pair half, from the tables coupling_0.txt to coupling_2.txt.
+
+    These are the filter's qfg deck, which drives each input by a current into the closed
+    filter, so the other inputs move too and their tails add to the gates.
+    """
     tables = [measure.read_table(Path(folder) / f"coupling_{index}.txt", columns)
               for index, columns in enumerate((3, 3, 4))]
     return {name: ratio(float(tables[table][0, gate]), float(tables[table][0, bulk]))
             for name, table, gate, bulk in HALVES}
+
+
+def held_coupling(folder):
+    """k' of every core pair half, each input driven alone with the other two held.
+
+    Table coupling_N.txt is the run that drives INPUTS[N], with the frequency, the four
+    gates and the three inputs in a row. A held input that moved fails, because the
+    closed filter then adds the tail's movement to the gate.
+    """
+    gates = len(HELD_HALVES)
+    inputs = {}
+    for index, driven in enumerate(INPUTS):
+        row = measure.read_table(Path(folder) / f"coupling_{index}.txt", 1 + gates + len(INPUTS))[0]
+        levels = dict(zip(INPUTS, row[1 + gates:]))
+        if not levels[driven] > 0:
+            raise measure.MeasureError(f"{driven} not driven in coupling_{index}.txt")
+        for other, level in levels.items():
+            if other != driven and not abs(level) < HELD * levels[driven]:
+                raise measure.MeasureError(f"{other} not held while {driven} is driven "
+                                           f"({level:.3g} against {levels[driven]:.3g})")
+        inputs[driven] = row
+    ratios = {}
+    for column, (name, driven) in enumerate(HELD_HALVES):
+        row = inputs[driven]
+        ratios[name] = ratio(float(row[1 + column]), float(row[1 + gates + INPUTS.index(driven)]))
+    return ratios
 
 
 def print_coupling(ratios):

@@ -54,3 +54,45 @@ def test_missing_or_garbled_table_fails(tmp_path):
     (tmp_path / "coupling_2.txt").write_text("1e5 0.03 nan-ish 0.2\n")
     with pytest.raises(measure.MeasureError):
         qfg_post.coupling(tmp_path)
+
+
+# HELD INPUTS
+def write_held(folder, gates, inputs):
+    """One table a driven input: frequency, the four gates, then vcmf, v1 and voutf."""
+    for index in range(3):
+        row = [1e5, *gates[index], *inputs[index]]
+        (folder / f"coupling_{index}.txt").write_text(" ".join(f"{value:g}" for value in row) + "\n")
+
+
+DRIVES = [(0.5, 0.0, 0.0), (0.0, 0.25, 0.0), (0.0, 0.0, 2.0)]
+GATES = [(0.13, 0.003, 1e-4, 1e-4), (1e-4, 5e-4, 0.07, 0.002), (0.006, 0.56, 0.006, 0.54)]
+
+
+def test_held_halves_read_their_own_gate_and_input(tmp_path):
+    write_held(tmp_path, GATES, DRIVES)
+    ratios = qfg_post.held_coupling(tmp_path)
+    assert ratios == pytest.approx({"ota1_x1": 0.26, "ota1_x2": 0.28, "ota2_x1": 0.28, "ota2_x2": 0.27})
+
+
+def test_input_that_moves_while_held_fails(tmp_path):
+    drives = [(0.5, 0.0, 0.0), (0.0, 0.25, 0.0), (0.0, 0.05, 2.0)]
+    write_held(tmp_path, GATES, drives)
+    with pytest.raises(measure.MeasureError, match="v1 not held"):
+        qfg_post.held_coupling(tmp_path)
+
+
+def test_held_input_not_driven_fails(tmp_path):
+    drives = [(0.5, 0.0, 0.0), (0.0, 0.0, 0.0), (0.0, 0.0, 2.0)]
+    write_held(tmp_path, GATES, drives)
+    with pytest.raises(measure.MeasureError, match="v1 not driven"):
+        qfg_post.held_coupling(tmp_path)
+
+
+def test_held_table_missing_or_short_fails(tmp_path):
+    write_held(tmp_path, GATES, DRIVES)
+    (tmp_path / "coupling_2.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        qfg_post.held_coupling(tmp_path)
+    (tmp_path / "coupling_2.txt").write_text("1e5 0.006 0.56 0.006 0.54 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        qfg_post.held_coupling(tmp_path)
