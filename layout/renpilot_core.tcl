@@ -85,7 +85,12 @@ set stack_shift 1.5
 set pitch 0.5
 set wire 0.2
 set foot_cap 2.6
-set foot_mos 0.6
+# The cells carry no Metal3, so tracks come within 0.2 um of a row's outline. The two
+# channels between rows keep 0.15 um each beyond a pitch, so the Metal2 stub ends that
+# reach them from either row stay 0.5 um apart.
+set foot_mos 0.2      ;# last track under a row to the row, beyond a pitch
+set head_mos 0.2      ;# row to the first track over it
+set channel_gap 0.15
 set spine_space 0.6   ;# least centre distance of two Metal4 verticals
 # The gate contacts are moved out from the default 0.22 um, so that every contact pad
 # can be grown to the Metal1 minimum area (M1.d) at w = 0.15 um.
@@ -187,29 +192,34 @@ proc gate_caps {o} {
 proc coupler_row {o} {
     return [concat [list ${o}_x1_ca ${o}_x1_cb ${o}_x1_cp] [mirrored [list ${o}_x2_ca ${o}_x2_cb ${o}_x2_cp]]]
 }
-proc mirror_row {o} {
-    set row {}
-    foreach side {3 5 4 6} {lappend row ${o}_m${side}c}
-    foreach side {3 5 4 6} {lappend row ${o}_m${side}}
-    return [concat $row [list ${o}_m7c ${o}_m8c ${o}_m7 ${o}_m8]]
+# Each cascode beside its mirror device and each mirror pair adjacent
+proc nmos_row {o} {
+    return [list ${o}_m3c ${o}_m3 ${o}_m5 ${o}_m5c ${o}_m4c ${o}_m4 ${o}_m6 ${o}_m6c]
 }
-proc degen_row {o} {
-    return [list [list ${o}_r3 ${o}_r5 ${o}_r4 ${o}_r6]]
+# The degeneration resistors are mirrored and turned upside down, so their starts reach up
+# into the nMOS mirror's channel past the members stacked above them.
+proc pmos_row {o} {
+    return [list [list ^~${o}_r3 ^~${o}_r5 ^~${o}_r4 ^~${o}_r6] ${o}_m7c ${o}_m7 ${o}_m8 ${o}_m8c]
 }
 
-# Tails and the reference interleaved A B C C B A, so the three share one centroid.
+# The couplers drop into the nMOS mirror's channel and the gate caps into the pair's, so
+# each gate spine crosses the nMOS row alone.
 set rows {}
-set overlays {}
-lappend rows [list xota1_mt.0 xota2_mt.0 mb.0 ~mb.1 ~xota2_mt.1 ~xota1_mt.1 mcn mdp mdn msp]
-# The cascode bias resistors and decoupling caps fill the rows of the two transconductors.
-# The couplers lie over the degeneration resistors of their own transconductor.
-foreach o {xota1 xota2} resistor {rdn rsp} cap {cbn cbp} {
-    lappend rows [mirror_row $o]
+foreach o {xota1 xota2} {
+    lappend rows [pmos_row $o]
+    set overlays_of([llength $rows]) [coupler_row $o]
+    lappend rows [nmos_row $o]
     set overlays_of([llength $rows]) [gate_caps $o]
     lappend rows [qfg_row $o]
-    set overlays_of([llength $rows]) [concat [coupler_row $o] $cap]
-    lappend rows [concat [degen_row $o] $resistor]
 }
+
+# The bias rows go on top, where the second transconductor's gate caps reach over them.
+# The cascode bias resistors are turned upside down, so their starts come up beside the
+# channel of the tails. Tails and the reference are interleaved A B C C B A, so the three
+# share one centroid.
+lappend rows [list ^~rdn ^~rsp]
+set overlays_of([llength $rows]) [list cbn cbp]
+lappend rows [list xota1_mt.0 xota2_mt.0 mb.0 ~mb.1 ~xota2_mt.1 ~xota1_mt.1 mcn mdp mdn msp]
 
 # GEOMETRY HELPERS
 proc um {value} {return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]}
@@ -623,6 +633,27 @@ proc order_tracks {nets spans} {
 set left 1.0
 collect $left
 
+# A channel whose tracks will hold a VSS or VDD shield without a terminal of that rail is
+# added to the rail's reach, so the rail's spine ties that shield too.
+for {set index 0} {$index < $channels} {incr index} {
+    set here {}
+    set xs {}
+    foreach key [array names reach $index,*] {
+        lappend here [lindex [split $key ,] 1]
+        lappend xs {*}$reach($key)
+    }
+    if {$here eq ""} continue
+    set span [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    set rails {}
+    foreach net $here {
+        if {$net in {vss vdd}} continue
+        lappend rails [expr {[is_gate $net] || ![follows_vdd $net] ? "vss" : "vdd"}]
+    }
+    foreach rail [lsort -unique $rails] {
+        if {$rail ni $here} {set reach($index,$rail) $span}
+    }
+}
+
 set occupied {}
 for {set r 0} {$r < $row_count} {incr r} {
     foreach inst [array names row_of] {
@@ -736,9 +767,9 @@ for {set r 0} {$r < $row_count} {incr r} {
     set count [llength $channel($below)]
     set track_y($below) {}
     for {set track 0} {$track < $count} {incr track} {
-        lappend track_y($below) [expr {$y + 0.4 + $track * $pitch}]
+        lappend track_y($below) [expr {$y + $channel_gap + $track * $pitch}]
     }
-    set y [expr {$y + 0.4 + $count * $pitch}]
+    set y [expr {$y + $channel_gap + $count * $pitch}]
     if {[info exists overlays_of($r)]} {
         set overlay_base [expr {max($y + $foot_cap, $caps_top + $cap_clear)}]
         place_row_y $overlays_of($r) $overlay_base
@@ -747,15 +778,15 @@ for {set r 0} {$r < $row_count} {incr r} {
     set base [expr {$y + ([has_cap $row] ? $foot_cap : $foot_mos)}]
     if {[has_cap $row]} {set base [expr {max($base, $caps_top + $cap_clear)}]}
     place_row_y $row $base
-    set y [expr {$base + [row_height $row] + 0.6}]
-    if {[has_cap $row]} {set caps_top [expr {max($caps_top, $y - 0.6)}]}
+    set y [expr {$base + [row_height $row] + $head_mos}]
+    if {[has_cap $row]} {set caps_top [expr {max($caps_top, $y - $head_mos)}]}
     set above [expr {$below + 1}]
     set count [llength $channel($above)]
     set track_y($above) {}
     for {set track 0} {$track < $count} {incr track} {
         lappend track_y($above) [expr {$y + $track * $pitch}]
     }
-    set y [expr {$y + $count * $pitch + 0.6}]
+    set y [expr {$y + $count * $pitch + $channel_gap}]
 }
 
 foreach inst [array names origin_x] {
