@@ -199,7 +199,7 @@ proc nmos_row {o} {
 # The degeneration resistors are mirrored and turned upside down, so their starts reach up
 # into the nMOS mirror's channel past the members stacked above them.
 proc pmos_row {o} {
-    return [list [list ^~${o}_r3 ^~${o}_r5 ^~${o}_r4 ^~${o}_r6] ${o}_m7c ${o}_m7 ${o}_m8 ${o}_m8c]
+    return [list [list ^~${o}_r3 ^~${o}_r5 ^~${o}_r4 ^~${o}_r6] ${o}_m8c ${o}_m8 ${o}_m7 ${o}_m7c]
 }
 
 # The couplers drop into the nMOS mirror's channel and the gate caps into the pair's, so
@@ -575,6 +575,7 @@ proc follows_vdd {net} {
                   [string match *_n7 $net] || [string match *_n8 $net]}]
 }
 proc is_gate {net} {return [expr {[string match *_g $net] || $net eq "init"}]}
+proc is_high {net} {return [expr {$net eq "vdd" || [follows_vdd $net]}]}
 
 # Tracks of a channel as lists of nets, bottom up. Nets of one band whose spans are apart
 # share a track, except the gates, which keep a VSS track on each side.
@@ -633,24 +634,26 @@ proc order_tracks {nets spans} {
 set left 1.0
 collect $left
 
-# A channel whose tracks will hold a VSS or VDD shield without a terminal of that rail is
-# added to the rail's reach, so the rail's spine ties that shield too.
+# A channel whose tracks will hold a VSS shield without a terminal of that rail is added to
+# the rail's reach, so the rail's spine ties that shield too. VDD is reached over the span
+# of the nets that follow it, and its tracks end there: run across the whole channel, they
+# were crossed by every gate vertical, 0.31 fF into OTA1's second gate.
 for {set index 0} {$index < $channels} {incr index} {
     set here {}
     set xs {}
+    set high_xs {}
     foreach key [array names reach $index,*] {
-        lappend here [lindex [split $key ,] 1]
+        set net [lindex [split $key ,] 1]
+        lappend here $net
         lappend xs {*}$reach($key)
+        if {[follows_vdd $net]} {lappend high_xs {*}$reach($key)}
     }
     if {$here eq ""} continue
-    set span [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    set rails {}
-    foreach net $here {
-        if {$net in {vss vdd}} continue
-        lappend rails [expr {[is_gate $net] || ![follows_vdd $net] ? "vss" : "vdd"}]
+    if {"vss" ni $here && [lsearch -exact [lmap net $here {expr {![is_high $net]}}] 1] >= 0} {
+        set reach($index,vss) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    foreach rail [lsort -unique $rails] {
-        if {$rail ni $here} {set reach($index,$rail) $span}
+    if {$high_xs ne ""} {
+        lappend reach($index,vdd) [tcl::mathfunc::min {*}$high_xs] [tcl::mathfunc::max {*}$high_xs]
     }
 }
 
@@ -667,18 +670,45 @@ for {set r 0} {$r < $row_count} {incr r} {
 
 # INIT's spine keeps 3 um from the verticals of the gates and pseudo-resistor nodes. At the
 # least spacing it ran beside a gate's spine and coupled 1.7 fF into it, which stepped that
-# gate by about 4 mV when INIT fell.
+# gate by about 4 mV when INIT fell. VDD and its followers keep the same distance from
+# those verticals, and the followers keep 2 um from every net on the VSS side: beside the
+# VPR and VG spines, OTA2's d7 took 2.9 fF and the supply gain at 1 MHz rose by 4.7 dB.
 proc is_quiet {net} {return [expr {[string match *_g $net] || [string match *_xr_? $net]}]}
 proc clearance {a b} {
-    if {($a eq "init" && [is_quiet $b]) || ($b eq "init" && [is_quiet $a])} {return 3.0}
+    foreach {one other} [list $a $b $b $a] {
+        if {[is_quiet $other] && ($one eq "init" || [is_high $one])} {return 3.0}
+        if {[follows_vdd $one] && ![is_high $other]} {return 2.0}
+    }
     return $::spine_space
 }
 
+# Magic couples a Metal4 vertical under a MIM cap to the cap's top plate, through the bottom
+# plate. INIT and the VDD side therefore keep out from under every cap on a quiet net, over
+# the cap's own channel and the two above it: the VDD spine under OTA1's second Cs took
+# 0.42 fF into that gate, the largest single term of the supply gain at 1 MHz.
+set keepout {}
+foreach inst [array names row_of] {
+    if {$type_of($inst) ne "cap"} continue
+    set quiet 0
+    foreach terminal $terminal_list($inst) {
+        if {[is_quiet [lindex $terminal 0]]} {set quiet 1}
+    }
+    if {!$quiet} continue
+    set r $row_of($inst)
+    lappend keepout [list $origin_x($inst) [expr {$origin_x($inst) + $width($inst)}] [expr {2 * $r}] [expr {2 * $r + 2}]]
+}
+
 proc free_at {x low high net} {
-    global occupied
+    global occupied keepout
     foreach used $occupied {
         lassign $used ux ulow uhigh other
         if {abs($ux - $x) < [clearance $net $other] && $low <= $uhigh && $high >= $ulow} {return 0}
+    }
+    if {$net eq "init" || [is_high $net]} {
+        foreach zone $keepout {
+            lassign $zone x1 x2 zlow zhigh
+            if {$x > $x1 - 0.3 && $x < $x2 + 0.3 && $low <= $zhigh && $high >= $zlow} {return 0}
+        }
     }
     return 1
 }
@@ -689,7 +719,19 @@ foreach key [array names reach] {
     dict lappend spread $net $index
     lappend all_x($net) {*}$reach($key)
 }
-dict for {net indexes} $spread {
+# The gates and pseudo-resistor nodes choose first, so each pair's halves get mirrored
+# places, then the VDD followers, which have the widest clearances.
+proc spine_rank {net} {
+    if {[is_quiet $net]} {return 0}
+    if {[follows_vdd $net]} {return 1}
+    return 2
+}
+set order [lsort -command {apply {{a b} {
+    set difference [expr {[spine_rank $a] - [spine_rank $b]}]
+    return [expr {$difference ? $difference : [string compare $a $b]}]
+}}} [dict keys $spread]]
+foreach net $order {
+    set indexes [dict get $spread $net]
     if {[llength $indexes] < 2} continue
     set low [tcl::mathfunc::min {*}$indexes]
     set high [tcl::mathfunc::max {*}$indexes]
@@ -721,6 +763,11 @@ for {set index 0} {$index < $channels} {incr index} {
         lappend nets_here $net
     }
     set channel($index) [order_tracks [lsort $nets_here] $spans]
+    # Over a row whose gates follow VDD, the VDD band goes next to the row, so those gate
+    # stubs cross no VSS-side track. Upward, OTA2's d7 stubs crossed six of them.
+    if {$index % 2 && [lsearch -exact [lmap net $nets_here {follows_vdd $net}] 1] >= 0} {
+        set channel($index) [lreverse $channel($index)]
+    }
     set channel_spans($index) $spans
 }
 
@@ -913,7 +960,7 @@ for {set index 0} {$index < $channels} {incr index} {
     set last [tcl::mathfunc::max {*}$all]
     foreach track $channel($index) ty $track_y($index) {
         foreach net $track {
-            if {$net in {vss vdd}} {
+            if {$net eq "vss"} {
                 set xs [list $first $last]
             } else {
                 set xs [dict get $channel_spans($index) $net]
