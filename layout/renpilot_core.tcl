@@ -71,6 +71,9 @@ proc source_size {source} {
 # DRAWING CHOICES
 # Devices drawn as single-finger cells, for common centroid
 set split {ota:XMt qfg:XM mirror:XMb}
+# Cascodes drawn with their sources on the outer stripes, beside the guard ring, where the
+# drains d7 and the output had coupled to the ring's rail
+set source_outside {ota:XM6c ota:XM8c}
 # Resistors turned to lie along their row, folded into segments of at most this length
 array set fold_length {ota:XR3 18.5 ota:XR4 18.5 ota:XR5 18.5 ota:XR6 18.5 mirror:XRdn 26 mirror:XRsp 26}
 # Both middle-node devices of a pseudo-resistor in one cell, so they share one n-well and tap
@@ -436,6 +439,7 @@ proc terminals {inst} {
         if {$source_of($name) in $split} {set nf 1}
         for {set stripe 0} {$stripe <= $nf} {incr stripe} {
             set terminal [expr {$stripe % 2 ? "s" : "d"}]
+            if {$source_of($name) in $::source_outside} {set terminal [expr {$stripe % 2 ? "d" : "s"}]}
             if {[dict exists $net d$stripe]} {set terminal d$stripe}
             lappend found [list [dict get $net $terminal] down \
                                [expr {$x0 + $stripe * $pitch}] $y0]
