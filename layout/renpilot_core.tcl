@@ -71,8 +71,8 @@ proc source_size {source} {
 # DRAWING CHOICES
 # Devices drawn as single-finger cells, for common centroid
 set split {ota:XMt qfg:XM mirror:XMb}
-# Cascodes drawn with their sources on the outer stripes, beside the guard ring, where the
-# drains d7 and the output had coupled to the ring's rail
+# Cascodes drawn with their sources on the outer stripes, next to the guard ring. With the
+# drains there, d7 coupled to VSS and the output to VDD through the ring's Metal1.
 set source_outside {ota:XM6c ota:XM8c}
 # Resistors turned to lie along their row, folded into segments of at most this length
 array set fold_length {ota:XR3 18.5 ota:XR4 18.5 ota:XR5 18.5 ota:XR6 18.5 mirror:XRdn 26 mirror:XRsp 26}
@@ -675,8 +675,8 @@ for {set r 0} {$r < $row_count} {incr r} {
 # INIT's spine keeps 3 um from the verticals of the gates and pseudo-resistor nodes. At the
 # least spacing it ran beside a gate's spine and coupled 1.7 fF into it, which stepped that
 # gate by about 4 mV when INIT fell. VDD and its followers keep the same distance from
-# those verticals, and the followers keep 2 um from every net on the VSS side: beside the
-# VPR and VG spines, OTA2's d7 took 2.9 fF and the supply gain at 1 MHz rose by 4.7 dB.
+# those verticals, and the followers keep 2 um from every net on the VSS side. Beside the
+# VPR and VG spines, OTA2's d7 took 2.9 fF from them.
 proc is_quiet {net} {return [expr {[string match *_g $net] || [string match *_xr_? $net]}]}
 proc clearance {a b} {
     foreach {one other} [list $a $b $b $a] {
@@ -768,7 +768,7 @@ for {set index 0} {$index < $channels} {incr index} {
     }
     set channel($index) [order_tracks [lsort $nets_here] $spans]
     # Over a row whose gates follow VDD, the VDD band goes next to the row, so those gate
-    # stubs cross no VSS-side track. Upward, OTA2's d7 stubs crossed six of them.
+    # stubs cross no VSS-side track. In the usual order the d7 stubs crossed six of them.
     if {$index % 2 && [lsearch -exact [lmap net $nets_here {follows_vdd $net}] 1] >= 0} {
         set channel($index) [lreverse $channel($index)]
     }

@@ -196,7 +196,29 @@ estimate by about 2.5 dB.
 
 ![renpilot_ctrl after the stock OpenROAD flow](ctrl_layout.png)
 
-The core is 26,924 um2. renpilot_ctrl is 104.6 um x 104.6 um with 139 cells.
+The core is 60.75 um x 123.84 um, 7,489 um2 as signoff measures it (commit 7bb9dc5), against
+a goal of 8,000 um2. Each transconductor takes three rows. The pMOS mirror lies beside the
+stacked degeneration resistors, the nMOS mirrors above it have each cascode beside its
+mirror device, and the input pair sits between the two halves' pseudo-resistors and
+switches, with the gate caps over it and the couplers over the nMOS row. The tails and the
+reference, interleaved on one centroid, and the cascode bias sit on top. Every quasi-floating
+gate and INIT track has a VSS track on each side, the nets that follow VDD lie between VDD
+tracks, and no VDD-side or INIT vertical runs under a cap on a gate or pseudo-resistor node.
+
+The coupling ratios of the pair halves, each input driven alone with the others held (core
+qfg bench, extracted core, commit 7bb9dc5):
+
+| Corner | OTA1 x1 | OTA1 x2 | OTA2 x1 | OTA2 x2 | Spread |
+|---|---|---|---|---|---|
+| tt | 0.2626 | 0.2626 | 0.2637 | 0.2636 | 0.45% |
+| slow_cold | 0.2640 | 0.2639 | 0.2650 | 0.2649 | 0.40% |
+| fast_hot | 0.2613 | 0.2610 | 0.2624 | 0.2621 | 0.53% |
+
+In design runs of the psr bench on this layout (extracted core, commit 7bb9dc5) the
+VDD-to-output gain at 1 MHz is -36.30 dB at tt, -36.30 dB at slow_cold and -36.36 dB at
+fast_hot.
+
+renpilot_ctrl is 104.6 um x 104.6 um with 139 cells.
 
 ## Known limits
 
