@@ -71,6 +71,9 @@ proc source_size {source} {
 # DRAWING CHOICES
 # Devices drawn as single-finger cells, for common centroid
 set split {ota:XMt qfg:XM mirror:XMb}
+# Cascodes drawn with their sources on the outer stripes, next to the guard ring. With the
+# drains there, d7 coupled to VSS and the output to VDD through the ring's Metal1.
+set source_outside {ota:XM6c ota:XM8c}
 # Resistors turned to lie along their row, folded into segments of at most this length
 array set fold_length {ota:XR3 18.5 ota:XR4 18.5 ota:XR5 18.5 ota:XR6 18.5 mirror:XRdn 26 mirror:XRsp 26}
 # Both middle-node devices of a pseudo-resistor in one cell, so they share one n-well and tap
@@ -85,7 +88,12 @@ set stack_shift 1.5
 set pitch 0.5
 set wire 0.2
 set foot_cap 2.6
-set foot_mos 0.6
+# The cells carry no Metal3, so tracks come within 0.2 um of a row's outline. The two
+# channels between rows keep 0.15 um each beyond a pitch, so the Metal2 stub ends that
+# reach them from either row stay 0.5 um apart.
+set foot_mos 0.2      ;# last track under a row to the row, beyond a pitch
+set head_mos 0.2      ;# row to the first track over it
+set channel_gap 0.15
 set spine_space 0.6   ;# least centre distance of two Metal4 verticals
 # The gate contacts are moved out from the default 0.22 um, so that every contact pad
 # can be grown to the Metal1 minimum area (M1.d) at w = 0.15 um.
@@ -187,29 +195,34 @@ proc gate_caps {o} {
 proc coupler_row {o} {
     return [concat [list ${o}_x1_ca ${o}_x1_cb ${o}_x1_cp] [mirrored [list ${o}_x2_ca ${o}_x2_cb ${o}_x2_cp]]]
 }
-proc mirror_row {o} {
-    set row {}
-    foreach side {3 5 4 6} {lappend row ${o}_m${side}c}
-    foreach side {3 5 4 6} {lappend row ${o}_m${side}}
-    return [concat $row [list ${o}_m7c ${o}_m8c ${o}_m7 ${o}_m8]]
+# Each cascode beside its mirror device and each mirror pair adjacent
+proc nmos_row {o} {
+    return [list ${o}_m3c ${o}_m3 ${o}_m5 ${o}_m5c ${o}_m4c ${o}_m4 ${o}_m6 ${o}_m6c]
 }
-proc degen_row {o} {
-    return [list [list ${o}_r3 ${o}_r5 ${o}_r4 ${o}_r6]]
+# The degeneration resistors are mirrored and turned upside down, so their starts reach up
+# into the nMOS mirror's channel past the members stacked above them.
+proc pmos_row {o} {
+    return [list [list ^~${o}_r3 ^~${o}_r5 ^~${o}_r4 ^~${o}_r6] ${o}_m8c ${o}_m8 ${o}_m7 ${o}_m7c]
 }
 
-# Tails and the reference interleaved A B C C B A, so the three share one centroid.
+# The couplers drop into the nMOS mirror's channel and the gate caps into the pair's, so
+# each gate spine crosses the nMOS row alone.
 set rows {}
-set overlays {}
-lappend rows [list xota1_mt.0 xota2_mt.0 mb.0 ~mb.1 ~xota2_mt.1 ~xota1_mt.1 mcn mdp mdn msp]
-# The cascode bias resistors and decoupling caps fill the rows of the two transconductors.
-# The couplers lie over the degeneration resistors of their own transconductor.
-foreach o {xota1 xota2} resistor {rdn rsp} cap {cbn cbp} {
-    lappend rows [mirror_row $o]
+foreach o {xota1 xota2} {
+    lappend rows [pmos_row $o]
+    set overlays_of([llength $rows]) [coupler_row $o]
+    lappend rows [nmos_row $o]
     set overlays_of([llength $rows]) [gate_caps $o]
     lappend rows [qfg_row $o]
-    set overlays_of([llength $rows]) [concat [coupler_row $o] $cap]
-    lappend rows [concat [degen_row $o] $resistor]
 }
+
+# The bias rows go on top, where the second transconductor's gate caps reach over them.
+# The cascode bias resistors are turned upside down, so their starts come up beside the
+# channel of the tails. Tails and the reference are interleaved A B C C B A, so the three
+# share one centroid.
+lappend rows [list ^~rdn ^~rsp]
+set overlays_of([llength $rows]) [list cbn cbp]
+lappend rows [list xota1_mt.0 xota2_mt.0 mb.0 ~mb.1 ~xota2_mt.1 ~xota1_mt.1 mcn mdp mdn msp]
 
 # GEOMETRY HELPERS
 proc um {value} {return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]}
@@ -426,6 +439,7 @@ proc terminals {inst} {
         if {$source_of($name) in $split} {set nf 1}
         for {set stripe 0} {$stripe <= $nf} {incr stripe} {
             set terminal [expr {$stripe % 2 ? "s" : "d"}]
+            if {$source_of($name) in $::source_outside} {set terminal [expr {$stripe % 2 ? "d" : "s"}]}
             if {[dict exists $net d$stripe]} {set terminal d$stripe}
             lappend found [list [dict get $net $terminal] down \
                                [expr {$x0 + $stripe * $pitch}] $y0]
@@ -565,6 +579,7 @@ proc follows_vdd {net} {
                   [string match *_n7 $net] || [string match *_n8 $net]}]
 }
 proc is_gate {net} {return [expr {[string match *_g $net] || $net eq "init"}]}
+proc is_high {net} {return [expr {$net eq "vdd" || [follows_vdd $net]}]}
 
 # Tracks of a channel as lists of nets, bottom up. Nets of one band whose spans are apart
 # share a track, except the gates, which keep a VSS track on each side.
@@ -623,6 +638,29 @@ proc order_tracks {nets spans} {
 set left 1.0
 collect $left
 
+# A channel whose tracks will hold a VSS shield without a terminal of that rail is added to
+# the rail's reach, so the rail's spine ties that shield too. VDD is reached over the span
+# of the nets that follow it, and its tracks end there: run across the whole channel, they
+# were crossed by every gate vertical, 0.31 fF into OTA1's second gate.
+for {set index 0} {$index < $channels} {incr index} {
+    set here {}
+    set xs {}
+    set high_xs {}
+    foreach key [array names reach $index,*] {
+        set net [lindex [split $key ,] 1]
+        lappend here $net
+        lappend xs {*}$reach($key)
+        if {[follows_vdd $net]} {lappend high_xs {*}$reach($key)}
+    }
+    if {$here eq ""} continue
+    if {"vss" ni $here && [lsearch -exact [lmap net $here {expr {![is_high $net]}}] 1] >= 0} {
+        set reach($index,vss) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    if {$high_xs ne ""} {
+        lappend reach($index,vdd) [tcl::mathfunc::min {*}$high_xs] [tcl::mathfunc::max {*}$high_xs]
+    }
+}
+
 set occupied {}
 for {set r 0} {$r < $row_count} {incr r} {
     foreach inst [array names row_of] {
@@ -636,18 +674,45 @@ for {set r 0} {$r < $row_count} {incr r} {
 
 # INIT's spine keeps 3 um from the verticals of the gates and pseudo-resistor nodes. At the
 # least spacing it ran beside a gate's spine and coupled 1.7 fF into it, which stepped that
-# gate by about 4 mV when INIT fell.
+# gate by about 4 mV when INIT fell. VDD and its followers keep the same distance from
+# those verticals, and the followers keep 2 um from every net on the VSS side. Beside the
+# VPR and VG spines, OTA2's d7 took 2.9 fF from them.
 proc is_quiet {net} {return [expr {[string match *_g $net] || [string match *_xr_? $net]}]}
 proc clearance {a b} {
-    if {($a eq "init" && [is_quiet $b]) || ($b eq "init" && [is_quiet $a])} {return 3.0}
+    foreach {one other} [list $a $b $b $a] {
+        if {[is_quiet $other] && ($one eq "init" || [is_high $one])} {return 3.0}
+        if {[follows_vdd $one] && ![is_high $other]} {return 2.0}
+    }
     return $::spine_space
 }
 
+# Magic couples a Metal4 vertical under a MIM cap to the cap's top plate, through the bottom
+# plate. INIT and the VDD side therefore keep out from under every cap on a quiet net, over
+# the cap's own channel and the two above it: the VDD spine under OTA1's second Cs took
+# 0.42 fF into that gate, the largest single term of the supply gain at 1 MHz.
+set keepout {}
+foreach inst [array names row_of] {
+    if {$type_of($inst) ne "cap"} continue
+    set quiet 0
+    foreach terminal $terminal_list($inst) {
+        if {[is_quiet [lindex $terminal 0]]} {set quiet 1}
+    }
+    if {!$quiet} continue
+    set r $row_of($inst)
+    lappend keepout [list $origin_x($inst) [expr {$origin_x($inst) + $width($inst)}] [expr {2 * $r}] [expr {2 * $r + 2}]]
+}
+
 proc free_at {x low high net} {
-    global occupied
+    global occupied keepout
     foreach used $occupied {
         lassign $used ux ulow uhigh other
         if {abs($ux - $x) < [clearance $net $other] && $low <= $uhigh && $high >= $ulow} {return 0}
+    }
+    if {$net eq "init" || [is_high $net]} {
+        foreach zone $keepout {
+            lassign $zone x1 x2 zlow zhigh
+            if {$x > $x1 - 0.3 && $x < $x2 + 0.3 && $low <= $zhigh && $high >= $zlow} {return 0}
+        }
     }
     return 1
 }
@@ -658,7 +723,19 @@ foreach key [array names reach] {
     dict lappend spread $net $index
     lappend all_x($net) {*}$reach($key)
 }
-dict for {net indexes} $spread {
+# The gates and pseudo-resistor nodes choose first, so each pair's halves get mirrored
+# places, then the VDD followers, which have the widest clearances.
+proc spine_rank {net} {
+    if {[is_quiet $net]} {return 0}
+    if {[follows_vdd $net]} {return 1}
+    return 2
+}
+set order [lsort -command {apply {{a b} {
+    set difference [expr {[spine_rank $a] - [spine_rank $b]}]
+    return [expr {$difference ? $difference : [string compare $a $b]}]
+}}} [dict keys $spread]]
+foreach net $order {
+    set indexes [dict get $spread $net]
     if {[llength $indexes] < 2} continue
     set low [tcl::mathfunc::min {*}$indexes]
     set high [tcl::mathfunc::max {*}$indexes]
@@ -690,6 +767,11 @@ for {set index 0} {$index < $channels} {incr index} {
         lappend nets_here $net
     }
     set channel($index) [order_tracks [lsort $nets_here] $spans]
+    # Over a row whose gates follow VDD, the VDD band goes next to the row, so those gate
+    # stubs cross no VSS-side track. In the usual order the d7 stubs crossed six of them.
+    if {$index % 2 && [lsearch -exact [lmap net $nets_here {follows_vdd $net}] 1] >= 0} {
+        set channel($index) [lreverse $channel($index)]
+    }
     set channel_spans($index) $spans
 }
 
@@ -736,9 +818,9 @@ for {set r 0} {$r < $row_count} {incr r} {
     set count [llength $channel($below)]
     set track_y($below) {}
     for {set track 0} {$track < $count} {incr track} {
-        lappend track_y($below) [expr {$y + 0.4 + $track * $pitch}]
+        lappend track_y($below) [expr {$y + $channel_gap + $track * $pitch}]
     }
-    set y [expr {$y + 0.4 + $count * $pitch}]
+    set y [expr {$y + $channel_gap + $count * $pitch}]
     if {[info exists overlays_of($r)]} {
         set overlay_base [expr {max($y + $foot_cap, $caps_top + $cap_clear)}]
         place_row_y $overlays_of($r) $overlay_base
@@ -747,15 +829,15 @@ for {set r 0} {$r < $row_count} {incr r} {
     set base [expr {$y + ([has_cap $row] ? $foot_cap : $foot_mos)}]
     if {[has_cap $row]} {set base [expr {max($base, $caps_top + $cap_clear)}]}
     place_row_y $row $base
-    set y [expr {$base + [row_height $row] + 0.6}]
-    if {[has_cap $row]} {set caps_top [expr {max($caps_top, $y - 0.6)}]}
+    set y [expr {$base + [row_height $row] + $head_mos}]
+    if {[has_cap $row]} {set caps_top [expr {max($caps_top, $y - $head_mos)}]}
     set above [expr {$below + 1}]
     set count [llength $channel($above)]
     set track_y($above) {}
     for {set track 0} {$track < $count} {incr track} {
         lappend track_y($above) [expr {$y + $track * $pitch}]
     }
-    set y [expr {$y + $count * $pitch + 0.6}]
+    set y [expr {$y + $count * $pitch + $channel_gap}]
 }
 
 foreach inst [array names origin_x] {
@@ -882,7 +964,7 @@ for {set index 0} {$index < $channels} {incr index} {
     set last [tcl::mathfunc::max {*}$all]
     foreach track $channel($index) ty $track_y($index) {
         foreach net $track {
-            if {$net in {vss vdd}} {
+            if {$net eq "vss"} {
                 set xs [list $first $last]
             } else {
                 set xs [dict get $channel_spans($index) $net]
