@@ -36,11 +36,6 @@ Ip9 0 xdut.xbuf.xinp4.g dc 0 ac 0
 Ip10 0 xdut.xbuf.xinn3.g dc 0 ac 0
 Ip11 0 xdut.xbuf.xinn4.g dc 0 ac 0
 
-* AC PROBES INTO THE CORE'S PAIR INPUTS, FOR THE COUPLING RATIO
-Ik0 0 xdut.vcmf dc 0 ac 0
-Ik1 0 xdut.v1 dc 0 ac 0
-Ik2 0 xdut.voutf dc 0 ac 0
-
 .control
 set wr_singlescale
 
@@ -58,22 +53,6 @@ let s1 = v(xdut.xcore.xota1.s)
 let s2 = v(xdut.xcore.xota2.s)
 let s3 = v(xdut.xbuf.tail)
 wrdata tran_junctions.txt s1-v(xdut.vcmf) s1-v(xdut.voutf) s2-v(xdut.v1) s2-v(xdut.voutf) s3-v(xdut.voutf) s3-v(vout)
-
-* COUPLING RATIO OF EACH CORE PAIR HALF
-* Each input is driven alone at 100 kHz, well above the gates' corner; the ratio of
-* gate to input is the k' that the bias loop's tap ratio must equal.
-alter Ik0 ac = 1
-ac lin 1 100k 100k
-wrdata coupling_0.txt mag(v(xdut.xcore.xota1.x1.g)) mag(v(xdut.vcmf))
-alter Ik0 ac = 0
-alter Ik1 ac = 1
-ac lin 1 100k 100k
-wrdata coupling_1.txt mag(v(xdut.xcore.xota2.x1.g)) mag(v(xdut.v1))
-alter Ik1 ac = 0
-alter Ik2 ac = 1
-ac lin 1 100k 100k
-wrdata coupling_2.txt mag(v(xdut.xcore.xota1.x2.g)) mag(v(xdut.xcore.xota2.x2.g)) mag(v(xdut.voutf))
-alter Ik2 ac = 0
 
 * HIGH-PASS CORNER OF EACH GATE
 alter Ip0 ac = 1

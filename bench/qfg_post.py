@@ -12,10 +12,6 @@ import measure  # noqa: E402
 GATES = 12
 RELEASE = 11.5e-6
 
-# Core pair halves in the order the coupling tables hold them, each with its table
-# and the columns of its gate and of its input
-HALVES = [("ota1_x1", 0, 1, 2), ("ota2_x1", 1, 1, 2), ("ota1_x2", 2, 1, 3), ("ota2_x2", 2, 2, 3)]
-
 # Inputs of the core's pairs in the order of the held tables, and each half with the
 # input that drives it, in the order of the tables' gate columns
 INPUTS = ["vcmf", "v1", "voutf"]
@@ -31,18 +27,6 @@ def ratio(gate, bulk):
     if not 0 < value < 1:
         raise measure.MeasureError(f"coupling ratio {value:.4g} outside 0 to 1")
     return value
-
-
-def coupling(folder):
-    """k' of every core pair half, from the tables coupling_0.txt to coupling_2.txt.
-
-    These are the filter's qfg deck, which drives each input by a current into the closed
-    filter, so the other inputs move too and their tails add to the gates.
-    """
-    tables = [measure.read_table(Path(folder) / f"coupling_{index}.txt", columns)
-              for index, columns in enumerate((3, 3, 4))]
-    return {name: ratio(float(tables[table][0, gate]), float(tables[table][0, bulk]))
-            for name, table, gate, bulk in HALVES}
 
 
 def held_coupling(folder):
@@ -92,7 +76,6 @@ def main():
         for probe in range(GATES):
             table = measure.read_table(folder / f"ac_{probe}.txt", 2)
             corners.append(measure.phase_corner(table[:, 0], table[:, 1]))
-        ratios = coupling(folder)
     except (KeyError, measure.MeasureError) as error:
         print(f"qfg post failed: {error}", file=sys.stderr)
         sys.exit(1)
@@ -104,7 +87,6 @@ def main():
     print(f"junction_mv = {1e3 * junction:.6g}")
     print(f"corner_khz = {max(corners) / 1e3:.6g}")
     print(f"corner_min_khz = {min(corners) / 1e3:.6g}")
-    print_coupling(ratios)
 
 
 if __name__ == "__main__":

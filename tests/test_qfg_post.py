@@ -11,20 +11,6 @@ import measure  # noqa: E402
 import qfg_post  # noqa: E402
 
 
-def write(folder, rows):
-    for index, row in enumerate(rows):
-        (folder / f"coupling_{index}.txt").write_text(" ".join(f"{value:g}" for value in row) + "\n")
-
-
-def test_each_half_reads_its_own_gate_and_input(tmp_path):
-    write(tmp_path, [(1e5, 0.29, 1.0), (1e5, 0.058, 0.2), (1e5, 0.03, 0.06, 0.2)])
-    ratios = qfg_post.coupling(tmp_path)
-    assert ratios["ota1_x1"] == pytest.approx(0.29)
-    assert ratios["ota2_x1"] == pytest.approx(0.29)
-    assert ratios["ota1_x2"] == pytest.approx(0.15)
-    assert ratios["ota2_x2"] == pytest.approx(0.30)
-
-
 def test_spread_is_the_same_in_both_orders(tmp_path, capsys):
     qfg_post.print_coupling({"a": 0.25, "b": 0.29})
     first = capsys.readouterr().out
@@ -35,25 +21,12 @@ def test_spread_is_the_same_in_both_orders(tmp_path, capsys):
     assert "kprime_min = 0.25" in first and "kprime_min = 0.25" in second
 
 
-def test_undriven_input_fails(tmp_path):
-    write(tmp_path, [(1e5, 0.29, 0.0), (1e5, 0.058, 0.2), (1e5, 0.03, 0.06, 0.2)])
+def test_ratio_of_an_undriven_input_or_above_one_fails():
+    assert qfg_post.ratio(0.058, 0.2) == pytest.approx(0.29)
     with pytest.raises(measure.MeasureError):
-        qfg_post.coupling(tmp_path)
-
-
-def test_ratio_above_one_fails(tmp_path):
-    write(tmp_path, [(1e5, 1.2, 1.0), (1e5, 0.058, 0.2), (1e5, 0.03, 0.06, 0.2)])
+        qfg_post.ratio(0.29, 0.0)
     with pytest.raises(measure.MeasureError):
-        qfg_post.coupling(tmp_path)
-
-
-def test_missing_or_garbled_table_fails(tmp_path):
-    write(tmp_path, [(1e5, 0.29, 1.0), (1e5, 0.058, 0.2)])
-    with pytest.raises(measure.MeasureError):
-        qfg_post.coupling(tmp_path)
-    (tmp_path / "coupling_2.txt").write_text("1e5 0.03 nan-ish 0.2\n")
-    with pytest.raises(measure.MeasureError):
-        qfg_post.coupling(tmp_path)
+        qfg_post.ratio(1.2, 1.0)
 
 
 # HELD INPUTS
