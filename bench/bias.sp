@@ -111,14 +111,14 @@ alter vstep dc = 0
 op
 let least = 1
 set least_dev = none
-foreach dev xm4c xmpnc xmcpc xmic xmc1 xmc2
+foreach dev xm4c xmpnc xmcpc xmic xmcnd xmc1 xmc2 xmcbd
   let margin = abs(@n.xb.{$dev}.nsg13_lv_nmos[vds]) - @n.xb.{$dev}.nsg13_lv_nmos[vdss]
   if margin < least
     let least = margin
     set least_dev = $dev
   end
 end
-foreach dev xmq1 xmq2 xmr0c
+foreach dev xmq1 xmq2 xmr0c xmcnq xmcbq
   let margin = abs(@n.xb.{$dev}.nsg13_lv_pmos[vds]) - @n.xb.{$dev}.nsg13_lv_pmos[vdss]
   if margin < least
     let least = margin
@@ -130,35 +130,69 @@ echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "cascode_margin_device = $least_dev"
 
 * COPIES AGAINST THEIR DIODE
+* From the drain nodes, since each vn unit is two devices in series. Every
+* device named is the upper one of its unit, or the copy itself.
 let worst = 0
 set worst_dev = none
-foreach dev xm4 xmpn xmc0
-  let diff = abs(@n.xb.{$dev}.nsg13_lv_nmos[vds] - @n.xb.xm3.nsg13_lv_nmos[vds])
-  if diff > worst
-    let worst = diff
-    set worst_dev = "$dev against xm3"
-  end
+let diff = abs(v(xb.n4) - v(xb.vn))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xm4 against xm3"
 end
-foreach dev xmo1 xmo2
-  let diff = abs(@n.xb.{$dev}.nsg13_lv_nmos[vds] - @n.xb.xmb0.nsg13_lv_nmos[vds])
-  if diff > worst
-    let worst = diff
-    set worst_dev = "$dev against xmb0"
-  end
+let diff = abs(v(xb.npm) - v(xb.vn))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmpn against xm3"
 end
-foreach dev xmr0
-  let diff = abs(@n.xb.{$dev}.nsg13_lv_pmos[vds] - @n.xb.xmpm.nsg13_lv_pmos[vds])
-  if diff > worst
-    let worst = diff
-    set worst_dev = "$dev against xmpm"
-  end
+let diff = abs(v(xb.icm) - v(xb.vn))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmc0 against xm3"
 end
-foreach dev xmp1 xmp2
-  let diff = abs(@n.xb.{$dev}.nsg13_lv_pmos[vds] - @n.xb.xmpd.nsg13_lv_pmos[vds])
-  if diff > worst
-    let worst = diff
-    set worst_dev = "$dev against xmpd"
-  end
+let diff = abs(v(xb.ncn) - v(xb.vn))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmcnb against xm3"
+end
+let diff = abs(v(xb.nb1) - v(xb.nbt))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmo1 against xmb0"
+end
+let diff = abs(v(xb.nb2) - v(xb.nbt))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmo2 against xmb0"
+end
+let diff = abs(v(xb.ncb) - v(xb.nbt))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmcbb against xmb0"
+end
+let diff = abs(v(xb.prc) - v(xb.pp))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmr0 against xmpm"
+end
+let diff = abs(v(xb.ncp0) - v(xb.pp))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmcnp against xmpm"
+end
+let diff = abs(v(xb.pm1) - v(xb.pm0))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmp1 against xmpd"
+end
+let diff = abs(v(xb.pm2) - v(xb.pm0))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmp2 against xmpd"
+end
+let diff = abs(v(xb.ncb0) - v(xb.pm0))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmcbp against xmpd"
 end
 let copy_vds_mv = 1e3 * worst
 echo "copy_vds_mv = $&copy_vds_mv"

@@ -70,17 +70,19 @@ XMb7s b7 s7b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * PMOS MIRROR FROM THE CORE
 XMpn npm vn vss vss sg13_lv_nmos w=4u l=8u ng=4          $ four units, 0.5 uA
 XMpnc vpm vcn npm vss sg13_lv_nmos w=4u l=1u ng=4        $ cascode at the width of XMpn
-XMpm pp vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4          $ the first cut's reference size, so its copies keep their sizes
-XMpmc vpm vcp pp vdd sg13_lv_pmos w=8u l=1u ng=4         $ cascode at the width of XMpm
+XMpm pp vpm vdd vdd sg13_lv_pmos w=4u l=4u ng=2          $ dense, so XMpmc stays saturated hot
+XMpmc vpm vcp pp vdd sg13_lv_pmos w=6u l=2u ng=3         $ at the density of XMpc, so XMpm keeps the VSD of XMpd
 
 * START-UP
 * The core biases its own cascodes, so sy lifts vn, vcn and vcb and pulls vcp
-* down together. The detector senses vn through a cascode on vcn, so sy falls only
+* down together, and holds the regulators of vcn and vcb off. The detector senses vn through a cascode on vcn, so sy falls only
 * when both are up. Once the core runs only the weak pull-up conducts.
 XMst vdd sy vn vss sg13_lv_nmos w=0.5u l=1u              $ small, only has to leave the zero-current state
 XMstn vdd sy vcn vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcn along with vn
 XMstp vcp sy vss vss sg13_lv_nmos w=0.3u l=1u            $ small, pulls vcp down along with vn
 XMstb vdd sy vcb vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcb, whose replica waits for vbp
+XMstr ncn sy vss vss sg13_lv_nmos w=0.3u l=1u            $ small, XMcna only has to stay off
+XMsts ncb sy vss vss sg13_lv_nmos w=0.3u l=1u            $ as XMstr, for XMcba
 XMsu1 su1 vss vdd vdd sg13_lv_pmos w=0.15u l=50u         $ three long devices keep the idle pull-up current small
 XMsu2 su2 vss su1 vdd sg13_lv_pmos w=0.15u l=50u
 XMsu3 sy vss su2 vdd sg13_lv_pmos w=0.15u l=50u
@@ -153,35 +155,47 @@ XMd7n1 d7m t1 d7l vss sg13_lv_nmos w=0.45u l=0.13u
 XMd7n0 d7l t0 vss vss sg13_lv_nmos w=0.45u l=0.13u
 
 * CASCODE BIAS OF THE VN MIRRORS
-* vcn is a replica of a mirror unit under a cascode unit, both diodes. Every copy
-* then sits at the VGS of a unit, which is the VDS of the plain diode XM3, at any
-* temperature and code. A cascode inside the diode's loop would run in triode and
-* move the diode off its copies, so XM3 and XMb0 have none.
-XMcnp vcn vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=4        $ 0.5 uA, so vcn settles in a few us on its 2 pF
-XMcnd vcn vcn ncn vss sg13_lv_nmos w=4u l=1u ng=4        $ four cascode units, at the copies' cascode density
-XMcnb ncn ncn vss vss sg13_lv_nmos w=4u l=8u ng=4        $ four mirror units
+* The copies' cascodes drop 15 to 28 mV less VGS than a diode-connected cascode
+* when their drains sit 0.4 to 0.8 V up (the kit's drain-induced threshold shift,
+* largest hot). So the replica cascode XMcnd carries a unit copy with its drain
+* on a pMOS diode, where the copies' drains sit, and XMcna holds its source at a
+* unit's VGS by driving vcn. Every copy then sits at the VDS of XM3, and vcn
+* moves with the supply as the copies' drains do.
+XMcnp ncp0 vpm vdd vdd sg13_lv_pmos w=4u l=4u ng=2       $ as XMpm, so vcn settles in a few us on its 2 pF
+XMcnq vcn vcp ncp0 vdd sg13_lv_pmos w=6u l=2u ng=3       $ as XMpmc, so XMcna runs at the density of XM3
+XMcnc vcn vcn ncc vss sg13_lv_nmos w=8u l=1u ng=8        $ twice XMcnd, so the VDS of XMcna stays at its VGS or above
+XMcna ncc ncn vss vss sg13_lv_nmos w=4u l=8u ng=4        $ four mirror units, its VGS is the diode's
+XMcnd dcn vcn ncn vss sg13_lv_nmos w=4u l=1u ng=4        $ four cascode units, at the copies' cascode density
+XMcnb ncn vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four mirror units, a copy like the others
+XMcnl dcn dcn vdd vdd sg13_lv_pmos w=2u l=6u             $ at the density of the core's tail reference, as on icore
 XCcn vcn vss cap_cmim w=36u l=36u                        $ holds vcn against the drains of the cascodes it drives
 
 * CASCODE BIAS OF THE IBIAS MIRRORS
-* The same replica for the copies of XMb0, fed from IBIAS through vbp so that its
-* density does not follow the trim code. vbp flows only once XMc2 conducts, so the
-* start-up lifts vcb, and a small copy of the core current keeps the loop of vcb
-* and vbp out of its zero state.
-XMcbp vcb vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=2        $ 0.5 uA, a quarter of XMpd, a finger of XMb0
-XMcbk vcb vpm vdd vdd sg13_lv_pmos w=1u l=8u             $ about 20 nA
-XMcbd vcb vcb ncb vss sg13_lv_nmos w=4u l=2u             $ one finger of XMc1, at its density, so the copies sit at the VDS of XMb0
-XMcbb ncb ncb vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0
+* The same regulated replica for the copies of XMb0, fed from IBIAS through vbp
+* so that its density does not follow the trim code. vbp flows only once XMc2
+* conducts, so the start-up lifts vcb, and a small copy of the core current keeps
+* the loop of vcb and vbp out of its zero state.
+XMcbp ncb0 vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=2       $ 0.5 uA, a quarter of XMpd, a finger of XMb0
+XMcbq vcb vcp ncb0 vdd sg13_lv_pmos w=4u l=2u ng=2       $ a quarter of XMpc
+XMcbk vcb vpm vdd vdd sg13_lv_pmos w=0.15u l=20u         $ 3 to 11 nA, at most 2% of the replica current
+XMcbc vcb vcb ncd vss sg13_lv_nmos w=8u l=2u ng=2        $ twice XMcbd, so the VDS of XMcba stays at its VGS or above
+XMcba ncd ncb vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0
+XMcbd dcb vcb ncb vss sg13_lv_nmos w=4u l=2u             $ one finger of XMc1
+XMcbb ncb nbt vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0, a copy
+XMcbl dcb dcb vdd vdd sg13_lv_pmos w=2u l=2u             $ at the density of the buffer's reference, as on ibuf
 XCcb vcb vss cap_cmim w=18u l=18u                        $ holds vcb against the drains of XMc1 and XMc2
-* vcp sits too low at ss, 1.08 V for a cascode on vcn, so XMcpc takes the lower
+* CASCODE BIAS OF THE PMOS MIRRORS
+* vcp sits a dense diode and a short rppd drop below vdd, fed from IBIAS so that
+* the drop does not follow the trim code. The pMOS mirror devices then keep 0.16
+* to 0.2 V at every corner. Below about 0.15 V at fast_hot, VCM peaked near 300 kHz
+* at -34 dB from vdd, and above 0.2 V at ss, 1.08 V and 100 C, XMq2 and XMr0c lost
+* their margin. vcp sits too low at ss, 1.08 V for a cascode on vcn, so XMcpc takes
 * vcb and runs dense. XMcpn then runs below the VDS of its diode, which only sets
-* the drop in XRcp.
-XMcpn ncp vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four units, as XMcnp
-XMcpc vcp vcb ncp vss sg13_lv_nmos w=2u l=2u             $ so vcp tracks vdd
-* A cascode-density diode and an rppd drop, so the pMOS mirror devices keep about
-* 0.25 V at every corner. A long narrow diode alone put vcp at 0.19 V at ss, 1.08 V
-* and 100 C, and the VCM cascode went into triode.
-XMcpd cpd cpd vdd vdd sg13_lv_pmos w=2u l=1u             $ 0.25 uA per square, as the cascodes
-XRcp cpd vcp vss rppd w=0.5u l=640u b=0                  $ 0.17 V at 0.5 uA, leaves XMcpc saturated at ss, 1.08 V
+* the drop.
+XMcpn ncp nbt vss vss sg13_lv_nmos w=4u l=4u             $ a finger of XMb0
+XMcpc vcp vcb ncp vss sg13_lv_nmos w=2u l=4u             $ dense, so vcp keeps its room above ncp at ss, 1.08 V
+XMcpd cpd cpd vdd vdd sg13_lv_pmos w=1u l=4u             $ eight times the cascodes' density, a drop that follows the temperature
+XRcp cpd vcp vss rppd w=0.5u l=200u b=0                  $ about 50 mV at 0.5 uA, the part of the drop that follows rppd
 XCcp vcp vdd cap_cmim w=36u l=36u                        $ as XCcn, holds vcp to vdd
 
 * IBIAS INPUT
@@ -196,30 +210,30 @@ XMc1 ibuf vcb nb1 vss sg13_lv_nmos w=16u l=2u ng=4       $ cascode at the densit
 
 * PMOS MIRROR REFERENCE
 XMo2 nb2 nbt vss vss sg13_lv_nmos w=16u l=4u ng=4        $ 1:1, so the VCM mirror does not multiply its flicker noise
-XMc2 vbp vcb nb2 vss sg13_lv_nmos w=24u l=4u ng=12       $ long, its source must not follow vbp; W puts XMo2 on the VDS of XMb0
-XMpd pm0 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=8        $ reference of the 1:2 VCM mirror, 64 um2 for matching
-XMpc pm0 vcp vbp vdd sg13_lv_pmos w=16u l=2u ng=8        $ cascode at the density of XMpd
+XMc2 vbp vcb nb2 vss sg13_lv_nmos w=16u l=2u ng=4        $ as XMc1, so the replica serves both
+XMpd pm0 vbp vdd vdd sg13_lv_pmos w=16u l=8u ng=8        $ reference of the 1:2 VCM mirror, dense so XMpc stays saturated hot
+XMpc pm0 vcp vbp vdd sg13_lv_pmos w=16u l=2u ng=8        $ 0.25 uA per square, as every cascode on vcp
 * pMOS mirror gate held to vdd, so VCM does not see the supply at high frequency.
 * Bottom plates of XCbp and XCcp go to vdd, so their parasitic does not load the gates.
 XCbp vbp vdd cap_cmim w=18u l=18u                        $ holds vbp to vdd at high frequency
 
 * VCM
-XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=32u l=4u ng=16       $ twice the reference
-XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=32u l=2u ng=16       $ cascode at the density of XMp1
+XMp1 pm1 vbp vdd vdd sg13_lv_pmos w=32u l=8u ng=16       $ twice the reference
+XMq1 vcm vcp pm1 vdd sg13_lv_pmos w=32u l=2u ng=16       $ twice XMpc
 .param lvcm=557u                                         $ XRv length, sets VCM (0.6 V at 4.2 uA)
 XRv vcm vss vss rppd w=1u l={lvcm} b=0                   $ low value halves the VCM settling time
 XCv vcm vss cap_cmim w=70u l=70u                         $ 7.3 pF, holds the supply gain under -40 dB near 100 kHz
 
 * VCM COPY FOR THE REPLICA SOURCE
-XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=2         $ a quarter of the reference
-XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=4u l=2u ng=2         $ cascode at the density of XMp2
+XMp2 pm2 vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=2         $ a quarter of the reference
+XMq2 vrs vcp pm2 vdd sg13_lv_pmos w=4u l=2u ng=2         $ a quarter of XMpc
 XRc vrs vss vss rppd w=0.5u l={4.2 * lvcm} b=0           $ VCM + 5%, follows XRv; sets VG and so the pseudo-resistor bias
 XCc vrs vss cap_cmim w=10u l=10u                         $ small, filters the copy only
 
 * REPLICA FEED
 * XMr0 feeds the replica's current into the copy, so the replica does not load it.
-XMr0 prc vpm vdd vdd sg13_lv_pmos w=24u l=2u ng=12       $ 12 units of a quarter of XMpm's current, as XMg0
-XMr0c vrs vcp prc vdd sg13_lv_pmos w=24u l=1u ng=12      $ density of XMpmc, puts XMr0 on the VSD of XMpm
+XMr0 prc vpm vdd vdd sg13_lv_pmos w=12u l=4u ng=6        $ three times XMpm, 12 units as XMg0
+XMr0c vrs vcp prc vdd sg13_lv_pmos w=18u l=2u ng=9       $ three times XMpmc
 
 * QFG GATE REPLICA
 XMrep vg vg vrs vcm sg13_lv_pmos w=4u l=0.5u ng=2        $ one pair half
@@ -227,7 +241,7 @@ XMg0 vg vn vss vss sg13_lv_nmos w=12u l=8u ng=12         $ 12 units, half of XMc
 
 * CORE TAIL REFERENCE
 XMc0 icm vn vss vss sg13_lv_nmos w=24u l=8u ng=24        $ 24 units, 3 uA
-XMic icore vcn icm vss sg13_lv_nmos w=24u l=1u ng=8      $ cascode at the width of XMc0
+XMic icore vcn icm vss sg13_lv_nmos w=24u l=1u ng=24     $ cascode units, as on every copy of vn
 
 * PSEUDO-RESISTOR GATE BIAS
 * The stack source vq sits about 0.2 V above VG, so a diode stack can still put
@@ -274,6 +288,10 @@ Cpcn vcn vss 2f
 Cpcb vcb vss 2f
 Cpcp vcp vss 2f
 Cpbp vbp vss 2f
+Cpcn3 dcn vss 2f
+Cpcn2 ncn vss 2f
+Cpcb3 dcb vss 2f
+Cpcb2 ncb vss 2f
 Cpbd vdd vss 60f                                         $ bottom plates of XCbp and XCcp
 
 .ends renpilot_bias
