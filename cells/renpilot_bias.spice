@@ -11,16 +11,21 @@ XM1 p1 vp vs1 vs1 sg13_lv_pmos w=2u l=0.5u               $ half a pair half, 1 u
 XM1c vp vcq p1 vs1 sg13_lv_pmos w=2u l=0.5u              $ cascodes keep the VSD of XM1 and XM2 apart by k I R only
 XM2 p2 vp vr vdd sg13_lv_pmos w=8u l=0.5u ng=4           $ K = 4, own well at vdd
 XM2c vn vcq p2 vs1 sg13_lv_pmos w=8u l=0.5u ng=4         $ matches XM2, as XM1c matches XM1
-XM3 vn vn vss vss sg13_lv_nmos w=8u l=8u ng=8            $ eight mirror units of 0.125 uA, a plain diode
+* A vn unit is two 1u by 8u fingers in series with two more, so it keeps the
+* first cut's W/L and VGS at four times its area.
+XM3 vn vn m3 vss sg13_lv_nmos w=16u l=8u ng=16           $ eight mirror units of 0.125 uA, a plain diode
+XM3s m3 vn vss vss sg13_lv_nmos w=16u l=8u ng=16         $ lower half of each unit
 XM4c vp vcn n4 vss sg13_lv_nmos w=8u l=1u ng=8           $ cascode units, as on every copy of vn
-XM4 n4 vn vss vss sg13_lv_nmos w=8u l=8u ng=8            $ matches XM3, so both branches carry 1 uA
+XM4 n4 vn m4 vss sg13_lv_nmos w=16u l=8u ng=16           $ matches XM3, so both branches carry 1 uA
+XM4s m4 vn vss vss sg13_lv_nmos w=16u l=8u ng=16         $ as XM3s
 
 * CORE PMOS CASCODE BIAS
 * The bias is referred to vs1, so XM1 keeps its VSD whatever the drop.
 * XMcq's current flows in R1, which is sized for it. Its sink has no cascode
 * because vcq sits near the mirror's own VDS.
 XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.15u l=12u          $ high density, 0.26 V on XM1 at slow_cold
-XMcqn vcq vn vss vss sg13_lv_nmos w=1u l=8u              $ one unit
+XMcqn vcq vn mcq vss sg13_lv_nmos w=2u l=8u ng=2         $ one unit
+XMcqns mcq vn vss vss sg13_lv_nmos w=2u l=8u ng=2        $ as XM3s
 
 * LOOP RESISTORS AND TRIM TAPS
 * R1 (vdd to vs1) and R2 (vs1 to vr) carry 2.125 I and I, so the tap ratio is
@@ -68,7 +73,7 @@ XMb6s b6 s6b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMb7s b7 s7b vr vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * PMOS MIRROR FROM THE CORE
-XMpn npm vn vss vss sg13_lv_nmos w=4u l=8u ng=4          $ four units, 0.5 uA
+XMpn npm vn vss vss sg13_lv_nmos w=4u l=8u ng=4          $ four single units, as XMg0, whose current XMr0 must match
 XMpnc vpm vcn npm vss sg13_lv_nmos w=4u l=1u ng=4        $ cascode at the width of XMpn
 XMpm pp vpm vdd vdd sg13_lv_pmos w=4u l=4u ng=2          $ dense, so XMpmc stays saturated hot
 XMpmc vpm vcp pp vdd sg13_lv_pmos w=6u l=2u ng=3         $ at the density of XMpc, so XMpm keeps the VSD of XMpd
@@ -164,9 +169,11 @@ XMd7n0 d7l t0 vss vss sg13_lv_nmos w=0.45u l=0.13u
 XMcnp ncp0 vpm vdd vdd sg13_lv_pmos w=4u l=4u ng=2       $ as XMpm, so vcn settles in a few us on its 2 pF
 XMcnq vcn vcp ncp0 vdd sg13_lv_pmos w=6u l=2u ng=3       $ as XMpmc, so XMcna runs at the density of XM3
 XMcnc vcn vcn ncc vss sg13_lv_nmos w=8u l=1u ng=8        $ twice XMcnd, so the VDS of XMcna stays at its VGS or above
-XMcna ncc ncn vss vss sg13_lv_nmos w=4u l=8u ng=4        $ four mirror units, its VGS is the diode's
+XMcna ncc ncn mca vss sg13_lv_nmos w=8u l=8u ng=8        $ four mirror units, its VGS is the diode's
+XMcnas mca ncn vss vss sg13_lv_nmos w=8u l=8u ng=8       $ as XM3s
 XMcnd dcn vcn ncn vss sg13_lv_nmos w=4u l=1u ng=4        $ four cascode units, at the copies' cascode density
-XMcnb ncn vn vss vss sg13_lv_nmos w=4u l=8u ng=4         $ four mirror units, a copy like the others
+XMcnb ncn vn mcb vss sg13_lv_nmos w=8u l=8u ng=8         $ four mirror units, a copy like the others
+XMcnbs mcb vn vss vss sg13_lv_nmos w=8u l=8u ng=8        $ as XM3s
 XMcnl dcn dcn vdd vdd sg13_lv_pmos w=2u l=6u             $ at the density of the core's tail reference, as on icore
 XCcn vcn vss cap_cmim w=36u l=36u                        $ holds vcn against the drains of the cascodes it drives
 
@@ -240,7 +247,8 @@ XMrep vg vg vrs vcm sg13_lv_pmos w=4u l=0.5u ng=2        $ one pair half
 XMg0 vg vn vss vss sg13_lv_nmos w=12u l=8u ng=12         $ 12 units, half of XMc0, no cascode at VG
 
 * CORE TAIL REFERENCE
-XMc0 icm vn vss vss sg13_lv_nmos w=24u l=8u ng=24        $ 24 units, 3 uA
+XMc0 icm vn mc0 vss sg13_lv_nmos w=48u l=8u ng=48        $ 24 units, 3 uA
+XMc0s mc0 vn vss vss sg13_lv_nmos w=48u l=8u ng=48       $ as XM3s
 XMic icore vcn icm vss sg13_lv_nmos w=24u l=1u ng=24     $ cascode units, as on every copy of vn
 
 * PSEUDO-RESISTOR GATE BIAS
