@@ -48,6 +48,8 @@ What each hold showed:
 
 The copies of the vn and IBIAS mirrors now take their cascode gates from replicas of their diode branch, and the diodes XM3 and XMb0 have no in-loop cascode. Each copy then sits at the VDS of its diode at every code and temperature.
 
+The diode-connected replica cascode still left the copies 15 mV above XM3 at tt and 24 mV above at fast_hot, because the kit's threshold falls with drain voltage and the copies' cascodes have far more of it than the replica. The replica cascodes now carry a copy with their drains where the copies' drains sit, and a regulator holds their source at a unit's VGS (doc/failures/bias-copy-cascode-drain.md). The copies stay within 6 mV of their diodes at every corner and crossing.
+
 ## Drift after the change
 
 Commit 4fcaac0 with the drift-cause bench's code at 3 (the code chosen at tt), k = 0.25, extracted core at tt. f0 is 967.0 kHz at 27 C.
@@ -75,3 +77,14 @@ The drift bench (`signoff sim signoff/renpilotfilter.toml drift --corner tt --sa
 | 100 C | 960.5 | -0.67 |
 
 This is within the 2% goal each way at tt. The drift at slow_cold and fast_hot was not run.
+
+## Drift with the regulated replicas
+
+The drift bench on commit 3c1bf3f (extracted core, tt) chooses code 4, where commit 2a9eff1 chose code 3, since the core current no longer carries the copies' excess and sits 0.6 to 1.1% lower.
+
+| Cell | code | f0 at 27 C, kHz | drift to -20 C, % | drift to 100 C, % |
+|---|---|---|---|---|
+| commit 2a9eff1 | 3 | 971.8 | +0.31 | +0.24 |
+| commit 3c1bf3f | 4 | 1028.7 | +0.45 | -0.03 |
+
+The drift-cause bench was not run on the new cell.
