@@ -16,6 +16,17 @@ PEAK = 0.15
 OUTPUT_SHARE = 0.37
 
 
+def excess_phase(freq, degrees):
+    """Phase lag behind an ideal transconductor, in degrees, at each frequency.
+
+    The gates' high-pass still leads by up to 6.5 degrees at 10 kHz, so the lag is counted
+    from the multiple of 180 degrees nearest the phase at 1 MHz, not from the first point.
+    """
+    phase = np.degrees(np.unwrap(np.radians(degrees)))
+    ideal = 180 * round(float(np.interp(6.0, np.log10(freq), phase)) / 180)
+    return ideal - phase
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -28,8 +39,7 @@ def main():
         conductance = abs(measure.slope(output[:, 0], output[:, 1]))
         if conductance == 0:
             raise measure.MeasureError("no output conductance")
-        phase = np.unwrap(np.radians(ac[:, 2]))
-        excess = np.degrees(phase[0] - phase)
+        excess = excess_phase(ac[:, 0], ac[:, 2])
         excess_1mhz = float(np.interp(6.0, np.log10(ac[:, 0]), excess))
         excess_10mhz = float(np.interp(7.0, np.log10(ac[:, 0]), excess))
         if not 0 < excess_10mhz < 90:
