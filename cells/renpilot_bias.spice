@@ -30,14 +30,14 @@ XMcqns mcq vn vss vss sg13_lv_nmos w=4u l=8u ng=4        $ as XM3s
 * LOOP RESISTORS AND TRIM TAPS
 * R1 (vdd to vs1) and R2 (vs1 to vr) carry 2.125 I and I, so the tap ratio is
 * k = R2 / (2.125 R1 + R2). Every R2 segment is its R1 segment times r2scale.
-* The decoder closes one switch on each string. R1 runs from 221.2u of rppd at
-* code 0 to 118.6u at code 7, in equal ratios of 9.3%, which give f0 steps of 7.5%
-* (f0 follows R1 to the power -0.81). The string is centred between the codes that
-* fast_hot and slow_cold need, measured on the extracted core with all eight codes.
+* The decoder closes one switch on each string. R1 runs from 156.2u of rppd at
+* code 0 to 81.0u at code 7 in equal ratios of 9.8%, which give f0 steps of 8.1 to
+* 8.8%. The string is centred between the codes that fast_hot and slow_cold need,
+* measured on the extracted core with all eight codes.
 .param ktap=0.263                                        $ loop tap ratio, set to the extracted k' of the pair
 .param r2scale={2.125 * ktap / (1 - ktap)}
 XR1 vdd a7 vss rppd w=1u l=81.03u b=0                   $ all that is left at code 7
-XR1f a7 a6 vss rppd w=1u l=7.96u b=0                    $ each step 9.3% of R1
+XR1f a7 a6 vss rppd w=1u l=7.96u b=0                    $ each step 9.8% of R1
 XR1e a6 a5 vss rppd w=1u l=8.75u b=0
 XR1d a5 a4 vss rppd w=1u l=9.61u b=0
 XR1c a4 a3 vss rppd w=1u l=10.55u b=0
