@@ -111,7 +111,7 @@ alter vstep dc = 0
 op
 let least = 1
 set least_dev = none
-foreach dev xm4c xmpnc xmcpc xmic xmcnd xmc1 xmc2 xmcbd
+foreach dev xm4c xmpnc xmcpc xmic xmcnd xmc1 xmc2 xmc3 xmcbd
   let margin = abs(@n.xb.{$dev}.nsg13_lv_nmos[vds]) - @n.xb.{$dev}.nsg13_lv_nmos[vdss]
   if margin < least
     let least = margin
@@ -169,6 +169,11 @@ if diff > worst
   let worst = diff
   set worst_dev = "xmcbb against xmb0"
 end
+let diff = abs(v(xb.nb3) - v(xb.nbt))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmo3 against xmb0"
+end
 let diff = abs(v(xb.prc) - v(xb.pp))
 if diff > worst
   let worst = diff
@@ -189,10 +194,10 @@ if diff > worst
   let worst = diff
   set worst_dev = "xmp2 against xmpd"
 end
-let diff = abs(v(xb.ncb0) - v(xb.pm0))
+let diff = abs(v(xb.ncb0) - v(xb.pr0))
 if diff > worst
   let worst = diff
-  set worst_dev = "xmcbp against xmpd"
+  set worst_dev = "xmcbp against xmcbr"
 end
 let copy_vds_mv = 1e3 * worst
 echo "copy_vds_mv = $&copy_vds_mv"

@@ -85,7 +85,7 @@ XMpmc vpm vcp pp vdd sg13_lv_pmos w=6u l=2u ng=3         $ at the density of XMp
 XMst vdd sy vn vss sg13_lv_nmos w=0.5u l=1u              $ small, only has to leave the zero-current state
 XMstn vdd sy vcn vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcn along with vn
 XMstp vcp sy vss vss sg13_lv_nmos w=0.3u l=1u            $ small, pulls vcp down along with vn
-XMstb vdd sy vcb vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcb, whose replica waits for vbp
+XMstb vdd sy vcb vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcb
 XMstr ncn sy vss vss sg13_lv_nmos w=0.3u l=1u            $ small, XMcna only has to stay off
 XMsts ncb sy vss vss sg13_lv_nmos w=0.3u l=1u            $ as XMstr, for XMcba
 XMsu1 su1 vss vdd vdd sg13_lv_pmos w=0.15u l=50u         $ three long devices keep the idle pull-up current small
@@ -178,13 +178,15 @@ XMcnl dcn dcn vdd vdd sg13_lv_pmos w=2u l=6u             $ at the density of the
 XCcn vcn vss cap_cmim w=36u l=36u                        $ holds vcn against the drains of the cascodes it drives
 
 * CASCODE BIAS OF THE IBIAS MIRRORS
-* The same regulated replica for the copies of XMb0, fed from IBIAS through vbp
-* so that its density does not follow the trim code. vbp flows only once XMc2
-* conducts, so the start-up lifts vcb, and a small copy of the core current keeps
-* the loop of vcb and vbp out of its zero state.
-XMcbp ncb0 vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=2       $ 0.5 uA, a quarter of XMpd, a finger of XMb0
+* The same regulated replica for the copies of XMb0, fed from IBIAS so that its
+* density does not follow the trim code. It has a pMOS mirror of its own, because
+* with a copy of vbp the whole circuit's operating point failed at slow_cold.
+XMo3 nb3 nbt vss vss sg13_lv_nmos w=4u l=4u              $ one finger of XMb0
+XMc3 vbr vcb nb3 vss sg13_lv_nmos w=4u l=2u             $ one finger of XMc1
+XMcbr pr0 vbr vdd vdd sg13_lv_pmos w=4u l=8u ng=2        $ as XMcbp
+XMcbs pr0 vcp vbr vdd sg13_lv_pmos w=4u l=2u ng=2        $ as XMcbq, so XMcbr keeps the VSD of XMcbp
+XMcbp ncb0 vbr vdd vdd sg13_lv_pmos w=4u l=8u ng=2       $ 0.5 uA, a finger of XMb0
 XMcbq vcb vcp ncb0 vdd sg13_lv_pmos w=4u l=2u ng=2       $ a quarter of XMpc
-XMcbk vcb vpm vdd vdd sg13_lv_pmos w=0.15u l=20u         $ 3 to 11 nA, at most 2% of the replica current
 XMcbc vcb vcb ncd vss sg13_lv_nmos w=8u l=2u ng=2        $ twice XMcbd, so the VDS of XMcba stays at its VGS or above
 XMcba ncd ncb vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0
 XMcbd dcb vcb ncb vss sg13_lv_nmos w=4u l=2u             $ one finger of XMc1
@@ -296,6 +298,7 @@ Cpcn vcn vss 2f
 Cpcb vcb vss 2f
 Cpcp vcp vss 2f
 Cpbp vbp vss 2f
+Cpbr vbr vss 2f
 Cpcn3 dcn vss 2f
 Cpcn2 ncn vss 2f
 Cpcb3 dcb vss 2f
