@@ -80,11 +80,11 @@ This is within the 2% goal each way at tt. The drift at slow_cold and fast_hot w
 
 ## Drift with the regulated replicas
 
-The drift bench on commit 3c1bf3f (extracted core, tt) chooses code 4, where commit 2a9eff1 chose code 3, since the core current no longer carries the copies' excess and sits 0.6 to 1.1% lower.
+The drift bench on commit c55fe99 (extracted core, tt) chooses code 4, where commit 2a9eff1 chose code 3, since the core current no longer carries the copies' excess and sits 0.6 to 1.1% lower.
 
 | Cell | code | f0 at 27 C, kHz | drift to -20 C, % | drift to 100 C, % |
 |---|---|---|---|---|
 | commit 2a9eff1 | 3 | 971.8 | +0.31 | +0.24 |
-| commit 3c1bf3f | 4 | 1028.7 | +0.45 | -0.03 |
+| commit c55fe99 | 4 | 1028.7 | +0.45 | -0.03 |
 
 The drift-cause bench was not run on the new cell.

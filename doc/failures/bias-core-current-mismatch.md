@@ -7,7 +7,7 @@ The bias bench over 20 mismatch samples at tt (`signoff sim signoff/renpilotfilt
 | Cell | icore at code 4, mean and sigma | sigma over mean |
 |---|---|---|
 | commit 2a9eff1 | 4.049 uA, 0.210 uA | 5.19% |
-| commit 3c1bf3f | 4.016 uA, 0.190 uA | 4.73% |
+| commit c55fe99 | 4.016 uA, 0.191 uA | 4.76% |
 
 The total hardly moves because the mirror units were not the largest share. Holding chosen devices at their means (mm_ok=0) over 60 seeds of our own, at tt and code 4, gives these shares of icore's sigma over mean:
 
