@@ -79,9 +79,10 @@ XMpm pp vpm vdd vdd sg13_lv_pmos w=4u l=4u ng=2          $ dense, so XMpmc stays
 XMpmc vpm vcp pp vdd sg13_lv_pmos w=6u l=2u ng=3         $ at the density of XMpc, so XMpm keeps the VSD of XMpd
 
 * START-UP
-* The core biases its own cascodes, so sy lifts vn, vcn and vcb and pulls vcp
-* down together, and holds the regulators of vcn and vcb off. The detector senses vn through a cascode on vcn, so sy falls only
-* when both are up. Once the core runs only the weak pull-up conducts.
+* The core biases its own cascodes, so sy lifts vn, vcn and vcb, pulls vcp down
+* and holds the regulators of vcn and vcb off, all together. The detector senses
+* vn through a cascode on vcn, so sy falls only when both are up. Once the core
+* runs only the weak pull-up conducts.
 XMst vdd sy vn vss sg13_lv_nmos w=0.5u l=1u              $ small, only has to leave the zero-current state
 XMstn vdd sy vcn vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcn along with vn
 XMstp vcp sy vss vss sg13_lv_nmos w=0.3u l=1u            $ small, pulls vcp down along with vn
@@ -182,7 +183,7 @@ XCcn vcn vss cap_cmim w=36u l=36u                        $ holds vcn against the
 * density does not follow the trim code. It has a pMOS mirror of its own, because
 * with a copy of vbp the whole circuit's operating point failed at slow_cold.
 XMo3 nb3 nbt vss vss sg13_lv_nmos w=4u l=4u              $ one finger of XMb0
-XMc3 vbr vcb nb3 vss sg13_lv_nmos w=4u l=2u             $ one finger of XMc1
+XMc3 vbr vcb nb3 vss sg13_lv_nmos w=4u l=2u              $ one finger of XMc1
 XMcbr pr0 vbr vdd vdd sg13_lv_pmos w=4u l=8u ng=2        $ as XMcbp
 XMcbs pr0 vcp vbr vdd sg13_lv_pmos w=4u l=2u ng=2        $ as XMcbq, so XMcbr keeps the VSD of XMcbp
 XMcbp ncb0 vbr vdd vdd sg13_lv_pmos w=4u l=8u ng=2       $ 0.5 uA, a finger of XMb0
@@ -193,6 +194,7 @@ XMcbd dcb vcb ncb vss sg13_lv_nmos w=4u l=2u             $ one finger of XMc1
 XMcbb ncb nbt vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0, a copy
 XMcbl dcb dcb vdd vdd sg13_lv_pmos w=2u l=2u             $ at the density of the buffer's reference, as on ibuf
 XCcb vcb vss cap_cmim w=18u l=18u                        $ holds vcb against the drains of XMc1 and XMc2
+
 * CASCODE BIAS OF THE PMOS MIRRORS
 * vcp sits a dense diode and a short rppd drop below vdd, fed from IBIAS so that
 * the drop does not follow the trim code. The pMOS mirror devices then keep 0.16
