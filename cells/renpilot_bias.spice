@@ -79,10 +79,10 @@ XMpm pp vpm vdd vdd sg13_lv_pmos w=4u l=4u ng=2          $ dense, so XMpmc stays
 XMpmc vpm vcp pp vdd sg13_lv_pmos w=6u l=2u ng=3         $ at the density of XMpc, so XMpm keeps the VSD of XMpd
 
 * START-UP
-* The core biases its own cascodes, so sy lifts vn, vcn and vcb, pulls vcp down
-* and holds the regulators of vcn and vcb off, all together. The detector senses
-* vn through a cascode on vcn, so sy falls only when both are up. Once the core
-* runs only the weak pull-up conducts.
+* The core biases its own cascodes, so sy lifts vn, vcn and vcb and pulls vcp
+* down together. It also holds the regulators of vcn and vcb off. The detector
+* senses vn through a cascode on vcn, XMsc on XMsn, so sy falls only
+* when both are up. Once the core runs only the weak pull-up conducts.
 XMst vdd sy vn vss sg13_lv_nmos w=0.5u l=1u              $ small, only has to leave the zero-current state
 XMstn vdd sy vcn vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcn along with vn
 XMstp vcp sy vss vss sg13_lv_nmos w=0.3u l=1u            $ small, pulls vcp down along with vn
