@@ -81,12 +81,13 @@ XMpmc vpm vcp pp vdd sg13_lv_pmos w=6u l=2u ng=3         $ at the density of XMp
 
 * START-UP
 * The core biases its own cascodes, so sy lifts vn, vcn and vcb and pulls vcp
-* down together, and holds the regulators of vcn and vcb off. The detector senses vn through a cascode on vcn, so sy falls only
+* down together. It also holds the regulators of vcn and vcb off. The detector
+* senses vn through a cascode on vcn, XMsc on XMsn, so sy falls only
 * when both are up. Once the core runs only the weak pull-up conducts.
 XMst vdd sy vn vss sg13_lv_nmos w=0.5u l=1u              $ small, only has to leave the zero-current state
 XMstn vdd sy vcn vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcn along with vn
 XMstp vcp sy vss vss sg13_lv_nmos w=0.3u l=1u            $ small, pulls vcp down along with vn
-XMstb vdd sy vcb vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcb, whose replica waits for vbp
+XMstb vdd sy vcb vss sg13_lv_nmos w=0.3u l=1u            $ small, lifts vcb
 XMstr ncn sy vss vss sg13_lv_nmos w=0.3u l=1u            $ small, XMcna only has to stay off
 XMsts ncb sy vss vss sg13_lv_nmos w=0.3u l=1u            $ as XMstr, for XMcba
 XMsu1 su1 vss vdd vdd sg13_lv_pmos w=0.15u l=50u         $ three long devices keep the idle pull-up current small
@@ -179,19 +180,22 @@ XMcnl dcn dcn vdd vdd sg13_lv_pmos w=2u l=6u             $ at the density of the
 XCcn vcn vss cap_cmim w=36u l=36u                        $ holds vcn against the drains of the cascodes it drives
 
 * CASCODE BIAS OF THE IBIAS MIRRORS
-* The same regulated replica for the copies of XMb0, fed from IBIAS through vbp
-* so that its density does not follow the trim code. vbp flows only once XMc2
-* conducts, so the start-up lifts vcb, and a small copy of the core current keeps
-* the loop of vcb and vbp out of its zero state.
-XMcbp ncb0 vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=2       $ 0.5 uA, a quarter of XMpd, a finger of XMb0
+* The same regulated replica for the copies of XMb0, fed from IBIAS so that its
+* density does not follow the trim code. It has a pMOS mirror of its own, because
+* with a copy of vbp the whole circuit's operating point failed at slow_cold.
+XMo3 nb3 nbt vss vss sg13_lv_nmos w=4u l=4u              $ one finger of XMb0
+XMc3 vbr vcb nb3 vss sg13_lv_nmos w=4u l=2u              $ one finger of XMc1
+XMcbr pr0 vbr vdd vdd sg13_lv_pmos w=4u l=8u ng=2        $ as XMcbp
+XMcbs pr0 vcp vbr vdd sg13_lv_pmos w=4u l=2u ng=2        $ as XMcbq, so XMcbr keeps the VSD of XMcbp
+XMcbp ncb0 vbr vdd vdd sg13_lv_pmos w=4u l=8u ng=2       $ 0.5 uA, a finger of XMb0
 XMcbq vcb vcp ncb0 vdd sg13_lv_pmos w=4u l=2u ng=2       $ a quarter of XMpc
-XMcbk vcb vpm vdd vdd sg13_lv_pmos w=0.15u l=20u         $ 3 to 11 nA, at most 2% of the replica current
 XMcbc vcb vcb ncd vss sg13_lv_nmos w=8u l=2u ng=2        $ twice XMcbd, so the VDS of XMcba stays at its VGS or above
 XMcba ncd ncb vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0
 XMcbd dcb vcb ncb vss sg13_lv_nmos w=4u l=2u             $ one finger of XMc1
 XMcbb ncb nbt vss vss sg13_lv_nmos w=4u l=4u             $ one finger of XMb0, a copy
 XMcbl dcb dcb vdd vdd sg13_lv_pmos w=2u l=2u             $ at the density of the buffer's reference, as on ibuf
 XCcb vcb vss cap_cmim w=18u l=18u                        $ holds vcb against the drains of XMc1 and XMc2
+
 * CASCODE BIAS OF THE PMOS MIRRORS
 * vcp sits a dense diode and a short rppd drop below vdd, fed from IBIAS so that
 * the drop does not follow the trim code. The pMOS mirror devices then keep 0.16
@@ -297,6 +301,7 @@ Cpcn vcn vss 2f
 Cpcb vcb vss 2f
 Cpcp vcp vss 2f
 Cpbp vbp vss 2f
+Cpbr vbr vss 2f
 Cpcn3 dcn vss 2f
 Cpcn2 ncn vss 2f
 Cpcb3 dcb vss 2f
