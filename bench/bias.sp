@@ -87,7 +87,7 @@ alter rt1h = 1e12
 alter rt1l = 1k
 alter rt2h = 1k
 alter rt2l = 1e12
-alter vstep dc = 5m
+alter vstep dc = 1m
 op
 let vcm_v = v(vcm)
 let vg_v = v(vg)
@@ -95,14 +95,15 @@ let vpr_v = v(vpr)
 let ibuf_ua = 1e6 * i(vib)
 let supply_ua = 1e6 * (i(vblk) + 2u + (v(vdd) - v(ibias)) / 20e6)
 print vcm_v vg_v vpr_v ibuf_ua supply_ua
-* The probe carries femtoamperes at slow_cold, so the current tolerance is
+* The probe steps 1 mV each way (5 mV left no operating point at slow_cold) and
+* carries femtoamperes there, so the current tolerance is
 * tightened for these two points only.
 option abstol=1e-15
 op
 set iup = "$&i(vstep)"
-alter vstep dc = -5m
+alter vstep dc = -1m
 op
-let pres_gohm = abs(10m / ($iup - i(vstep))) / 1e9
+let pres_gohm = abs(2m / ($iup - i(vstep))) / 1e9
 print pres_gohm
 option abstol=1e-12
 

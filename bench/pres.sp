@@ -21,6 +21,11 @@ Vinit initd 0 0
 Rinit initd init 1k
 Xp a b vpr init 0 renpilot_pres
 
+* MIDDLE NODE'S N-WELL JUNCTION
+* The drawn well (12.5 um2, 14.2 um of edge) from the kit's diode models, which the
+* corner header loads. The cell carries none, since signoff takes no ddnwpsub in a cell.
+XDm xp.m 0 ddnwpsub ab=12.5060p pb=14.1600u
+
 .control
 * small-signal resistance with the gate side 1 mV either way
 op
