@@ -71,3 +71,28 @@ throughout, so the pair is not the lower limit.
 - The pole at the slow hot crossing is below 40 MHz. A larger pMOS mirror area at this
   density (12 um / 0.75 um) took the tt pole to 33.5 MHz, and a larger nMOS mirror
   (4.2 um / 2.1 um) to 28.8 MHz.
+
+## Figures after the bias cell's VCM change
+
+The bias cell now puts VCM at about 0.58 V at tt, 0.63 V at slow_cold and 0.53 V at
+fast_hot. With it the stack above left XM8c 35.9 mV at ss, 1.08 V, 100 C and XM5c 49.0 mV
+at fast_hot, against the 50 mV of the cascode rule. The copies' cascodes were resized for
+the VDS rule, and vbcp and the pMOS mirror for XM8c (see the notes on the cascodes' drain
+voltage and on the slow hot crossing).
+
+ota bench at trim code 4, schematic, commit 489d3b4. The margin is the least of XM5c, XM6c
+and XM8c at either V1 peak, and the pole is read against the ideal transconductor's phase.
+
+| Corner | Cascode margin | Device | Non-dominant pole | Gm | Gm/go |
+|---|---|---|---|---|---|
+| tt | 166.6 mV | XM5c, low peak | 50.4 MHz | 19.72 uS | 143 |
+| slow_cold | 139.4 mV | XM8c, high peak | 47.2 MHz | 17.62 uS | 145 |
+| fast_hot | 55.6 mV | XM5c, low peak | 48.6 MHz | 22.29 uS | 123 |
+| ss, 1.08 V, 100 C | 53.1 mV | XM8c, high peak | 41.9 MHz | 17.57 uS | 102 |
+| ff, 1.08 V, 100 C | 55.4 mV | XM5c, low peak | 47.5 MHz | 21.80 uS | 111 |
+| ss, res and cap bcs, 27 C | 111.8 mV | XM5c, low peak | 53.8 MHz | 21.13 uS | 111 |
+| ff, res and cap wcs, 27 C | 220.7 mV | XM5c, low peak | 47.8 MHz | 18.45 uS | 194 |
+
+The output noise at fast_hot is 363.8 uV against 364.3 uV before (noise bench, schematic
+core, code 0), and the supply power at tt 76.05 uW against 76.48 uW (pilot bench,
+schematic core).

@@ -30,3 +30,20 @@ every device drawn was 1.85% at 20 tt samples (ota bench, sigma 0.36 uS).
 
 These runs are schematic and at tt only. The same 20 seeds were used throughout, and a
 sigma from 20 samples is itself uncertain by about 16%.
+
+## Transconductor share after the cascode resizing
+
+The resizing for the cascode rule (commit 489d3b4) kept the gate area of every mirror
+device. XM3 to XM6 are unchanged, and XM7 and XM8 went from 8 um / 0.5 um to
+9.8 um / 0.41 um, both about 4 um2. We checked the transconductor's own share on the
+same 20 tt samples, with renpilot_bias, renpilot_mirror and the bench's buffer load held
+at their means (mm_ok=0), so that only renpilot_ota's devices are drawn.
+
+| Devices drawn with mismatch | sigma/mean of Gm, 2a9eff1 | sigma/mean of Gm, 489d3b4 |
+|---|---|---|
+| renpilot_ota only | 0.856% | 0.872% |
+
+The two agree within what 20 samples can resolve. With XM7 and XM8 kept at 8 um / 0.5 um
+and the other changes made, the same samples gave 0.913%, because the deeper triode of
+the pMOS mirror turns its cascodes' mismatch into current. The lower density of the new
+pMOS mirror takes that back.
