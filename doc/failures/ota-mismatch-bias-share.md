@@ -41,7 +41,7 @@ at their means (mm_ok=0), so that only renpilot_ota's devices are drawn.
 
 | Devices drawn with mismatch | sigma/mean of Gm, 2a9eff1 | sigma/mean of Gm, 489d3b4 |
 |---|---|---|
-| renpilot_ota only | 0.856% | 0.872% |
+| renpilot_ota only | 0.856% | 0.862% |
 
 The two agree within what 20 samples can resolve. With XM7 and XM8 kept at 8 um / 0.5 um
 and the other changes made, the same samples gave 0.913%, because the deeper triode of
