@@ -40,8 +40,9 @@ ota bench at trim code 4, schematic, commit 489d3b4 against 2a9eff1.
 
 The wider cascode XM8c carries more drain junction and overlap capacitance to VDD on the
 output, and the other changes of this commit each add a little. The OTA's output current
-per volt of VDD at 1 MHz rose from 0.122 to 0.145 uA (ota bench, tt). On the schematic
-core the VDD to VOUT gain at 1 MHz went from -37.7 to -36.0 dB at tt, -37.5 to -35.6 dB at
-fast_hot and -37.3 to -35.7 dB at slow_cold (psr bench, high range). With XM8c back at
-16 um the bench figure comes back to 0.134 uA per volt, but Gm/go at the crossing then
-falls to 95.
+per volt of VDD at 1 MHz rose from 0.122 to 0.145 uA (ota bench, tt, schematic). The
+VDD to VOUT gain at 1 MHz in the high range went from -37.7 to -36.0 dB at tt and from
+-37.5 to -35.6 dB at fast_hot (psr bench, schematic core, commits 2a9eff1 and 489d3b4).
+At slow_cold it went from -37.3 to -35.7 dB, with the trim search at code 6 before and 5
+after. With XM8c back at 16 um the ota bench figure comes back to 0.134 uA per volt, but
+Gm/go at the crossing then falls to 95.
