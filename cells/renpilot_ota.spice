@@ -41,8 +41,8 @@ XM6c d7 vbcn n6 vss sg13_lv_nmos w=8u l=1u ng=4    $ W/L 8, low VDSsat
 * which leaves XM8c 53 mV of margin. Both sides sit in triode alike, and the long
 * pMOS cascodes hold their VSD within 2 mV.
 XM7c d7 vbcp n7 vdd sg13_lv_pmos w=22.4u l=0.7u ng=4  $ W/L 32 for low VDSsat, L for the output resistance over a triode XM8
-XM7 n7 d7 vdd vdd sg13_lv_pmos w=9.8u l=0.41u ng=4    $ 4 um2 as before; W/L 24 keeps the d7 pole above 40 MHz in triode
-XM8 n8 d7 vdd vdd sg13_lv_pmos w=9.8u l=0.41u ng=4    $ matches XM7, mirror gain 1
+XM7 n7 d7 vdd vdd sg13_lv_pmos w=9u l=0.45u ng=4     $ 4 um2 as before; W/L 20 holds the d7 pole in triode, higher adds noise
+XM8 n8 d7 vdd vdd sg13_lv_pmos w=9u l=0.45u ng=4     $ matches XM7, mirror gain 1
 XM8c out vbcp n8 vdd sg13_lv_pmos w=22.4u l=0.7u ng=4 $ matches XM7c, equal mirror VDS
 
 .ends renpilot_ota

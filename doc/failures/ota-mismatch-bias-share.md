@@ -33,17 +33,18 @@ sigma from 20 samples is itself uncertain by about 16%.
 
 ## Transconductor share after the cascode resizing
 
-The resizing for the cascode rule (commit 489d3b4) kept the gate area of every mirror
-device. XM3 to XM6 are unchanged, and XM7 and XM8 went from 8 um / 0.5 um to
-9.8 um / 0.41 um, both about 4 um2. We checked the transconductor's own share on the
+The resizing for the cascode rule kept the gate area of every mirror device. XM3 to XM6
+are unchanged, and XM7 and XM8 went from 8 um / 0.5 um (4 um2) to 9 um / 0.45 um
+(4.05 um2). We checked the transconductor's own share on the
 same 20 tt samples, with renpilot_bias, renpilot_mirror and the bench's buffer load held
 at their means (mm_ok=0), so that only renpilot_ota's devices are drawn.
 
-| Devices drawn with mismatch | sigma/mean of Gm, 2a9eff1 | sigma/mean of Gm, 489d3b4 |
+| Devices drawn with mismatch | sigma/mean of Gm, 2a9eff1 | sigma/mean of Gm, resized |
 |---|---|---|
-| renpilot_ota only | 0.856% | 0.862% |
+| renpilot_ota only | 0.856% | 0.873% |
 
 The two agree within what 20 samples can resolve. With XM7 and XM8 kept at 8 um / 0.5 um
 and the other changes made, the same samples gave 0.913%, because the deeper triode of
 the pMOS mirror turns its cascodes' mismatch into current. The lower density of the new
-pMOS mirror takes that back.
+pMOS mirror takes most of that back (0.862% at W/L 24, 0.873% at the chosen W/L 20,
+which is quieter).

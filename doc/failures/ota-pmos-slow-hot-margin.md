@@ -20,20 +20,22 @@ XM8 and XM8c share 0.267 V. XM8c's VDSsat is 0.138 V near weak inversion and dro
 
 - XMdp at W/L 1.75 on half the replica current (3.5 um / 2 um), the density of 7 um at
   the old current, which puts XM8 at 77 mV of VSD at the crossing.
-- XM7 and XM8 at 9.8 um / 0.41 um, the same 4 um2 at W/L 24. In triode their gm holds up
-  better at the lower density, which brings the pole back.
+- XM7 and XM8 at 9 um / 0.45 um, 4.05 um2 at W/L 20. In triode their gm holds up better
+  at the lower density, which brings the pole back. W/L 24 gave 0.9 MHz more but added
+  1.7 uV of output noise at fast_hot through the mirror's flicker noise, and W/L 32 added
+  6 uV.
 - XM7c and XM8c at 22.4 um / 0.7 um. The longer cascodes restore the output resistance
   over the triode mirror devices and hold XM7 and XM8 within 2 mV of each other.
 
 ## Result
 
-ota bench at trim code 4, schematic, commit 489d3b4 against 2a9eff1.
+ota bench at trim code 4, schematic, the sizes of this branch against commit 2a9eff1.
 
 | Figure at ss, 1.08 V, 100 C | Before | After |
 |---|---|---|
 | Copies' cascode margin | 35.9 mV (XM8c) | 53.1 mV (XM8c) |
-| Non-dominant pole | 41.9 MHz | 41.9 MHz |
-| Gm/go | 129 | 102 |
+| Non-dominant pole | 41.9 MHz | 41.0 MHz |
+| Gm/go | 129 | 101 |
 | pMOS mirror VSD difference | 0.2 mV | 0.2 mV |
 
 ## Cost
