@@ -35,29 +35,30 @@ which also lowers n5 for XM5c's margin at the V1 low peak. The copies keep W/L 8
 
 ## Result
 
-ota bench at trim code 4, schematic, commit 489d3b4 against 2a9eff1 (both read with the
+ota bench at trim code 4, schematic, commit 5f21267 against 2a9eff1 (both read with the
 corrected pole measurement). The device named is the copy that sets the figure.
 
 | Corner | VDS difference before | VDS difference after |
 |---|---|---|
 | tt | 14.0 mV (XM6) | 2.0 mV (XM5) |
-| slow_cold | 6.7 mV (XM5) | 7.3 mV (XM6) |
-| fast_hot | 25.3 mV (XM6) | 8.4 mV (XM6) |
-| ss, 1.08 V, 100 C | 12.8 mV (XM6) | 5.1 mV (XM6) |
+| slow_cold | 6.7 mV (XM5) | 7.4 mV (XM6) |
+| fast_hot | 25.3 mV (XM6) | 8.2 mV (XM6) |
+| ss, 1.08 V, 100 C | 12.8 mV (XM6) | 5.3 mV (XM6) |
 | ff, 1.08 V, 100 C | 19.2 mV (XM6) | 6.1 mV (XM5) |
-| ss, res and cap bcs, 27 C | 11.0 mV (XM6) | 5.1 mV (XM6) |
+| ss, res and cap bcs, 27 C | 11.0 mV (XM6) | 5.2 mV (XM6) |
 | ff, res and cap wcs, 27 C | 16.7 mV (XM6) | 6.5 mV (XM5) |
 
 ## Cost
 
 - The copies no longer run above their diodes, which had added about 2.4% of mirror gain
-  at tt. The tail is 1.27 times XMb in place of 1.2 to restore Gm (19.72 uS at tt against
+  at tt. The tail is 1.27 times XMb in place of 1.2 to restore Gm (19.71 uS at tt against
   19.63 uS), and the cascode replica runs at half current to pay for it.
 - That lost gain had also fallen with the core current. Gm now rises 7.45% per trim code
-  at ss, 27 C, 1.2 V, where it rose 6.44% (codes 4 to 6, ota bench). The XM3c to XM5c
+  at ss, 27 C, 1.2 V, where it rose 6.44% (codes 4 to 6, ota bench, 7.42% on commit
+  5f21267). The XM3c to XM5c
   change alone gives the new step. With the present taps the slow_cold trim search
   picks code 5 in place of 6, and the schematic f0 error there rises from 2.3% and 0.4%
-  to 3.3% and 5.1% (tune bench, high and low range). The tap lengths in renpilot_bias
+  to 3.3% and 5.1% (tune bench, schematic core, high and low range). The tap lengths in renpilot_bias
   were fitted to the old steps and need refitting.
-- Gm/go at tt falls from 177 to 143 because the copies' mirror devices now sit 10 mV
-  deeper in triode. The least is 102 at ss, 1.08 V, 100 C.
+- Gm/go at tt falls from 177 to 142 because the copies' mirror devices now sit 10 mV
+  deeper in triode. The least is 101 at ss, 1.08 V, 100 C.

@@ -2,7 +2,7 @@
 
 The review budget asks for an output HD3 estimate of -43 dBc at every corner. The ota bench
 gives -39.9 dBc at slow_cold and -42.5 dBc at ff with res and cap wcs, 27 C (trim code 4,
-schematic, commit 2a9eff1), and the same within 0.1 dB after commit 489d3b4.
+schematic, commit 2a9eff1), and the same within 0.1 dB after commit 5f21267.
 
 We split the third harmonic by branch in a transient of the ota deck. At slow_cold each
 pair half's current already carries -31.4 dB of third harmonic, and the output carries
@@ -20,17 +20,17 @@ margin is 20 uV. A lower pair W/L would also move the pair off its bias replica.
 the pair as it is.
 
 At tt the mirrors do add distortion once the copies sit at their diode's VDS (see the
-note on the cascodes' drain voltage). The tail at 1.27 times XMb keeps tt at -43.1 dBc.
+note on the cascodes' drain voltage). The tail at 1.27 times XMb keeps tt at -43.10 dBc.
 
-| Corner | Output HD3 estimate, 2a9eff1 | Output HD3 estimate, 489d3b4 |
+| Corner | Output HD3 estimate, 2a9eff1 | Output HD3 estimate, 5f21267 |
 |---|---|---|
-| tt | -43.31 dBc | -43.12 dBc |
-| slow_cold | -39.89 dBc | -39.83 dBc |
-| fast_hot | -46.54 dBc | -46.15 dBc |
-| ss, 1.08 V, 100 C | -45.08 dBc | -45.07 dBc |
-| ff, 1.08 V, 100 C | -46.18 dBc | -45.90 dBc |
-| ss, res and cap bcs, 27 C | -43.98 dBc | -43.83 dBc |
-| ff, res and cap wcs, 27 C | -42.49 dBc | -42.38 dBc |
+| tt | -43.31 dBc | -43.10 dBc |
+| slow_cold | -39.89 dBc | -39.82 dBc |
+| fast_hot | -46.54 dBc | -46.12 dBc |
+| ss, 1.08 V, 100 C | -45.08 dBc | -45.05 dBc |
+| ff, 1.08 V, 100 C | -46.18 dBc | -45.88 dBc |
+| ss, res and cap bcs, 27 C | -43.98 dBc | -43.81 dBc |
+| ff, res and cap wcs, 27 C | -42.49 dBc | -42.55 dBc |
 
-The filter's own THD row is met with margin (-47.0 dBc at tt, thd bench, schematic core,
-commit 489d3b4).
+The filter's own THD row is met with margin (-47.0 dBc at tt against -46.7 dBc before, thd
+bench, schematic core, commit 489d3b4).

@@ -80,19 +80,22 @@ at fast_hot, against the 50 mV of the cascode rule. The copies' cascodes were re
 the VDS rule, and vbcp and the pMOS mirror for XM8c (see the notes on the cascodes' drain
 voltage and on the slow hot crossing).
 
-ota bench at trim code 4, schematic, commit 489d3b4. The margin is the least of XM5c, XM6c
+ota bench at trim code 4, schematic, commit 5f21267. The margin is the least of XM5c, XM6c
 and XM8c at either V1 peak, and the pole is read against the ideal transconductor's phase.
 
 | Corner | Cascode margin | Device | Non-dominant pole | Gm | Gm/go |
 |---|---|---|---|---|---|
-| tt | 166.6 mV | XM5c, low peak | 50.4 MHz | 19.72 uS | 143 |
-| slow_cold | 139.4 mV | XM8c, high peak | 47.2 MHz | 17.62 uS | 145 |
-| fast_hot | 55.6 mV | XM5c, low peak | 48.6 MHz | 22.29 uS | 123 |
-| ss, 1.08 V, 100 C | 53.1 mV | XM8c, high peak | 41.9 MHz | 17.57 uS | 102 |
-| ff, 1.08 V, 100 C | 55.4 mV | XM5c, low peak | 47.5 MHz | 21.80 uS | 111 |
-| ss, res and cap bcs, 27 C | 111.8 mV | XM5c, low peak | 53.8 MHz | 21.13 uS | 111 |
-| ff, res and cap wcs, 27 C | 220.7 mV | XM5c, low peak | 47.8 MHz | 18.45 uS | 194 |
+| tt | 166.6 mV | XM5c, low peak | 49.1 MHz | 19.71 uS | 142 |
+| slow_cold | 139.4 mV | XM8c, high peak | 45.9 MHz | 17.61 uS | 143 |
+| fast_hot | 55.6 mV | XM5c, low peak | 47.6 MHz | 22.28 uS | 122 |
+| ss, 1.08 V, 100 C | 53.1 mV | XM8c, high peak | 41.0 MHz | 17.56 uS | 101 |
+| ff, 1.08 V, 100 C | 55.4 mV | XM5c, low peak | 46.4 MHz | 21.79 uS | 110 |
+| ss, res and cap bcs, 27 C | 111.8 mV | XM5c, low peak | 52.3 MHz | 21.13 uS | 110 |
+| ff, res and cap wcs, 27 C | 220.7 mV | XM5c, low peak | 46.7 MHz | 18.34 uS | 189 |
 
-The output noise at fast_hot is 363.8 uV against 364.3 uV before (noise bench, schematic
-core, code 0), and the supply power at tt 76.05 uW against 76.48 uW (pilot bench,
-schematic core).
+The output noise at fast_hot is 361.9 uV against 364.3 uV before on the schematic core and
+368.5 uV against 369.2 uV on the extracted core of a layout rebuilt from each commit's
+cells (noise bench, codes 0 and 1 on the extracted core because the trim steps changed).
+The supply power at tt is 76.08 uW against 76.47 uW (pilot bench, same extracted cores).
+The rebuilt layout is 84.38 um by 130.02 um against 83.38 um by 125.27 um, mostly for the
+longer replica resistors XRdn and XRsp.

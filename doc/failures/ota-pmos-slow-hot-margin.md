@@ -29,7 +29,7 @@ XM8 and XM8c share 0.267 V. XM8c's VDSsat is 0.138 V near weak inversion and dro
 
 ## Result
 
-ota bench at trim code 4, schematic, the sizes of this branch against commit 2a9eff1.
+ota bench at trim code 4, schematic, commit 5f21267 against 2a9eff1.
 
 | Figure at ss, 1.08 V, 100 C | Before | After |
 |---|---|---|
@@ -41,10 +41,10 @@ ota bench at trim code 4, schematic, the sizes of this branch against commit 2a9
 ## Cost
 
 The wider cascode XM8c carries more drain junction and overlap capacitance to VDD on the
-output, and the other changes of this commit each add a little. The OTA's output current
-per volt of VDD at 1 MHz rose from 0.122 to 0.145 uA (ota bench, tt, schematic). The
-VDD to VOUT gain at 1 MHz in the high range went from -37.7 to -36.0 dB at tt and from
--37.5 to -35.6 dB at fast_hot (psr bench, schematic core, commits 2a9eff1 and 489d3b4).
-At slow_cold it went from -37.3 to -35.7 dB, with the trim search at code 6 before and 5
+output, and the other changes of this branch each add a little. The OTA's output current
+per volt of VDD at 1 MHz rose from 0.122 to 0.146 uA (ota bench, tt, schematic). The VDD
+to VOUT gain at 1 MHz in the high range went from -37.7 to -35.9 dB at tt and from -37.5
+to -35.5 dB at fast_hot (psr bench, schematic core, commits 2a9eff1 and 5f21267). At
+slow_cold it went from -37.3 to -35.6 dB, with the trim search at code 6 before and 5
 after. With XM8c back at 16 um the ota bench figure comes back to 0.134 uA per volt, but
 Gm/go at the crossing then falls to 95.
