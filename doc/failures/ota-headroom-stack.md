@@ -95,7 +95,8 @@ and XM8c at either V1 peak, and the pole is read against the ideal transconducto
 
 The output noise at fast_hot is 361.9 uV against 364.3 uV before on the schematic core and
 368.5 uV against 369.2 uV on the extracted core of a layout rebuilt from each commit's
-cells (noise bench, codes 0 and 1 on the extracted core because the trim steps changed).
+cells (noise bench, trim code 0 before and 1 after on the extracted core, because the trim
+steps changed).
 The supply power at tt is 76.08 uW against 76.47 uW (pilot bench, same extracted cores).
 The rebuilt layout is 84.38 um by 130.02 um against 83.38 um by 125.27 um, mostly for the
 longer replica resistors XRdn and XRsp.
