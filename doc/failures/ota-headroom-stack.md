@@ -71,3 +71,32 @@ throughout, so the pair is not the lower limit.
 - The pole at the slow hot crossing is below 40 MHz. A larger pMOS mirror area at this
   density (12 um / 0.75 um) took the tt pole to 33.5 MHz, and a larger nMOS mirror
   (4.2 um / 2.1 um) to 28.8 MHz.
+
+## Figures after the bias cell's VCM change
+
+The bias cell now puts VCM at about 0.58 V at tt, 0.63 V at slow_cold and 0.53 V at
+fast_hot. With it the stack above left XM8c 35.9 mV at ss, 1.08 V, 100 C and XM5c 49.0 mV
+at fast_hot, against the 50 mV of the cascode rule. The copies' cascodes were resized for
+the VDS rule, and vbcp and the pMOS mirror for XM8c (see the notes on the cascodes' drain
+voltage and on the slow hot crossing).
+
+ota bench at trim code 4, schematic, commit 5f21267. The margin is the least of XM5c, XM6c
+and XM8c at either V1 peak, and the pole is read against the ideal transconductor's phase.
+
+| Corner | Cascode margin | Device | Non-dominant pole | Gm | Gm/go |
+|---|---|---|---|---|---|
+| tt | 166.6 mV | XM5c, low peak | 49.1 MHz | 19.71 uS | 142 |
+| slow_cold | 139.4 mV | XM8c, high peak | 45.9 MHz | 17.61 uS | 143 |
+| fast_hot | 55.6 mV | XM5c, low peak | 47.6 MHz | 22.28 uS | 122 |
+| ss, 1.08 V, 100 C | 53.1 mV | XM8c, high peak | 41.0 MHz | 17.56 uS | 101 |
+| ff, 1.08 V, 100 C | 55.4 mV | XM5c, low peak | 46.4 MHz | 21.79 uS | 110 |
+| ss, res and cap bcs, 27 C | 111.8 mV | XM5c, low peak | 52.3 MHz | 21.13 uS | 110 |
+| ff, res and cap wcs, 27 C | 220.7 mV | XM5c, low peak | 46.7 MHz | 18.34 uS | 189 |
+
+The output noise at fast_hot is 361.9 uV against 364.3 uV before on the schematic core and
+368.5 uV against 369.2 uV on the extracted core of a layout rebuilt from each commit's
+cells (noise bench, trim code 0 before and 1 after on the extracted core, because the trim
+steps changed).
+The supply power at tt is 76.08 uW against 76.47 uW (pilot bench, same extracted cores).
+The rebuilt layout is 84.38 um by 130.02 um against 83.38 um by 125.27 um, mostly for the
+longer replica resistors XRdn and XRsp.
