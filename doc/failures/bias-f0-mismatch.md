@@ -33,4 +33,13 @@ only 0.5 uA, so a 2% error of XMr0 moved vrs and VG, and f0 by 0.8%.
 - XMp2 and XMq2 carry the reference's full current into XRc, four times the old, so the feed's
   error moves vrs a quarter as much.
 
-The loop costs about 2.2 uA and the feed 1.5 uA more than before.
+The loop costs about 2.2 uA and the feed 1.5 uA more than before. Over the same 20 samples
+at tt, with both changes and before the bias cell's regulated replicas were merged,
+sigma/mean of f0 was 1.44% (tune bench, commit fece97b, extracted core).
+
+## Cost
+
+The loop voltage grows with ln K, so R1's drop is 1.5 times the old one and vp sits lower.
+The copy cascode XM4c keeps 45.8 mV of margin at slow_cold and 48.5 mV at ss, 1.08 V, 100 C,
+against the 50 mV of the cascode rule (bias bench, commit 6c6a0ff and the crossings run of
+the same commit, schematic). Both are listed as unmet.
