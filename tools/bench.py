@@ -1,5 +1,9 @@
 """Bench surroundings of renpilot_analog and the trim search shared by the command benches."""
 
+import fcntl
+import hashlib
+import json
+import re
 from pathlib import Path
 
 import measure
@@ -138,7 +142,9 @@ def trim_search(env, folder, full=False):
     """The trim code at 27 C and 1.2 V without mismatch, and the f0 of the codes visited.
 
     f0 rises with the code, so the search visits few codes (measure.search_trim); `full`
-    visits all eight, for the model's trim ratios and for the comparison of the two.
+    visits all eight, for the model's trim ratios and for the comparison of the two. The
+    few-code search runs once for all the runs of a configuration that share its models and
+    netlist (cached_search), since it runs without mismatch.
     Returns (code, high error %, low error %, {code: f0_high}, {code: f0_low}), the errors
     taken against the target.
     """
@@ -158,11 +164,55 @@ def trim_search(env, folder, full=False):
         code, high_error, low_error = measure.trim_code([table[c][0] for c in CODES],
                                                         [table[c][1] for c in CODES],
                                                         targets["high_target"], targets["low_target"])
-    else:
+        return (code, high_error, low_error, {c: f[0] for c, f in table.items()},
+                {c: f[1] for c, f in table.items()})
+
+    def search():
         code, high_error, low_error, table = measure.search_trim(
             centre, codes=len(CODES), start=TRIM_START, step=TRIM_STEP, **targets)
-    return (code, high_error, low_error, {c: f[0] for c, f in table.items()},
-            {c: f[1] for c, f in table.items()})
+        return (code, high_error, low_error, {c: f[0] for c, f in table.items()},
+                {c: f[1] for c, f in table.items()})
+
+    return cached_search(Path(env["SIGNOFF_DIR"]).parents[1] / "trim_search", search_key(env), search)
+
+
+def search_key(env):
+    """What the search depends on: the corner's nominal models, the netlist and the bench code.
+
+    The mismatch samples of a corner share it, since the search runs without mismatch.
+    """
+    header = "\n".join(re.sub(r"\bseed=\S+", "", line)
+                       for line in spice.header(env["SIGNOFF_HEADER"], trim=True).splitlines()
+                       if not line.startswith("*"))
+    digest = hashlib.sha256()
+    for text in (header, Path(env["SIGNOFF_NETLIST"]).read_text(), Path(__file__).read_text(),
+                 Path(measure.__file__).read_text(), Path(spice.__file__).read_text()):
+        digest.update(text.encode())
+    return digest.hexdigest()[:20]
+
+
+def cached_search(folder, key, search):
+    """search() once for `key` among the runs that share `folder`; the others read its result.
+
+    A run that finds the lock taken waits for it, so the search is never run twice at once.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            try:
+                data = json.loads(path.read_text())
+                return (int(data["code"]), float(data["high_error"]), float(data["low_error"]),
+                        {int(c): float(f) for c, f in data["high"].items()},
+                        {int(c): float(f) for c, f in data["low"].items()})
+            except (ValueError, KeyError, TypeError, AttributeError) as error:
+                raise spice.SpiceError(f"{path}: garbled trim search result ({error})")
+        code, high_error, low_error, high, low = search()
+        path.write_text(json.dumps({"code": code, "high_error": high_error, "low_error": low_error,
+                                    "high": high, "low": low}))
+        return code, high_error, low_error, high, low
 
 
 def ac_response(env, folder, code, rng, rs="1k", supply="{vdd}", source="dc 0.6 ac 1", trim=False,
