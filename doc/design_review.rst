@@ -297,7 +297,13 @@ core.
        12.4% in the 250 kHz range: the trim left +2.7% at 27 C, f0 rose 5.6% to 100 C, and
        sigma was 2.2%. The mismatch row ran at tt in the 1 MHz range only.
      - serious
-     - @X1_FIX@
+     - The loop's k is set to the drawn pair's k' (0.263), the trim string has eight
+       taps in equal ratios centred between fast_hot and slow_cold, and the drift was
+       measured by cause and mended (design note on the centre frequency over
+       temperature). The loop runs at K = 8 and 2 uA a branch, the vn units have four
+       times their area and the replica feed carries the reference's current, since the
+       loop pair set most of the mismatch (failure note on the f0 mismatch of the bias
+       loop).
      - Mismatch rows of both ranges at every corner over 20 samples; review_f0_sigma at
        every corner; review_temp_drift.
    * - X2
@@ -305,28 +311,39 @@ core.
        hot. XM1c was left 29 mV of VSD, the IBIAS copies ran 10% high, and VDD reached VCM at
        -36.7 dB at 1.2 V and 100 C.
      - serious
-     - @X2_FIX@
-     - @X2_TEST@
+     - The copies' cascodes take their gates from regulated replicas whose drains
+       sit where the copies' drains sit (vcn, vcb), and the diodes XM3 and XMb0 have no
+       in-loop cascode. vcp comes from IBIAS through a dense diode and a short rppd drop.
+     - bias bench, bias_cascode_margin (goal 50 mV) and bias_copy_vds (goal 10 mV)
+       with the device named; review_vcm_supply; crossings run of the bias bench.
    * - X3
      - Neither the kit's pMOS model nor Magic's extraction gives n-well capacitance, so the
        pair wells on V1 and VOUTF and the pseudo-resistor's floating middle node had none
        after extraction. A 3.5 fF estimate on the middle node grew the fast_hot gate shift
        from 1.5 to 11 mV.
      - serious
-     - @X3_FIX@
-     - @X3_TEST@
+     - layout/wells.py adds the kit's junction for every drawn n-well to the
+       extraction netlist, and the benches add those junctions to signoff's extracted
+       core once its devices are found equal (tools/spice.py). The bias cell carries its
+       wells as fixed capacitors, and the pseudo-resistor's XCb is sized for the shared
+       well's junction.
+     - tests/test_layout_wells.py and tests/test_spice.py; the core qfg bench on the
+       extracted core with its 28 junctions. signoff itself takes no ddnwpsub, which is
+       listed in signoff/pending.
    * - X4
      - VOUTF and vbcn ran beside VDD in the core's track order, so VDD reached the output
        at -33.9 dB at 1 MHz against -41.9 dB on the schematic.
      - serious
      - Tracks ordered by the rail each net follows (see P1).
-     - psr, high_at_1mhz_db on the extracted core (vdd_gain_1mhz_stretch); @X4_TEST@
+     - psr, high_at_1mhz_db on the extracted core (vdd_gain_1mhz_stretch); the psr bench at every corner in the sign-off run
    * - X5
      - The gate trunk ran along the core's edge and the pseudo-resistor rows were not
        mirrored, which added 75 to 104 fF to the gates and took the coupling ratio to 0.254
        and 0.229 against the loop's 0.29.
      - serious
-     - @X5_FIX@
+     - The core is redrawn with the gate trunk in its middle and mirrored
+       pseudo-resistor rows. k' of the four pair halves is 0.2610 to 0.2650 over the three
+       corners, each within 0.53% of the others, with each input driven alone.
      - qfg bench prints k' of each pair half and their spread (goal 1%).
    * - X6
      - The model's parameters were fitted to the whole filter's admittances at f0, so its
@@ -359,7 +376,8 @@ core.
    * - X11
      - The devices covered 17% of the first drawn core's 26,924 um2.
      - minor
-     - @X11_FIX@
+     - The core is redrawn with the pairs, mirrors and couplers abutted in rows,
+       7,805 um2 with the present devices.
      - renpilot_core.area_um2 in the core's configuration, at most 12,000 um2 (goal
        8,000 um2).
    * - X12
@@ -444,20 +462,30 @@ Review of the plan revised after the drawn core
      - The f0 stack did not close at fast_hot: the drift stayed, and binary trim segments
        gave steps of 5.5 to 11.2%.
      - serious
-     - @P2_FIX@
+     - Eight taps on R1 and R2 through a 3-to-8 decoder, with the same fractions on
+       both so that k holds. f0 steps are 8.1 to 8.8%, and the codes are 4, 6 and 1 at tt,
+       slow_cold and fast_hot. The search visits two or three codes and finds the same code
+       as all eight (make trim-check).
      - review_temp_drift, review_trim_code and the mismatch rows at every corner.
    * - P3
      - The cascode rule could not be met at ss, 1.08 V, 100 C, where the OTA's stack needs
        1.071 V at code 4, and inside the bias's diode loops.
      - serious
-     - @P3_FIX@
-     - @P3_TEST@
+     - The OTA's pMOS mirror runs at W/L 24 near weak inversion with 7.4 kOhm of
+       degeneration, and the input cascodes are sized apart from the copies' so that each
+       copy sits within 10 mV of its diode. The bias cell follows the cascode rule through
+       its regulated replicas.
+     - ota bench, ota_mirror_vds (goal 10 mV) and ota_cascode_margin (goal 50 mV),
+       each naming its device; the bias bench rows of X2; crossings run of both benches.
    * - P4
      - The middle node's n-well junction is 5 to 7 times the first estimate, and gmin on
        its diodes draws more than the cold gate current.
      - serious
-     - @P4_FIX@
-     - @P4_TEST@
+     - Both middle-node devices share one n-well with one tap, XCb is larger than XCa
+       by the junction, and the gate figures were compared at gmin of 1e-12 and 1e-15 S
+       (make aids).
+     - pres bench at 100 C with cap bcs and wcs (bench/pres_corners.toml, outside
+       CI); core qfg bench with the junctions on the extracted core.
    * - P5
      - A model composed from block benches would miss the buffer's load on VOUTF and took
        its trim ratios from the whole circuit.
