@@ -44,7 +44,7 @@ follow half the gate swing, so the swing is not rectified.
 | renpilot_bias | constant-gm loop on a replica of the pair half, TRIM[2:0] on rppd segments, start-up, cascoded IBIAS mirrors, VCM, VG replica, VPR replica |
 | renpilot_mirror | core bias mirror and the cascode gate bias from replicas over rppd |
 | renpilot_vcmfilter | VCM lowpass ahead of OTA1, bypassed by a transmission gate during INIT |
-| renpilot_ota | BDQFG current-mirror transconductor, Gm about 20 uS and a 5.4 uA tail at tt on trim code 4, wide-swing cascoded mirrors with rppd degeneration |
+| renpilot_ota | BDQFG current-mirror transconductor, Gm about 19.3 uS and a 5.1 uA tail at tt on trim code 4, wide-swing cascoded mirrors with rppd degeneration |
 | renpilot_qfg | one quasi-floating-gate pair half with its capacitors, pseudo-resistor and reset switch |
 | renpilot_pres | back-to-back pseudo-resistor with its gate keeper |
 | renpilot_core | OTA1, OTA2 and the bias mirror; the drawn block (layout/renpilot_core.tcl) |
@@ -138,29 +138,33 @@ code 4):
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, on the
 schematic, outside CI (`make crossings`, which runs `signoff sim bench/crossings.toml BENCHES
---corner CORNER [--at ...] --samples 0`). The startup bench ran at commit 4f6d844, after the
-trim string was re-centred, and the switch bench at 3008692. The bias, ota, pres, qfg and
-buffer benches ran at commit 99f8603, at the typical trim code 4. ss at 1.08 V and -20 C is
-the slow_cold corner itself. A figure in bold misses its limit or goal, and each miss is
-listed in `signoff/pending`.
+--corner CORNER [--at ...] --samples 0`). The bias and ota benches ran at commit 517d6e7, the
+design of this issue, at the typical trim code 4. The startup bench ran at commit 4f6d844, the
+switch bench at 3008692 and the pres, qfg and buffer benches at 99f8603, and they were not
+rerun on this design, which is listed in `signoff/pending`. ss at 1.08 V and -20 C is the
+slow_cold corner itself. A figure in bold misses its limit or goal, and each miss is listed in
+`signoff/pending`.
 
 | Figure (limit or goal) | ss, 1.08 V, 100 C | ff, 1.08 V, 100 C | ss, res and cap bcs, 27 C | ff, res and cap wcs, 27 C |
 |---|---|---|---|---|
-| Bias settling after a 5 us ramp, codes 0 and 7 (20 us) | 4.26 us | 0 us | 4.00 us | 2.78 us |
-| VG / VCM settling to 1 mV (20 us) | 12.6 / 18.4 us | 4.5 / 8.6 us | 7.8 / 11.7 us | 10.5 / 16.3 us |
-| VDD to VCM, 10 kHz to 2 MHz (-40 dB) | **-29.2 dB** | **-32.6 dB** | -40.6 dB | -40.4 dB |
-| OTA least cascode margin at the V1 peak (0 mV) | **-93 mV** | **-67 mV** | 13 mV | 11 mV |
-| OTA non-dominant pole (40 MHz) | 44.3 MHz | 46.1 MHz | **39.7 MHz** | 53.5 MHz |
-| OTA output HD3 estimate (-43 dBc) | -44.7 dBc | -45.6 dBc | **-39.7 dBc** | -43.3 dBc |
-| Pseudo-resistor current ratio (1.5) | 1.05 | 1.02 | 1.05 | **not measured** |
-| Cycle-averaged gate shift (5 mV) | 1.85 mV | 1.32 mV | 3.59 mV | **not measured** (5.5 mV, still moving) |
-| Gate error at the operating point (10 mV) | 0.41 mV | 4.05 mV | 0.15 mV | **16.2 mV** |
-| Highest QFG corner (2.5 kHz) | 0.44 kHz | 0.49 kHz | 1.47 kHz | 0.09 kHz |
-| Largest junction forward bias (200 mV) | 66 mV | 94 mV | 124 mV | 19 mV |
-| C1 switch Ron (5 kOhm) | 1.41 kOhm | 0.63 kOhm | 0.51 kOhm | 0.28 kOhm |
-| Buffer phase margin (50 deg) | 59.7 deg | 62.3 deg | 65.1 deg | 61.1 deg |
-| Buffer unity-gain bandwidth (10 MHz) | 14.8 MHz | 13.5 MHz | 13.8 MHz | 17.5 MHz |
-| Buffer input noise at 1 MHz | 62.5 nV/rtHz | 60.0 nV/rtHz | 56.1 nV/rtHz | 53.2 nV/rtHz |
+| Bias settling after a 5 us ramp, codes 0 and 7 (20 us), 4f6d844 | 4.26 us | 0 us | 4.00 us | 2.78 us |
+| VG / VCM settling to 1 mV (20 us), 4f6d844 | 12.6 / 18.4 us | 4.5 / 8.6 us | 7.8 / 11.7 us | 10.5 / 16.3 us |
+| VDD to VCM, 10 kHz to 2 MHz (-40 dB) | -46.5 dB | -41.4 dB | -46.5 dB | -49.1 dB |
+| Bias least cascode margin (50 mV) | **48.5 mV** (XM4c) | 175.1 mV (XM4c) | 120.5 mV (XM4c) | 250.8 mV (XMr0c) |
+| Bias largest copy VDS difference (10 mV) | 5.4 mV (XMpn) | 4.6 mV (XMpn) | 4.3 mV (XMpn) | 2.6 mV (XMpn) |
+| OTA least cascode margin at the V1 peak (50 mV) | 57.8 mV | 50.7 mV | 111.4 mV | 217.4 mV |
+| OTA mirror VDS difference (10 mV) | 5.3 mV | 5.8 mV | 5.1 mV | 6.3 mV |
+| OTA non-dominant pole (40 MHz) | 40.7 MHz | 45.8 MHz | 51.3 MHz | 46.3 MHz |
+| OTA output HD3 estimate (-43 dBc) | -45.0 dBc | -45.7 dBc | -43.3 dBc | **-42.1 dBc** |
+| Pseudo-resistor current ratio (1.5), 99f8603 | 1.05 | 1.02 | 1.05 | **not measured** |
+| Cycle-averaged gate shift (5 mV), 99f8603 | 1.85 mV | 1.32 mV | 3.59 mV | **not measured** (5.5 mV, still moving) |
+| Gate error at the operating point (10 mV), 99f8603 | 0.41 mV | 4.05 mV | 0.15 mV | **16.2 mV** |
+| Highest QFG corner (2.5 kHz), 99f8603 | 0.44 kHz | 0.49 kHz | 1.47 kHz | 0.09 kHz |
+| Largest junction forward bias (200 mV), 99f8603 | 66 mV | 94 mV | 124 mV | 19 mV |
+| C1 switch Ron (5 kOhm), 3008692 | 1.41 kOhm | 0.63 kOhm | 0.51 kOhm | 0.28 kOhm |
+| Buffer phase margin (50 deg), 99f8603 | 59.7 deg | 62.3 deg | 65.1 deg | 61.1 deg |
+| Buffer unity-gain bandwidth (10 MHz), 99f8603 | 14.8 MHz | 13.5 MHz | 13.8 MHz | 17.5 MHz |
+| Buffer input noise at 1 MHz, 99f8603 | 62.5 nV/rtHz | 60.0 nV/rtHz | 56.1 nV/rtHz | 53.2 nV/rtHz |
 
 At ff with res and cap wcs the pres bench gives no figure, because the gate current still
 moves by 2.0 mV of gate shift over the last 100 us of its 600 us record, against the bench's
@@ -183,6 +187,8 @@ The gates stay within 2.4 mV of VG at both corners, under the 5 mV goal of the c
 shift. V1 and VOUTF still creep at the end of the record, by 0.16 to 0.32 mV (V1) and 0.04 to
 0.08 mV (VOUTF) per 100 us, so their final shift is larger than the table shows. The record
 does not reach the gates' cold time constant (about 38 ms), and a longer record was not run.
+The record was not rerun on the design of this issue (trim string, bias loop and transconductor
+resized).
 
 ## Ports
 
@@ -412,15 +418,18 @@ through 1 kOhm with logic highs from VDD, and feeds IBIAS from 2 uA with 20 MOhm
 both from VDD. INIT is held for 40 us after a 5 us supply ramp, twice the worst settling of
 VG and VCM to 1 mV. Benches that depend on f0 first search the trim code at 27 C and 1.2 V
 on the corner's process without mismatch, minimising the worse error of the two ranges.
-The block benches (bias operating point, ota, pres, qfg, core qfg and buffer) hold code 4,
-the code that the search chooses at tt, at every corner. The search chooses 6 at slow_cold and
-2 at fast_hot, so there they show the block one or two steps away from its trimmed current.
+f0 rises with the code, so the search visits two or three codes, and the runs of one corner
+share its result (tools/bench.py), since it runs without mismatch. The block benches (bias
+operating point, ota, pres, qfg, core qfg and buffer) hold code 4, the code that the search
+chooses at tt, at every corner. The search chooses 6 at slow_cold and 1 at fast_hot, so there
+they show the block two or three steps away from its trimmed current.
 
 Every figure is read from a DC state (tools/bench.py). The circuit is first taken through
 the supply ramp with INIT. Where Newton, gmin or source stepping then reach the operating
 point, every analysis starts from it. Where they fail (slow and cold, on the gigaohm gate
-nodes), a 1 s DC record follows, and a bench whose record still moves by more than 0.1 mV
-over its last tenth fails. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids,
+nodes), a 1 s DC record follows. A record that still moves by more than 0.1 mV over its last
+tenth goes on for up to two more seconds from where it ended, and a bench whose last record
+still moves fails. C2's open node in the 1 MHz range needs the second second at slow_cold. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids,
 and `make aids` lists the figures that move by more than 1% when either is changed
 (design note "Operating point at the slow corner").
 
