@@ -3,7 +3,7 @@
 renpilotfilter is a second-order Gm-C bandpass hard macro on IHP SG13G2 that recovers the
 pilot tone of an optical transceiver's monitor-photodiode signal. It is centred at 1 MHz or
 250 kHz (RANGE), with Q = 2 and 0 dB at the centre, and drives a 2 pF ADC input. It runs from
-one supply of 1.08 to 1.32 V over -20 to 100 C and takes 83 uW at typical. Two bulk-driven
+one supply of 1.08 to 1.32 V over -20 to 100 C and takes 86 uW at typical. Two bulk-driven
 quasi-floating-gate (BDQFG) transconductors and switched cap_cmim banks form the filter, a
 unity-gain Miller buffer drives the output, and a small synchronous block (renpilot_ctrl)
 holds the range and trim registers and times INIT and READY.
@@ -92,47 +92,85 @@ The dotted line is the end of the 5 us ramp and the dashed one the end of INIT.
 ## Specification
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, res and cap wcs) and
-fast_hot (ff, 1.32 V, 100 C, res and cap bcs). Every figure of the table comes from run S,
-the sign-off run of commit ae59898 (`signoff run signoff/renpilotfilter.toml`), and its
-source is one of these:
+fast_hot (ff, 1.32 V, 100 C, res and cap bcs). Every figure comes from run C, the CI run of
+commit 517d6e7 on a clean clone (`.ci/run`, which runs `signoff run` on both
+configurations). The whole-circuit figures are simulated with the extracted renpilot_core and
+the other blocks from their schematics with estimated loads; the block figures are block
+benches on the schematics at trim code 4; the model figures are renpilot_model with the
+parameters that the model bench took from the extracted circuit at the same corner; the
+control logic is the logic bench in Icarus and the stock OpenROAD flow. Every figure that
+misses its limit or goal is in the project's pending list.
 
-- extracted: the whole circuit with the extracted renpilot_core, the other blocks from their
-  schematics with estimated loads;
-- schematic: a block bench on the block's schematic, at trim code 4 at every corner;
-- model: renpilot_model with the parameters that the model bench took from the extracted
-  circuit at the same corner;
-- RTL and flow: the logic bench in Icarus and the stock OpenROAD flow.
+Whole circuit, extracted core:
 
-A figure in bold misses its limit, and every miss is listed in the project's pending list.
+| Figure | Limit or goal | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Trim code chosen at 27 C | 1 to 6 (goal) | 4 | 6 | 1 |
+| Centre frequency error, 1 MHz range | at most 12% | 2.16% | 0.96% | 0.32% |
+| Centre frequency error, 250 kHz range | at most 12% | 2.12% | 1.30% | 0.58% |
+| Q, 1 MHz range | 1.6 to 2.4 | 1.83 | 1.82 | 1.83 |
+| Q, 250 kHz range | 1.6 to 2.4 | 1.93 | 1.92 | 1.91 |
+| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | 0.04% | 0.35% | 0.26% |
+| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -34.7 dB | -34.9 dB | -34.4 dB |
+| Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -43.9 dB | -42.5 dB | -43.4 dB |
+| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -34.8 dB | -34.9 dB | -34.4 dB |
+| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 340 uV | 305 uV | 372 uV |
+| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -48.1 dBc | -45.3 dBc | -48.8 dBc |
+| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.07 dB | -1.12 dB | -1.10 dB |
+| 125 kHz interferer against the pilot | at most -18 dB | -23.2 dB | -22.9 dB | -23.1 dB |
+| Supply power, IBIAS counted | at most 90 uW at typical | 86.1 uW | 75.8 uW | 93.1 uW |
+| Highest QFG high-pass corner | at most 2.5 kHz | 0.44 kHz | 0.35 kHz | 0.24 kHz |
+| Largest bulk-source forward bias | at most 200 mV | 56.3 mV | 65.6 mV | 43.9 mV |
+| Gate error at the operating point (R3) | at most 10 mV (goal) | 1.00 mV | 0.36 mV | 8.44 mV |
+| Gate error at INIT release (R1) | at most 5 mV (goal) | 0.78 mV | 0.30 mV | 0.96 mV |
+| f0 drift with the 27 C code held, to -20 C / to 100 C | at most 2% each way (goal) | -0.20% / 0.66% | -0.37% / 0.13% | -0.66% / 0.84% |
+| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | 1.16 mV | 1.19 mV | 0.97 mV |
+| Gate error after a TRIM load, no INIT | the case the logic must prevent | 9.8 mV | 6.2 mV | 22.2 mV |
 
-| Figure | Limit | tt | slow_cold | fast_hot | Source, run |
-|---|---|---|---|---|---|
-| Trim code | | 4 | 6 | 2 | extracted, S |
-| f0 error, 1 MHz range | at most 12% | 1.94% | 4.14% | 8.56% | extracted, S |
-| f0 error, 250 kHz range | at most 12% | 1.92% | 4.40% | 8.93% | extracted, S |
-| f0 error, 1 MHz range, 20 mismatch samples | at most 12% | 0.22 to 6.28% | | | extracted, S |
-| Q, 1 MHz range | 1.6 to 2.4 | 1.98 | 1.95 | 2.05 | extracted, S |
-| Q, 250 kHz range | 1.6 to 2.4 | 1.99 | 1.97 | 2.01 | extracted, S |
-| Q, 1 MHz range, 20 mismatch samples | 1.6 to 2.4 | 1.95 to 2.00 | | | extracted, S |
-| Largest VDD-to-output gain, 10 kHz to 2 MHz, 1 MHz range | at most -25 dB | -34.1 dB | -33.9 dB | -33.4 dB | extracted, S |
-| Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -39.3 dB | -35.3 dB | -38.6 dB | extracted, S |
-| VDD-to-output gain at 1 MHz (stretch) | at most -35 dB | **-34.2 dB** | **-33.9 dB** | -35.0 dB | extracted, S |
-| Output noise, 10 kHz to 5 MHz | at most 400 uV rms | 345 uV | 306 uV | 380 uV | extracted, S |
-| THD, 150 mVpp at f0 | at most -32 dBc (-40 stretch) | -48.3 dBc | -48.5 dBc | -46.0 dBc | extracted, S |
-| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -0.30 dB | -0.58 dB | -0.37 dB | extracted, S |
-| 125 kHz interferer against the pilot | at most -18 dB | -23.5 dB | -23.0 dB | -24.4 dB | extracted, S |
-| Gain at 250 kHz after a RANGE change | -3 to 1 dB | -0.13 dB | | | extracted, S |
-| Supply power, IBIAS counted | at most 90 uW at typical | 82.7 uW | 74.2 uW | 98.9 uW | extracted, S |
-| Highest QFG high-pass corner | at most 2.5 kHz | 0.70 kHz | 0.26 kHz | 0.62 kHz | extracted, S |
-| Largest bulk-source forward bias | at most 200 mV | 69.8 mV | 43.2 mV | 104.5 mV | extracted, S |
-| Bias settling after a 5 us ramp | at most 20 us | 3.52 us | 5.24 us | 0 us | schematic, S |
-| Buffer phase margin into 2 pF | at least 50 deg | 65.1 deg | 65.1 deg | 61.8 deg | schematic, S |
-| Model f0 against the transistors, both ranges, Icarus | at most 3% | 0.05% | 0.19% | 0.09% | model, S |
-| The same in Verilator | at most 3% | 0.05% | 0.19% | 0.09% | model, S |
-| Model Q, 1 MHz / 250 kHz range | 1.6 to 2.4 | 2.01 / 2.02 | 1.97 / 2.00 | 2.07 / 2.04 | model, S |
-| Control logic, failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | | RTL, S |
-| Control logic, worst setup / hold slack, slow and fast | at least 0 ns | 68.66 / 0.13 ns | | | flow, S |
-| Control logic, route and DRC violations | 0 | 0 | | | flow, S |
+Over 20 mismatch samples, extracted core (the count of samples that gave a figure is in
+brackets):
+
+| Figure over 20 mismatch samples | Limit or goal | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Centre frequency error, 1 MHz range | at most 12% | 0.02 to 4.86% (20) | 0.03 to 4.10% (20) | 0.12 to 2.80% (20) |
+| Centre frequency error, 250 kHz range | at most 12% | 0.07 to 4.83% (20) | 0.16 to 4.47% (20) | 0.10 to 3.07% (20) |
+| Q, 1 MHz range | 1.6 to 2.4 | 1.81 to 1.86 (20) | 1.80 to 1.86 (20) | 1.81 to 1.87 (20) |
+| Q, 250 kHz range | 1.6 to 2.4 | 1.90 to 1.95 (20) | 1.90 to 1.95 (20) | 1.88 to 1.94 (20) |
+| sigma/mean of f0, 1 MHz range | at most 1.5% (goal) | 1.49% | 1.75% | 1.30% |
+
+Blocks, schematic, trim code 4:
+
+| Figure | Limit or goal | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Bias settling after a 5 us ramp, codes 0 and 7 | at most 20 us | 2.74 us | 4.62 us | 6.02 us |
+| VG settling to 1 mV | at most 20 us (goal) | 9.8 us | 12.4 us | 13.2 us |
+| VCM settling to 1 mV | at most 20 us (goal) | 13.7 us | 17.2 us | 16.6 us |
+| VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB (goal) | -47.9 dB | -48.7 dB | -42.7 dB |
+| Bias least cascode margin | at least 50 mV (goal) | 228.2 mV | 45.8 mV | 412.5 mV |
+| Bias largest copy VDS difference | at most 10 mV (goal) | 3.4 mV | 3.4 mV | 3.8 mV |
+| OTA Gm |  | 19.3 uS | 17.3 uS | 21.8 uS |
+| OTA Gm/go | at least 100 (goal) | 137 | 139 | 116 |
+| OTA non-dominant pole | at least 40 MHz (goal) | 48.5 MHz | 45.3 MHz | 46.8 MHz |
+| OTA output HD3 estimate (R8) | -43 dBc budget (goal) | -43.1 dBc | -39.9 dBc | -45.9 dBc |
+| OTA least cascode margin at the V1 peak | at least 50 mV (goal) | 164.9 mV | 141.0 mV | 50.3 mV |
+| OTA mirror VDS difference | at most 10 mV (goal) | 1.9 mV | 7.4 mV | 8.2 mV |
+| Pseudo-resistor current ratio, 134 mV at 1 MHz (R2) | at most 1.5 (goal) | 1.10 | 1.21 | 1.68 |
+| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 1.25 mV | 4.16 mV | 12.39 mV |
+| Pair-half gate current (R3) | at most 10 pA (goal) | 1.47 pA | 0.47 pA | 4.74 pA |
+| C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm (goal) | 0.36 kOhm | 3.83 kOhm | 0.23 kOhm |
+| Buffer phase margin into 2 pF | at least 50 deg | 66.1 deg | 65.6 deg | 64.5 deg |
+| Buffer unity-gain bandwidth | at least 10 MHz (goal) | 14.9 MHz | 17.8 MHz | 11.7 MHz |
+
+Model and control logic:
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Model f0 against the transistors, both ranges, Icarus | at most 3% | 0.09% | -% | 0.09% |
+| The same in Verilator | at most 3% | 0.09% | -% | 0.09% |
+| Model Q, 1 MHz / 250 kHz range | 1.6 to 2.4 | 1.86 / 1.96 | - / - | 1.86 / 1.94 |
+| Control logic, failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
+| Control logic, worst setup / hold slack | at least 0 ns | 68.66 / 0.13 ns | | |
+| Control logic, route violations | 0 | 0 | | |
 
 Supply power is judged at typical. The hot figure is given for the integrator's budget.
 
@@ -196,8 +234,8 @@ estimate by about 2.5 dB.
 
 ![renpilot_ctrl after the stock OpenROAD flow](ctrl_layout.png)
 
-The core is 60.75 um x 123.84 um, 7,489 um2 as signoff measures it (commit 7bb9dc5), against
-a goal of 8,000 um2. Each transconductor takes three rows. The pMOS mirror lies beside the
+The core is 60.65 um x 129.27 um, 7,805 um2 as signoff measures it (CI run of commit
+517d6e7), against a goal of 8,000 um2. Each transconductor takes three rows. The pMOS mirror lies beside the
 stacked degeneration resistors, the nMOS mirrors above it have each cascode beside its
 mirror device, and the input pair sits between the two halves' pseudo-resistors and
 switches, with the gate caps over it and the couplers over the nMOS row. The tails and the
@@ -206,13 +244,13 @@ gate and INIT track has a VSS track on each side, the nets that follow VDD lie b
 tracks, and no VDD-side or INIT vertical runs under a cap on a gate or pseudo-resistor node.
 
 The coupling ratios of the pair halves, each input driven alone with the others held (core
-qfg bench, extracted core, commit 7bb9dc5):
+qfg bench, extracted core, CI run of commit 517d6e7):
 
 | Corner | OTA1 x1 | OTA1 x2 | OTA2 x1 | OTA2 x2 | Spread |
 |---|---|---|---|---|---|
-| tt | 0.2626 | 0.2626 | 0.2637 | 0.2636 | 0.45% |
-| slow_cold | 0.2640 | 0.2639 | 0.2650 | 0.2649 | 0.40% |
-| fast_hot | 0.2613 | 0.2610 | 0.2624 | 0.2621 | 0.53% |
+| tt | 0.2623 | 0.2624 | 0.2637 | 0.2635 | 0.57% |
+| slow_cold | 0.2636 | 0.2637 | 0.2649 | 0.2647 | 0.51% |
+| fast_hot | 0.2608 | 0.2608 | 0.2623 | 0.2620 | 0.59% |
 
 In design runs of the psr bench on this layout (extracted core, commit 7bb9dc5) the
 VDD-to-output gain at 1 MHz is -36.30 dB at tt, -36.30 dB at slow_cold and -36.36 dB at
@@ -222,9 +260,13 @@ renpilot_ctrl is 104.6 um x 104.6 um with 139 cells.
 
 ## Known limits
 
-- The VDD-to-output gain at 1 MHz misses the -35 dB stretch row at tt and slow_cold by about
-  1 dB, from coupling in the drawn core's routing.
-- The spread of f0 over mismatch (sigma/mean 2.23% at tt) and its drift with the code held
-  (+3.61% at 100 C) exceed their design goals but stay within the 12% rows.
-- The OTA's output cascode leaves saturation at the V1 peak when hot (-69 mV margin at
-  fast_hot), and VDD reaches VCM at -38.1 dB at slow_cold against a -40 dB goal.
+- The spread of f0 over mismatch is 1.75% at slow_cold against a 1.5% design goal (1.49% at
+  tt, 1.30% at fast_hot). The worst of 20 samples stays under 5% at every corner and in both
+  ranges, against the 12% limit.
+- The VDD-to-output gain at 1 MHz is -34.4 to -34.9 dB, just short of the -35 dB stretch row.
+- The OTA's HD3 estimate misses its -43 dBc budget at slow_cold (-39.9 dBc), while the
+  filter's THD is met with margin.
+- At fast_hot the pseudo-resistor's current ratio (1.68) and cycle-averaged gate shift
+  (12.4 mV) miss their goals of 1.5 and 5 mV in the block bench with the drawn well's
+  junction.
+- One bias cascode keeps 45.8 mV of margin at slow_cold against the 50 mV of the cascode rule.
