@@ -48,10 +48,12 @@ XCfr voutf sw cap_cmim w=49.78u l=49.78u              $ fraction that keeps the 
 * L and small W keep the hot off leakage, which loads voutf in the 1 MHz range, low.
 XMs sw range vss vss sg13_lv_nmos w=4u l=0.13u ng=2   $ minimum L, Ron near 200 Ohm
 
-* OPEN NODE RESET
-* In the 1 MHz range only leakage sets sw, which took it from 0.3 V towards VSS by 20 mV
-* every 100 ms when cold. INIT grounds it, so it starts where the leakage holds it.
-XMr sw init vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ small, its junction adds to sw only
+* OPEN NODE TIE
+* In the 1 MHz range a pMOS, on while the switch is off, ties sw to voutf, as in the C1
+* bank. Leakage alone left sw settling for seconds when cold. sw follows voutf through
+* the switched part anyway, so the tie carries no signal current. Its well sits on
+* voutf, because sw is at VSS in the 250 kHz range.
+XMt voutf range sw voutf sg13_lv_pmos w=0.15u l=2u ng=1  $ narrow and long, a weak tie
 
 * PARASITIC ESTIMATES
 * Scaled by the kit's cap_cpara like extracted parasitics.
@@ -59,4 +61,5 @@ Cbs sw vss {334e-15*cap_cpara}                        $ switched bottom plates, 
 Cwo voutf vss {10e-15*cap_cpara}                      $ wires, 10 fF on the nets leaving the block
 Cwr range vss {10e-15*cap_cpara}
 Cwsw sw vss {2e-15*cap_cpara}                         $ local net
+Cwt voutf vss {4e-15*cap_cpara}                       $ n-well of the tie
 .ends renpilot_c2bank
