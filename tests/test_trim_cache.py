@@ -60,3 +60,18 @@ def test_key_ignores_the_seed_but_not_the_corner(tmp_path):
         headers.append(bench.search_key({"SIGNOFF_HEADER": str(path), "SIGNOFF_NETLIST": str(netlist)}))
     assert headers[0] == headers[1]
     assert headers[0] != headers[2]
+
+
+def test_key_follows_the_unlisted_top_level(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt renpilot_bias vdd vss\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".lib m.lib mos_tt\n")
+    (tmp_path / "cells").mkdir()
+    analog = tmp_path / "cells" / "renpilot_analog.spice"
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    analog.write_text("Xc2 voutf range init vss renpilot_c2bank\n")
+    first = bench.search_key(env)
+    analog.write_text("Xc2 voutf range vss vss renpilot_c2bank\n")
+    assert bench.search_key(env) != first

@@ -202,7 +202,8 @@ def trim_search(env, folder, full=False):
 
 
 def search_key(env):
-    """What the search depends on: the corner's nominal models, the netlist and the bench code.
+    """What the search's decks depend on: the corner's nominal models, the netlist with the
+    drawn wells, the unlisted top level and the bench code.
 
     The mismatch samples of a corner share it, since the search runs without mismatch.
     """
@@ -210,8 +211,9 @@ def search_key(env):
                        for line in spice.header(env["SIGNOFF_HEADER"], trim=True).splitlines()
                        if not line.startswith("*"))
     digest = hashlib.sha256()
-    for text in (header, Path(env["SIGNOFF_NETLIST"]).read_text(), Path(__file__).read_text(),
-                 Path(measure.__file__).read_text(), Path(spice.__file__).read_text()):
+    for text in (header, Path(env["SIGNOFF_NETLIST"]).read_text(), spice.netlist(env), (spice.ROOT / "cells" / "renpilot_analog.spice").read_text(),
+                 Path(__file__).read_text(), Path(measure.__file__).read_text(),
+                 Path(spice.__file__).read_text()):
         digest.update(text.encode())
     return digest.hexdigest()[:20]
 
