@@ -150,6 +150,16 @@ if diff > worst
   let worst = diff
   set worst_dev = "xmc0 against xm3"
 end
+let diff = abs(v(vg) - v(xb.vn))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmg0 against xm3"
+end
+let diff = abs(v(xb.vcq) - v(xb.vn))
+if diff > worst
+  let worst = diff
+  set worst_dev = "xmcqn against xm3"
+end
 let diff = abs(v(xb.ncn) - v(xb.vn))
 if diff > worst
   let worst = diff
