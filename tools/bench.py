@@ -21,7 +21,6 @@ INIT_END = 45e-6
 SETTLE_RECORD = 1.0
 SETTLE_STEP = 20e-6
 SETTLE_DRIFT = 0.1e-3
-SETTLE_EXTRA = 2       # further records of SETTLE_RECORD before a state is refused
 
 # Each analysis starts from a settled state (settle) as its .nodeset. Newton, gmin and source
 # stepping then usually reach the operating point. When slow and cold they can fail on the
@@ -133,34 +132,10 @@ write record.raw
 """
     spice.run("record", spice.deck(f"{title}, DC record", body, env, trim), folder)
     change, node = spice.drift(folder / "record.raw")
-    last = 0
-
-    # An open bank node on picoamperes (C2's sw in the 1 MHz range, when cold) can take
-    # seconds, so the record goes on from where it ended before the state is refused.
-    for extra in range(1, SETTLE_EXTRA + 1):
-        if change <= SETTLE_DRIFT:
-            break
-        start = spice.nodeset(spice.last_point(folder / f"{record_name(last)}.raw"))
-        body = steady + start + f"""
-.control
-{OP_START}
-tran {SETTLE_STEP:.6g} {SETTLE_RECORD:.6g} {0.9 * SETTLE_RECORD:.6g} {SETTLE_STEP:.6g}
-set filetype=ascii
-write {record_name(extra)}.raw
-.endc
-"""
-        spice.run(record_name(extra), spice.deck(f"{title}, DC record {extra + 1}", body, env, trim),
-                  folder)
-        change, node = spice.drift(folder / f"{record_name(extra)}.raw")
-        last = extra
     if change > SETTLE_DRIFT:
         raise spice.SpiceError(f"{title}: {node} still moves {1e3 * change:.3g} mV over the last "
-                               f"tenth of a DC record of {(SETTLE_EXTRA + 1) * SETTLE_RECORD:.3g} s")
-    return spice.nodeset(spice.last_point(folder / f"{record_name(last)}.raw"))
-
-
-def record_name(index):
-    return "record" if index == 0 else f"record_{index + 1}"
+                               f"tenth of a {1e3 * SETTLE_RECORD:.3g} ms DC record")
+    return spice.nodeset(spice.last_point(folder / "record.raw"))
 
 
 def trim_search(env, folder, full=False):

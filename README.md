@@ -422,9 +422,8 @@ they show the block two or three steps away from its trimmed current.
 Every figure is read from a DC state (tools/bench.py). The circuit is first taken through
 the supply ramp with INIT. Where Newton, gmin or source stepping then reach the operating
 point, every analysis starts from it. Where they fail (slow and cold, on the gigaohm gate
-nodes), a 1 s DC record follows. A record that still moves by more than 0.1 mV over its last
-tenth goes on for up to two more seconds from where it ended, and a bench whose last record
-still moves fails. C2's open node in the 1 MHz range needs the second second at slow_cold. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids,
+nodes), a 1 s DC record follows, and a bench whose record still moves by more than 0.1 mV
+over its last tenth fails. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids,
 and `make aids` lists the figures that move by more than 1% when either is changed
 (design note "Operating point at the slow corner").
 
