@@ -223,3 +223,71 @@ def test_a_netlist_without_the_core_gets_no_wells(tmp_path):
     path = tmp_path / "netlist.spice"
     path.write_text(".subckt renpilot_bias vdd vss\nXM1 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n")
     assert spice.netlist({"SIGNOFF_NETLIST": str(path)}) == f".include {path}"
+
+
+BANK = """* bank with one open plate
+.subckt bank v1 vin
+XCf1 v1 vin cap_cmim w=20u l=20u   $ a unit
+XCf2 v1 open cap_cmim w=20u l=20u
+Cs a b 1f
+Cs2 b v1 1f
+XMg vin g 0 0 sg13_lv_nmos w=1u l={2.1 * lq}
+Cg g v1 1f
+R1 a 0 1k
+.ends
+"""
+
+TOP = """* deck
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.include {bank}
+Vin in 0 dc 0.6
+Xdut x in bank
++ params: k=1
+Cx x 0 1p
+.control
+tran 1u 1m
+.endc
+.end
+"""
+
+
+def test_capacitor_only_nets_are_the_plates_with_no_dc_path(tmp_path):
+    bank = tmp_path / "bank.spice"
+    bank.write_text(BANK)
+    nets = spice.capacitor_only_nets(TOP.format(bank=bank), kit="/kit")
+    # the open plate, and the middle of two capacitors in series; the gate touches the
+    # transistor, a touches R1, and x (the port) touches only capacitors at the top level too
+    assert nets == {"xdut.open", "xdut.b", "x"}
+
+
+def test_a_net_with_a_conducting_element_is_judged(tmp_path):
+    bank = tmp_path / "bank.spice"
+    bank.write_text(BANK)
+    deck = TOP.format(bank=bank).replace("Cx x 0 1p", "Cx x 0 1p\nRx x in 1meg")
+    assert spice.capacitor_only_nets(deck, kit="/kit") == {"xdut.open", "xdut.b"}
+    # the open plate tied by a resistor inside the cell is judged; b still is not
+    bank.write_text(BANK.replace("R1 a 0 1k", "R1 a 0 1k\nRo open 0 1g"))
+    assert spice.capacitor_only_nets(deck, kit="/kit") == {"xdut.b"}
+
+
+def test_garbled_decks_fail(tmp_path):
+    bank = tmp_path / "bank.spice"
+    bank.write_text(BANK)
+    deck = TOP.format(bank=bank)
+    with pytest.raises(spice.SpiceError, match="pins"):
+        spice.capacitor_only_nets(deck.replace("Xdut x in bank", "Xdut x bank"), kit="/kit")
+    with pytest.raises(spice.SpiceError):
+        spice.capacitor_only_nets(deck.replace(str(bank), str(tmp_path / "none.spice")), kit="/kit")
+    bank.write_text(BANK.replace(".ends\n", ""))
+    with pytest.raises(spice.SpiceError, match="no .ends"):
+        spice.capacitor_only_nets(deck, kit="/kit")
+    bank.write_text(BANK.replace("Cs2 b v1 1f", "Xloop a b bank"))
+    with pytest.raises(spice.SpiceError, match="calls itself"):
+        spice.capacitor_only_nets(deck, kit="/kit")
+
+
+def test_drift_leaves_out_the_nets_it_is_told_to_skip(tmp_path):
+    raw = tmp_path / "record.raw"
+    raw.write_text(RECORD)
+    assert spice.drift(raw, skip=["xdut.xcore.xota1.x1.g"]) == (pytest.approx(0.01), "v(xdut.vcm)")
+    assert spice.drift(raw, skip=["xdut.vcm"]) == (pytest.approx(0.3), "v(xdut.xcore.xota1.x1.g)")

@@ -4,6 +4,7 @@ import fcntl
 import hashlib
 import json
 import re
+import sys
 from pathlib import Path
 
 import measure
@@ -19,7 +20,8 @@ AC_SWEEP = "ac dec 40 10k 10meg"
 RAMP = 5e-6
 INIT_END = 45e-6
 SETTLE_RECORD = 1.0
-SETTLE_STEP = 20e-6
+SETTLE_STEP = 100e-6   # largest step of the DC record; its end state agrees within 5 uV with
+                       # a 20 us step's; at 500 us ngspice stops it on an n-well junction
 SETTLE_DRIFT = 0.1e-3
 
 # Each analysis starts from a settled state (settle) as its .nodeset. Newton, gmin and source
@@ -92,7 +94,8 @@ def settled_state(env, folder, ramp, steady, title, trim=False, record=True):
     INIT low. The power-up record gives the starting state. Where Newton, gmin or source
     stepping reach the operating point from there, that point is DC. Where they fail (the
     gigaohm gate nodes when slow and cold), a DC record of SETTLE_RECORD follows, and its
-    state counts only if no node moves by more than SETTLE_DRIFT over the record's last tenth.
+    state counts only if no node moves by more than SETTLE_DRIFT over the record's last tenth;
+    a net that touches only capacitor plates, and so has no DC path, is named and not judged.
     """
     folder = Path(folder)
     body = ramp + f"""
@@ -130,8 +133,16 @@ set filetype=ascii
 write record.raw
 .endc
 """
-    spice.run("record", spice.deck(f"{title}, DC record", body, env, trim), folder)
-    change, node = spice.drift(folder / "record.raw")
+    text = spice.deck(f"{title}, DC record", body, env, trim)
+    spice.run("record", text, folder)
+    # A net that touches only capacitor plates has no DC path: gmin sets it, and it moves
+    # no other net, so its drift is not judged (it is named on the bench's log).
+    floating = sorted(spice.capacitor_only_nets(text))
+    if floating:
+        verb = "touches" if len(floating) == 1 else "touch"
+        print(f"note: {title}: {', '.join(floating)} {verb} only capacitor plates; gmin alone "
+              "sets them, and their drift over the DC record is not judged", file=sys.stderr)
+    change, node = spice.drift(folder / "record.raw", skip=floating)
     if change > SETTLE_DRIFT:
         raise spice.SpiceError(f"{title}: {node} still moves {1e3 * change:.3g} mV over the last "
                                f"tenth of a {1e3 * SETTLE_RECORD:.3g} ms DC record")

@@ -190,13 +190,19 @@ def circuit_nodes(names):
             if name.startswith("v(") and "#" not in name and not name.startswith("v(n.")]
 
 
-def drift(path):
-    """Largest change of any circuit node over the points of a raw file, with that node's name."""
+def drift(path, skip=()):
+    """Largest change of any circuit node over the points of a raw file, with that node's name.
+
+    `skip` names nets (as capacitor_only_nets gives them) whose change is not judged.
+    """
     names, rows = read_raw(path)
     if len(rows) < 2:
         raise SpiceError(f"{path}: fewer than two points to judge a drift")
+    skipped = {f"v({net})" for net in skip}
     worst = (0.0, "")
     for name in circuit_nodes(names):
+        if name in skipped:
+            continue
         column = names.index(name)
         values = [row[column] for row in rows]
         if any(value != value for value in values):
@@ -205,6 +211,135 @@ def drift(path):
         if change > worst[0]:
             worst = (change, name)
     return worst
+
+
+# kit subcircuits that hold only a capacitor between their pins (cap_cmim: 55 mOhm in series)
+CAPACITOR_CELLS = {"cap_cmim"}
+GROUND = {"0", "gnd"}
+INLINE_COMMENT = re.compile(r"\s[$;]")
+
+
+def deck_lines(text, kit, seen=()):
+    """The element and dot lines of a deck, with continuations joined, comments and control
+    blocks removed, and the project's own .include files read in; the kit's are not."""
+    joined = []
+    for raw in text.splitlines():
+        line = INLINE_COMMENT.split(raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not joined:
+                raise SpiceError(f"continuation with no line before it: {raw!r}")
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    lines, control = [], False
+    for line in joined:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".control":
+            control = True
+        elif head == ".endc":
+            control = False
+        elif control:
+            continue
+        elif head in (".include", ".inc"):
+            if len(words) != 2:
+                raise SpiceError(f"unreadable include {line!r}")
+            path = Path(words[1].strip("'\""))
+            if kit in path.parents:
+                continue
+            if path in seen:
+                raise SpiceError(f"{path} includes itself")
+            try:
+                included = path.read_text()
+            except OSError as error:
+                raise SpiceError(f"{path}: {error}") from error
+            lines.extend(deck_lines(included, kit, seen + (path,)))
+        else:
+            lines.append(line.lower())
+    return lines
+
+
+def capacitor_only_nets(text, kit=None):
+    """Nets of a deck that touch nothing but capacitor plates, by their ngspice names.
+
+    Such a net has no DC path: gmin alone sets its level, and that level moves no other net
+    (the plate of a capacitor whose other contact is open). A kit subcircuit other than
+    cap_cmim counts as conducting between all its pins, and an element other than a
+    capacitor as conducting at every word before its first parameter, so a net is never
+    counted as floating for a word read too few.
+    """
+    kit = Path(kit or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    cells, top, inside, glob = {}, [], None, set(GROUND)
+    for line in deck_lines(text, kit):
+        words = line.split()
+        if words[0] == ".subckt":
+            if inside is not None:
+                raise SpiceError(f"{words[1] if len(words) > 1 else '?'} is defined inside {inside}")
+            if len(words) < 2:
+                raise SpiceError(f"unreadable subcircuit line {line!r}")
+            inside = words[1]
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word == "params:":
+                    break
+                ports.append(word)
+            cells[inside] = (ports, [])
+        elif words[0] == ".ends":
+            if inside is None:
+                raise SpiceError(".ends with no subcircuit open")
+            inside = None
+        elif words[0] == ".global":
+            glob.update(words[1:])
+        elif words[0].startswith("."):
+            continue
+        elif inside is not None:
+            cells[inside][1].append(words)
+        else:
+            top.append(words)
+    if inside is not None:
+        raise SpiceError(f"{inside} has no .ends")
+
+    plates, conducting = set(), set()
+
+    def expand(lines, prefix, ports, stack):
+        def net(name):
+            return name if name in glob else ports.get(name, prefix + name)
+
+        for words in lines:
+            nodes = []
+            for word in words[1:]:
+                if "=" in word or word == "params:":
+                    break
+                nodes.append(word.strip("[]"))
+            kind = words[0][0]
+            if kind == "c":
+                if len(nodes) < 2:
+                    raise SpiceError(f"capacitor with fewer than two nodes: {' '.join(words)!r}")
+                plates.update(net(name) for name in nodes[:2])
+            elif kind == "x":
+                if len(nodes) < 2:
+                    raise SpiceError(f"unreadable instance line {' '.join(words)!r}")
+                cell, pins = nodes[-1], [net(name) for name in nodes[:-1]]
+                if cell in cells:
+                    own = cells[cell][0]
+                    if len(own) != len(pins):
+                        raise SpiceError(f"{words[0]} gives {len(pins)} pins to {cell}, "
+                                         f"which has {len(own)}")
+                    if cell in stack:
+                        raise SpiceError(f"{cell} calls itself")
+                    expand(cells[cell][1], f"{prefix}{words[0]}.", dict(zip(own, pins)),
+                           stack + (cell,))
+                elif cell in CAPACITOR_CELLS:
+                    plates.update(pins)
+                else:
+                    conducting.update(pins)
+            else:
+                conducting.update(net(name) for name in nodes if name)
+
+    expand(top, "", {}, ())
+    return plates - conducting - glob
 
 
 def nodeset(state):

@@ -422,8 +422,10 @@ they show the block two or three steps away from its trimmed current.
 Every figure is read from a DC state (tools/bench.py). The circuit is first taken through
 the supply ramp with INIT. Where Newton, gmin or source stepping then reach the operating
 point, every analysis starts from it. Where they fail (slow and cold, on the gigaohm gate
-nodes), a 1 s DC record follows, and a bench whose record still moves by more than 0.1 mV
-over its last tenth fails. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids,
+nodes), a 1 s DC record follows (time step at most 100 us), and a bench whose record still
+moves by more than 0.1 mV over its last tenth fails. A net that touches only capacitor plates
+(none in the product; the open plate of the planted fault c1_unit_open) has no DC path, so
+gmin alone sets it: the bench names it and leaves its drift unjudged. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids,
 and `make aids` lists the figures that move by more than 1% when either is changed
 (design note "Operating point at the slow corner").
 
