@@ -19,6 +19,7 @@ AC_SWEEP = "ac dec 40 10k 10meg"
 # POWER-UP AND SETTLING
 RAMP = 5e-6
 INIT_END = 45e-6
+POWER_UP_STEP = 100e-9  # the power-up only seeds the operating point; within 0.4 mV of a 20 ns step's
 SETTLE_RECORD = 1.0
 SETTLE_STEP = 100e-6   # largest step of the DC record; its end state agrees within 5 uV with
                        # a 20 us step's; at 500 us ngspice stops it on an n-well junction
@@ -100,7 +101,7 @@ def settled_state(env, folder, ramp, steady, title, trim=False, record=True):
     folder = Path(folder)
     body = ramp + f"""
 .control
-tran 20n {INIT_END + 15e-6:.6g} {INIT_END + 14.99e-6:.6g} 20n
+tran {POWER_UP_STEP:.6g} {INIT_END + 15e-6:.6g} {INIT_END + 14.99e-6:.6g} {POWER_UP_STEP:.6g}
 set filetype=ascii
 write settled.raw
 .endc
