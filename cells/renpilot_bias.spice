@@ -15,10 +15,10 @@ XM2c vn vcq p2 vs1 sg13_lv_pmos w=32u l=0.5u ng=16       $ matches XM2, as XM1c 
 * first cut's W/L and VGS at four times its area.
 XM3 vn vn m3 vss sg13_lv_nmos w=32u l=8u ng=32           $ sixteen mirror units of 0.125 uA, a plain diode
 XM3s m3 vn vss vss sg13_lv_nmos w=32u l=8u ng=32         $ lower half of each unit
-* XM4c runs denser and shorter than the units' cascodes, so n4 sits 3 to 7 mV
-* below vn, most when cold. Its drain is XM1's gate, a VSG below vs1, and at ss,
-* 1.08 V a cascode at the units' density kept only 46 mV of margin.
-XM4c vp vcn n4 vss sg13_lv_nmos w=14u l=0.8u ng=14       $ 15% denser and 0.2u shorter than XMcnd
+* XM4c is narrower and shorter than the units' cascodes, so n4 sits 3 to 7 mV
+* below vn. Its drain is XM1's gate, a VSG below vs1, and at ss and 1.08 V a
+* cascode at the units' size kept only 46 mV of margin.
+XM4c vp vcn n4 vss sg13_lv_nmos w=14u l=0.8u ng=14       $ narrower and shorter than XMcnd, see above
 XM4 n4 vn m4 vss sg13_lv_nmos w=32u l=8u ng=32           $ matches XM3, so both branches carry 2 uA
 XM4s m4 vn vss vss sg13_lv_nmos w=32u l=8u ng=32         $ as XM3s
 
