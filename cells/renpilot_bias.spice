@@ -24,9 +24,11 @@ XM4s m4 vn vss vss sg13_lv_nmos w=32u l=8u ng=32         $ as XM3s
 
 * CORE PMOS CASCODE BIAS
 * The bias is referred to vs1, so XM1 keeps its VSD whatever the drop.
-* XMcq's current flows in R1, which is sized for it. Its sink has no cascode, and
-* vcq sits 75 to 190 mV from the diode's VDS (bias bench, tt and slow_cold), but its
-* current is a seventeenth of R1's, so its error reaches the tap ratio that much less.
+* XMcq's current flows in R1, which is sized for it. Its sink has no cascode and
+* has no room for one, because vcq sits up to 215 mV below vn (ss, 1.08 V, 100 C).
+* There the sink runs 35% under its eighth of I and moves icore by about 1%. At its
+* full current XMcq would pull vcq below vss, so XMcq must be resized before the
+* sink can match its diode.
 XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.3u l=12u           $ high density, 0.26 V on XM1 at slow_cold
 XMcqn vcq vn mcq vss sg13_lv_nmos w=4u l=8u ng=4         $ two units
 XMcqns mcq vn vss vss sg13_lv_nmos w=4u l=8u ng=4        $ as XM3s
