@@ -1,8 +1,8 @@
 # vcq sink below its diode's VDS
 
 XMcqn, the sink of the pMOS diode XMcq that makes vcq, is two vn units with no cascode, so
-its VDS is vcq itself. The bias bench reads it 75 to 216 mV off the VDS of XM3 (schematic,
-commits d586691 and 8059c83). A cascode on vcn, as on the other vn copies, was the intended
+its VDS is vcq itself. The bias bench reads it 75 to 216 mV off the VDS of XM3 at every
+run but fast_hot (schematic, commits d586691 and 8059c83). A cascode on vcn, as on the other vn copies, was the intended
 fix. It cannot fit, because vcq sits below vn rather than above it.
 
 We took the operating point of the bias bench's circuit at code 4 (schematic, commit
@@ -31,10 +31,11 @@ vcq below vss.
 
 We also tried a sink mirror of its own, whose diode is held at vcq by an in-loop cascode
 biased from a level shift above vcq and fed from the pMOS mirror. It matched within 1 to
-3 mV at tt, slow_cold and ss_res_bcs. At the two hot crossings at 1.08 V the diode and sink
-ran in triode at 20 to 100 mV of VDS, with their gates at 0.75 to 0.98 V and 11 to 14 mV
-apart. With XMcq at 0.3u by 8u, vcq rose to 0.09 to 0.38 V over the runs and the diode's
-VGS fell below vcq at ff_res_wcs, 8 mV apart. vcq follows vs1 with the supply, and no
+3 mV at tt, slow_cold and ss_res_bcs. At the two hot crossings at 1.08 V vcq was 61 and
+83 mV, and the diode and sink ran in triode with their gates at 0.98 and 0.92 V, 12 and
+14 mV apart. With XMcq at 0.3u by 8u, vcq rose by 30 to 120 mV but the pair still sat
+12 mV apart at ss, 1.08 V, 100 C. At 0.3u by 6u the diode's VGS came within 4 mV of vcq at
+ff_res_wcs and the pair sat 24 mV apart there. vcq follows vs1 with the supply, and no
 single lv device covers that range as both a diode above vcq and a saturated sink at it.
 
 ## Status
