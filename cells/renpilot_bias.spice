@@ -15,15 +15,20 @@ XM2c vn vcq p2 vs1 sg13_lv_pmos w=32u l=0.5u ng=16       $ matches XM2, as XM1c 
 * first cut's W/L and VGS at four times its area.
 XM3 vn vn m3 vss sg13_lv_nmos w=32u l=8u ng=32           $ sixteen mirror units of 0.125 uA, a plain diode
 XM3s m3 vn vss vss sg13_lv_nmos w=32u l=8u ng=32         $ lower half of each unit
-XM4c vp vcn n4 vss sg13_lv_nmos w=16u l=1u ng=16         $ cascode units, as on every copy of vn
+* XM4c is narrower and shorter than the units' cascodes, so n4 sits 3 to 7 mV
+* below vn. Its drain is XM1's gate, a VSG below vs1, and at ss and 1.08 V a
+* cascode at the units' size kept only 46 mV of margin.
+XM4c vp vcn n4 vss sg13_lv_nmos w=14u l=0.8u ng=14       $ narrower and shorter than XMcnd, see above
 XM4 n4 vn m4 vss sg13_lv_nmos w=32u l=8u ng=32           $ matches XM3, so both branches carry 2 uA
 XM4s m4 vn vss vss sg13_lv_nmos w=32u l=8u ng=32         $ as XM3s
 
 * CORE PMOS CASCODE BIAS
 * The bias is referred to vs1, so XM1 keeps its VSD whatever the drop.
-* XMcq's current flows in R1, which is sized for it. Its sink has no cascode, and
-* vcq sits 75 to 190 mV from the diode's VDS (bias bench, tt and slow_cold), but its
-* current is a seventeenth of R1's, so its error reaches the tap ratio that much less.
+* XMcq's current flows in R1, which is sized for it. Its sink has no cascode and
+* has no room for one, because vcq sits up to 215 mV below vn (ss, 1.08 V, 100 C).
+* There the sink runs 35% under its eighth of I and moves icore by about 1%. At its
+* full current XMcq would pull vcq below vss, so XMcq must be resized before the
+* sink can match its diode.
 XMcq vcq vcq vs1 vs1 sg13_lv_pmos w=0.3u l=12u           $ high density, 0.26 V on XM1 at slow_cold
 XMcqn vcq vn mcq vss sg13_lv_nmos w=4u l=8u ng=4         $ two units
 XMcqns mcq vn vss vss sg13_lv_nmos w=4u l=8u ng=4        $ as XM3s
