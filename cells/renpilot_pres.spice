@@ -11,13 +11,15 @@ XMb b p m m sg13_lv_pmos w=1u l=0.5u ng=1             $ matches XMa, so the I-V 
 
 * HALF-SWING COUPLERS
 * The couplers hold the shared n-well near the midpoint and the gates follow it, so
-* the I-V stays odd at 1 MHz and the swing is not rectified. The well's junction to
-* the substrate hangs on m beside XCa, so XCb is larger by about that junction
-* (11.0 to 11.7 fF at VG from slow_cold to fast_hot, because reverse bias and
-* temperature move it in opposite directions). The best XCb is 5.7 um at slow_cold,
-* 5.85 um at tt and 6.0 um at fast_hot, so the middle one is used.
+* the I-V stays odd at 1 MHz and the swing is not rectified. The drawn well's junction
+* to the substrate (12.5 um2, 14.2 um of edge) hangs on m beside XCa, so XCb is larger
+* by about that junction, 11.2 fF at VG when slow and cold and 12.5 fF when hot. The
+* MIM corner moves the couplers' difference the other way, so the balanced XCb is
+* 5.72 um at slow_cold and about 6.0 um at fast_hot. Hot, the well also leaks 4.4 pA,
+* which shifts the gate by 6 mV with no swing at all. XCb = 5.8 um is the largest that
+* keeps slow_cold within 5 mV, and fast_hot is left above it.
 XCa m a cap_cmim w=5u l=5u                            $ 38 fF
-XCb m b cap_cmim w=5.8u l=5.8u                        $ 51 fF, XCa plus the well junction
+XCb m b cap_cmim w=5.8u l=5.8u                        $ 51 fF, XCa plus the junction, sized for slow_cold
 XCp p m cap_cmim w=6u l=6u                            $ holds p against the switch release charge
 
 * GATE BIAS AND KEEPER
