@@ -106,7 +106,9 @@ at full swing alone.
 Larger couplers do not close the gap. The spread of the balanced difference over the
 corners is about 2 fF and does not shrink with the couplers, while the shift per fF
 falls only as the total on m grows. With the leakage included the couplers would have
-to grow about six times.
+to grow about six times. With XCa at 6 um and XCb at 6.68 um (the same difference in
+area as 5 um and 5.8 um) slow_cold fell to 1.17 and 1.98 mV, but fast_hot stayed at
+1.26 and 12.2 mV.
 
 We also tried pass devices twice as wide (W = 2 um, well 16.2 um2 with 16.2 um of edge,
 XCb 5.9 um). The leakage's share of the hot shift falls from 6.1 to 2.8 mV, but the hot
