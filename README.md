@@ -129,39 +129,39 @@ ratios of its pair halves within 0.59% of each other at every corner.
 
 ## Crossings
 
-Each block's shortest bench ran once at the crossings of the specification's ranges, on the
-schematic, outside CI (`make crossings`, which runs `signoff sim bench/crossings.toml BENCHES
---corner CORNER [--at ...] --samples 0`). The bias and ota benches ran at commit 517d6e7, the
-design of this issue, at the typical trim code 4. The startup bench ran at commit 4f6d844, the
-switch bench at 3008692 and the pres, qfg and buffer benches at 99f8603, and they were not
-rerun on this design, which is listed in `signoff/pending`. ss at 1.08 V and -20 C is the
-slow_cold corner itself. A figure in bold misses its limit or goal, and each miss is listed in
-`signoff/pending`.
+Each block's shortest bench ran once at the crossings of the specification's ranges, outside
+CI (`make crossings`, which runs `signoff sim bench/crossings.toml BENCHES --corner CORNER
+[--at ...] --samples 0`). Each row names the commit it ran at: the bias bench at 6a3462f, the
+startup and buffer benches at d5b17c8, the switch bench at d586691, the pres and qfg benches at
+2f76db7 and 3099f30 (the same cells) and the ota bench at 517d6e7, whose cells have not changed
+since. Every bench is on the schematic except qfg, which holds the extracted core. ss at
+1.08 V and -20 C is the slow_cold corner itself. A figure in bold misses its limit or goal,
+and each miss is listed in `signoff/pending`.
 
 | Figure (limit or goal) | ss, 1.08 V, 100 C | ff, 1.08 V, 100 C | ss, res and cap bcs, 27 C | ff, res and cap wcs, 27 C |
 |---|---|---|---|---|
-| Bias settling after a 5 us ramp, codes 0 and 7 (20 us), 4f6d844 | 4.26 us | 0 us | 4.00 us | 2.78 us |
-| VG / VCM settling to 1 mV (20 us), 4f6d844 | 12.6 / 18.4 us | 4.5 / 8.6 us | 7.8 / 11.7 us | 10.5 / 16.3 us |
-| VDD to VCM, 10 kHz to 2 MHz (-40 dB) | -46.5 dB | -41.4 dB | -46.5 dB | -49.1 dB |
-| Bias least cascode margin (50 mV) | **48.5 mV** (XM4c) | 175.1 mV (XM4c) | 120.5 mV (XM4c) | 250.8 mV (XMr0c) |
-| Bias largest copy VDS difference (10 mV) | 5.4 mV (XMpn) | 4.6 mV (XMpn) | 4.3 mV (XMpn) | 2.6 mV (XMpn) |
-| OTA least cascode margin at the V1 peak (50 mV) | 57.8 mV | 50.7 mV | 111.4 mV | 217.4 mV |
-| OTA mirror VDS difference (10 mV) | 5.3 mV | 5.8 mV | 5.1 mV | 6.3 mV |
-| OTA non-dominant pole (40 MHz) | 40.7 MHz | 45.8 MHz | 51.3 MHz | 46.3 MHz |
-| OTA output HD3 estimate (-43 dBc) | -45.0 dBc | -45.7 dBc | -43.3 dBc | **-42.1 dBc** |
-| Pseudo-resistor current ratio (1.5), 99f8603 | 1.05 | 1.02 | 1.05 | **not measured** |
-| Cycle-averaged gate shift (5 mV), 99f8603 | 1.85 mV | 1.32 mV | 3.59 mV | **not measured** (5.5 mV, still moving) |
-| Gate error at the operating point (10 mV), 99f8603 | 0.41 mV | 4.05 mV | 0.15 mV | **16.2 mV** |
-| Highest QFG corner (2.5 kHz), 99f8603 | 0.44 kHz | 0.49 kHz | 1.47 kHz | 0.09 kHz |
-| Largest junction forward bias (200 mV), 99f8603 | 66 mV | 94 mV | 124 mV | 19 mV |
-| C1 switch Ron (5 kOhm), 3008692 | 1.41 kOhm | 0.63 kOhm | 0.51 kOhm | 0.28 kOhm |
-| Buffer phase margin (50 deg), 99f8603 | 59.7 deg | 62.3 deg | 65.1 deg | 61.1 deg |
-| Buffer unity-gain bandwidth (10 MHz), 99f8603 | 14.8 MHz | 13.5 MHz | 13.8 MHz | 17.5 MHz |
-| Buffer input noise at 1 MHz, 99f8603 | 62.5 nV/rtHz | 60.0 nV/rtHz | 56.1 nV/rtHz | 53.2 nV/rtHz |
+| Bias settling after a 5 us ramp, codes 0 and 7 (20 us), d5b17c8 | 6.14 us | 7.90 us | 3.32 us | 2.54 us |
+| VG / VCM settling to 1 mV (20 us), d5b17c8 | 13.2 / 17.8 us | 15.1 / 18.3 us | 8.3 / 11.6 us | 11.5 / 16.1 us |
+| VDD to VCM, 10 kHz to 2 MHz (-40 dB), 6a3462f | -46.5 dB | -41.4 dB | -46.5 dB | -49.1 dB |
+| Bias least cascode margin (50 mV), 6a3462f | 55.1 mV (XM4c) | 178.4 mV (XM4c) | 127.5 mV (XM4c) | 250.7 mV (XMr0c) |
+| Bias largest copy VDS difference (10 mV), 6a3462f | **215.6 mV** (XMcqn) | **141.3 mV** (XMcqn) | **205.7 mV** (XMcqn) | **67.3 mV** (XMg0) |
+| OTA least cascode margin at the V1 peak (50 mV), 517d6e7 | 57.8 mV | 50.7 mV | 111.4 mV | 217.4 mV |
+| OTA mirror VDS difference (10 mV), 517d6e7 | 5.3 mV | 5.8 mV | 5.1 mV | 6.3 mV |
+| OTA non-dominant pole (40 MHz), 517d6e7 | 40.7 MHz | 45.8 MHz | 51.3 MHz | 46.3 MHz |
+| OTA output HD3 estimate (-43 dBc), 517d6e7 | -45.0 dBc | -45.7 dBc | -43.3 dBc | **-42.1 dBc** |
+| Pseudo-resistor current ratio (1.5), 2f76db7 and 3099f30 | 1.17 | **1.68** | 1.23 | 1.02 |
+| Cycle-averaged gate shift (5 mV), 2f76db7 and 3099f30 | 2.43 mV | **12.5 mV** | **6.05 mV** | 2.14 mV |
+| Gate error at the operating point (10 mV), 2f76db7 and 3099f30 | 2.70 mV | 8.36 mV | 0.79 mV | **10.55 mV** |
+| Highest QFG corner (2.5 kHz), 2f76db7 and 3099f30 | 0.30 kHz | 0.24 kHz | 0.25 kHz | 0.11 kHz |
+| Largest junction forward bias (200 mV), 2f76db7 and 3099f30 | 52 mV | 43 mV | 88 mV | 28 mV |
+| C1 switch Ron (5 kOhm), d586691 | 1.41 kOhm | 0.63 kOhm | 0.51 kOhm | 0.28 kOhm |
+| Buffer phase margin (50 deg), d5b17c8 | 61.9 deg | 64.7 deg | 66.1 deg | 62.2 deg |
+| Buffer unity-gain bandwidth (10 MHz), d5b17c8 | 14.0 MHz | 11.5 MHz | 13.2 MHz | 16.9 MHz |
+| Buffer input noise at 1 MHz, d5b17c8 | 64.2 nV/rtHz | 63.8 nV/rtHz | 57.1 nV/rtHz | 53.9 nV/rtHz |
 
-At ff with res and cap wcs the pres bench gives no figure, because the gate current still
-moves by 2.0 mV of gate shift over the last 100 us of its 600 us record, against the bench's
-own bound of a quarter of the shift. The shift at the end of the record is 5.5 mV.
+At ff with res and cap wcs the pseudo-resistor is 4.0 GOhm, and the pair's gate current
+through it sets most of the gate error. At ff, 1.08 V and 100 C the pseudo-resistor has the
+fast_hot corner's imbalance (design note "Pseudo-resistor with its n-well junction").
 
 ## Rectification record
 
