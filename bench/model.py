@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,7 @@ NOMINAL = {0: 1e6, 1: 250e3}
 SUFFIX = {0: "HIGH", 1: "LOW"}
 
 STEP = 5e-9
+WORKERS = 4   # ngspice runs at once, one thread each
 
 # The probes hold V1 and VOUTF through capacitors, so the DC state is the circuit's own.
 # Y is solved from the node voltages they leave, so their value needs no care.
@@ -207,9 +209,10 @@ def third_order(env, folder, code):
 def operating_point(env, folder, code):
     """VCM and the output offset (VOUT - VCM) in the settled 1 MHz range."""
     folder = Path(folder)
+    # settled as the 1 MHz admittance run, whose 1 mOhm source carries no DC current either
     supply, init = bench.power_up()
-    ramp = flat(bench.harness(code, 0, supply=supply, init=init))
-    steady = flat(bench.harness(code, 0))
+    ramp = flat(bench.harness(code, 0, supply=supply, init=init, rs="1m"))
+    steady = flat(bench.harness(code, 0, rs="1m"))
     start = bench.settled_state(env, folder / "settle", ramp, steady, "filter with VCM at the top")
     body = flat(bench.harness(code, 0, extra=start)) + f"""
 .control
@@ -270,16 +273,24 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         extracted = spice.extracted_core(Path(env["SIGNOFF_NETLIST"]).read_text())
 
-        code, _, _, search_high, _ = bench.trim_search(env, folder / "search", full=True)
+        code, _, _, search_high, _ = bench.trim_search(env, folder / "search", full=True, workers=WORKERS)
+
+        # independent runs, each in its own folder; a settled state that two of them share
+        # is computed by one while the other waits for it
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            responses = {rng: pool.submit(bench.ac_response, env, folder / f"ac_{rng}", code, rng) for rng in (0, 1)}
+            blocks = {rng: pool.submit(small_signal, env, folder / f"blocks_{rng}", code, rng) for rng in (0, 1)}
+            third = pool.submit(third_order, env, folder / "ota", code)
+            noises = {rng: pool.submit(input_noise, env, folder / f"noise_{rng}", code, rng) for rng in (0, 1)}
+            point = pool.submit(operating_point, env, folder / "op", code)
         transistor = {}
         for rng in (0, 1):
-            freq, mag = bench.ac_response(env, folder / f"ac_{rng}", code, rng)
+            freq, mag = responses[rng].result()
             transistor[rng] = (measure.peak(freq, mag)[0], measure.quality(freq, mag))
-
-        ranges = {rng: small_signal(env, folder / f"blocks_{rng}", code, rng) for rng in (0, 1)}
-        noise = {rng: input_noise(env, folder / f"noise_{rng}", code, rng) for rng in (0, 1)}
-        a3 = third_order(env, folder / "ota", code)
-        vcm, offset = operating_point(env, folder / "op", code)
+        ranges = {rng: blocks[rng].result() for rng in (0, 1)}
+        noise = {rng: noises[rng].result() for rng in (0, 1)}
+        a3 = third.result()
+        vcm, offset = point.result()
         ratios = [search_high[c] / search_high[code] for c in bench.CODES]
         values = parameters(code, corner_vdd(env), ranges, ratios, a3, noise, vcm, offset)
         params = folder / "renpilot_params.svh"

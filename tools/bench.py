@@ -5,6 +5,7 @@ import hashlib
 import json
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import measure
@@ -19,10 +20,11 @@ AC_SWEEP = "ac dec 40 10k 10meg"
 # POWER-UP AND SETTLING
 RAMP = 5e-6
 INIT_END = 45e-6
-POWER_UP_STEP = 100e-9  # the power-up only seeds the operating point; within 0.4 mV of a 20 ns step's
+POWER_UP_STEP = 20e-9   # at 100 ns the state differs by 0.4 mV, and some slow_cold samples' ops then fail
 SETTLE_RECORD = 1.0
 SETTLE_STEP = 100e-6   # largest step of the DC record; its end state agrees within 5 uV with
                        # a 20 us step's; at 500 us ngspice stops it on an n-well junction
+SETTLE_FINE_STEP = 20e-6
 SETTLE_DRIFT = 0.1e-3
 
 # Each analysis starts from a settled state (settle) as its .nodeset. Newton, gmin and source
@@ -89,6 +91,86 @@ def settle(env, folder, code=3, rng=0, trim=False, record=True):
 
 
 def settled_state(env, folder, ramp, steady, title, trim=False, record=True):
+    """A DC state of a circuit, as a .nodeset line (compute_state).
+
+    Benches of one corner settle the same circuit many times (tune, noise, thd, psr and model
+    at the corner's code), so a settled state is computed once for its decks among the runs of
+    a configuration, and the others read it (cached_state). The power-up state alone
+    (record=False) is not shared.
+    """
+    if not record:
+        return compute_state(env, folder, ramp, steady, title, trim, record)
+    return cached_state(Path(env["SIGNOFF_DIR"]).parents[1] / "settled",
+                        state_key(env, ramp, steady, trim), folder,
+                        lambda: compute_state(env, folder, ramp, steady, title, trim, record))
+
+
+def state_key(env, ramp, steady, trim):
+    """What a settled state depends on: the corner's header with its seed, the netlist with
+    the drawn wells, the unlisted top level, both harnesses and the bench code."""
+    digest = hashlib.sha256()
+    for text in (spice.header(env["SIGNOFF_HEADER"], trim), Path(env["SIGNOFF_NETLIST"]).read_text(),
+                 spice.netlist(env), (spice.ROOT / "cells" / "renpilot_analog.spice").read_text(),
+                 ramp, steady, Path(__file__).read_text(), Path(spice.__file__).read_text()):
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:20]
+
+
+def cached_state(folder, key, run_folder, compute):
+    """compute() once for `key` among the runs that share `folder`; the others read its state.
+
+    A run that finds the lock taken waits for it. A run that reads the state names the run
+    folder that computed it, in its own run folder and on the bench's log.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            try:
+                data = json.loads(path.read_text())
+                state, source = data["nodeset"], data["folder"]
+            except (ValueError, KeyError, TypeError) as error:
+                raise spice.SpiceError(f"{path}: garbled settled state ({error})")
+            if not isinstance(state, str) or not state.startswith(".nodeset "):
+                raise spice.SpiceError(f"{path}: garbled settled state (no .nodeset line)")
+            run_folder = Path(run_folder)
+            run_folder.mkdir(parents=True, exist_ok=True)
+            (run_folder / "shared.txt").write_text(f"settled state of {source}, whose decks are the same\n")
+            print(f"note: settled state of {source} taken, whose decks are the same", file=sys.stderr)
+            return state
+        state = compute()
+        path.write_text(json.dumps({"nodeset": state, "folder": str(run_folder)}))
+        return state
+
+
+def stepped_run(name, title, body, steps, env, trim, folder):
+    """Run the transient deck body(step) at the first of `steps`, and at the next wherever
+    ngspice stops it with "timestep too small"; return the deck that ran.
+
+    At a coarse step ngspice can stop on an n-well junction (the DC record at 500 us, the
+    power-up ramp of 3 of 60 slow_cold samples at 100 ns), which the fine steps have never done.
+    """
+    for index, step in enumerate(steps):
+        text = spice.deck(title, body(step), env, trim)
+        try:
+            spice.run(name, text, folder)
+            return text
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                raise
+            # the note holds no "=", which signoff would read as a garbled figure
+            log = Path(folder) / f"{name}.log"
+            kept = log.with_name(f"{name}_coarse.log")
+            log.replace(kept)
+            print(f"note: {title}: ngspice stopped at a {step:.3g} s step with timestep too small (see {kept}); "
+                  f"run again at {steps[index + 1]:.3g} s", file=sys.stderr)
+    raise spice.SpiceError(f"{title}: no time step to run")
+
+
+def compute_state(env, folder, ramp, steady, title, trim=False, record=True):
     """A DC state of a circuit, as a .nodeset line.
 
     `ramp` is the circuit from a supply ramp with INIT, `steady` the same circuit at DC with
@@ -99,14 +181,17 @@ def settled_state(env, folder, ramp, steady, title, trim=False, record=True):
     a net that touches only capacitor plates, and so has no DC path, is named and not judged.
     """
     folder = Path(folder)
-    body = ramp + f"""
+
+    def power_up_deck(step):
+        return ramp + f"""
 .control
-tran {POWER_UP_STEP:.6g} {INIT_END + 15e-6:.6g} {INIT_END + 14.99e-6:.6g} {POWER_UP_STEP:.6g}
+tran {step:.6g} {INIT_END + 15e-6:.6g} {INIT_END + 14.99e-6:.6g} {step:.6g}
 set filetype=ascii
 write settled.raw
 .endc
 """
-    spice.run("power_up", spice.deck(f"{title}, power-up state", body, env, trim), folder)
+
+    spice.run("power_up", spice.deck(f"{title}, power-up state", power_up_deck(POWER_UP_STEP), env, trim), folder)
     start = spice.nodeset(spice.last_point(folder / "settled.raw"))
     if not record:
         return start
@@ -126,16 +211,19 @@ write op.raw
     # The record starts from the transient op's state: its own op from the power-up state
     # can stop with "timestep too small" where this one does not.
     start = spice.nodeset(spice.last_point(folder / "op.raw"))
-    body = steady + start + f"""
+
+    def record_deck(step):
+        return steady + start + f"""
 .control
 {OP_START}
-tran {SETTLE_STEP:.6g} {SETTLE_RECORD:.6g} {0.9 * SETTLE_RECORD:.6g} {SETTLE_STEP:.6g}
+tran {step:.6g} {SETTLE_RECORD:.6g} {0.9 * SETTLE_RECORD:.6g} {step:.6g}
 set filetype=ascii
 write record.raw
 .endc
 """
-    text = spice.deck(f"{title}, DC record", body, env, trim)
-    spice.run("record", text, folder)
+
+    text = stepped_run("record", f"{title}, DC record", record_deck, (SETTLE_STEP, SETTLE_FINE_STEP), env, trim,
+                       folder)
     # A net that touches only capacitor plates has no DC path: gmin sets it, and it moves
     # no other net, so its drift is not judged (it is named on the bench's log).
     floating = sorted(spice.capacitor_only_nets(text))
@@ -150,7 +238,7 @@ write record.raw
     return spice.nodeset(spice.last_point(folder / "record.raw"))
 
 
-def trim_search(env, folder, full=False):
+def trim_search(env, folder, full=False, workers=1):
     """The trim code at 27 C and 1.2 V without mismatch, and the f0 of the codes visited.
 
     f0 rises with the code, so the search visits few codes (measure.search_trim); `full`
@@ -172,7 +260,10 @@ def trim_search(env, folder, full=False):
 
     targets = {"high_target": TRIM_TARGET * 1e6, "low_target": TRIM_TARGET * 250e3}
     if full:
-        table = {code: centre(code) for code in CODES}
+        # the codes are independent runs, each in its own folder
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = {code: pool.submit(centre, code) for code in CODES}
+        table = {code: futures[code].result() for code in CODES}
         code, high_error, low_error = measure.trim_code([table[c][0] for c in CODES],
                                                         [table[c][1] for c in CODES],
                                                         targets["high_target"], targets["low_target"])
