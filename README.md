@@ -421,17 +421,17 @@ they show the block two or three steps away from its trimmed current.
 
 Every figure is read from a DC state (tools/bench.py). The circuit is first taken through the
 supply ramp with INIT. Where Newton, gmin or source stepping then reach the operating point,
-every analysis starts from it. Where they fail (slow and cold, on the gigaohm gate nodes), a 1
-s DC record follows, and a bench whose record still moves by more than 0.1 mV over its last
-tenth fails. A net that touches only capacitor plates (none in the product; the open plate of
-the planted fault c1_unit_open) has no DC path, so gmin alone sets it: the bench names it and
-leaves its drift unjudged. The power-up runs at a 100 ns step and the record at 100 us, and a
-run that ngspice stops with "timestep too small" runs again at 20 ns or 20 us. A settled state
-is computed once for its decks (the corner's header with its seed, the netlist, both harnesses
-and the bench code) among the runs of a configuration, and a run that reads it names the run
-that computed it. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids, and `make
-aids` lists the figures that move by more than 1% when either is changed (design note
-"Operating point at the slow corner").
+every analysis starts from it. Where they fail (slow and cold, on the gigaohm gate nodes), a
+1-second DC record follows, and a bench whose record still moves by more than 0.1 mV over its
+last tenth fails. A net that touches only capacitor plates (none in the product; the open
+plate of the planted fault c1_unit_open) has no DC path, so gmin alone sets it: the bench
+names it and leaves its drift unjudged. The power-up runs at a 20 ns step and the record at
+100 us, and a record that ngspice stops with "timestep too small" runs again at 20 us. A
+settled state is computed once for its decks (the corner's header with its seed, the netlist,
+both harnesses and the bench code) among the runs of a configuration, and a run that reads it
+names the run that computed it. The node shunt (rshunt, 1e15 Ohm) and gmin are simulator aids,
+and `make aids` lists the figures that move by more than 1% when either is changed (design
+note "Operating point at the slow corner").
 
 tune and psr fail unless the netlist holds the extracted renpilot_core, because their rows
 bind the extracted core. `make design BENCH=tune` runs them on the schematic core while
