@@ -344,7 +344,7 @@ core.
      - The core is redrawn with the gate trunk in its middle and mirrored
        pseudo-resistor rows. k' of the four pair halves is 0.2608 to 0.2649 over the three
        corners, within 0.59% of each other at each corner, with each input driven alone
-       (core qfg bench, CI run of commit 517d6e7).
+       (core qfg bench, CI run of commit 863a389).
      - qfg bench prints k' of each pair half and their spread (goal 1%).
    * - X6
      - The model's parameters were fitted to the whole filter's admittances at f0, so its

@@ -54,7 +54,7 @@ follow half the gate swing, so the swing is not rectified.
 
 ## Results
 
-Every figure below comes from the CI run of commit 517d6e7 on a clean clone (`.ci/run`,
+Every figure below comes from the CI run of commit 863a389 on a clean clone (`.ci/run`,
 which runs `signoff run` on both configurations). The whole-circuit benches simulate the
 extracted renpilot_core with the n-well junctions of its drawn wells, and the other blocks
 from their schematics. The block benches run on the schematics at trim code 4 at every
@@ -68,25 +68,25 @@ Whole circuit, extracted core:
 | Figure | Limit or goal | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Trim code chosen at 27 C | 1 to 6 (goal) | 4 | 6 | 1 |
-| Centre frequency error, 1 MHz range | at most 12% | 2.16% | 0.96% | 0.32% |
-| Centre frequency error, 250 kHz range | at most 12% | 2.12% | 1.30% | 0.58% |
-| Q, 1 MHz range | 1.6 to 2.4 | 1.83 | 1.82 | 1.83 |
+| Centre frequency error, 1 MHz range | at most 12% | 2.04% | 1.09% | 0.21% |
+| Centre frequency error, 250 kHz range | at most 12% | 2.06% | 1.39% | 0.53% |
+| Q, 1 MHz range | 1.6 to 2.4 | 1.83 | 1.82 | 1.85 |
 | Q, 250 kHz range | 1.6 to 2.4 | 1.93 | 1.92 | 1.91 |
-| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | 0.04% | 0.35% | 0.26% |
-| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -34.7 dB | -34.9 dB | -34.4 dB |
-| Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -43.9 dB | -42.5 dB | -43.4 dB |
-| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -34.8 dB | -34.9 dB | -34.4 dB |
-| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 340 uV | 305 uV | 372 uV |
-| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -48.1 dBc | -45.3 dBc | -48.8 dBc |
-| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.07 dB | -1.12 dB | -1.10 dB |
-| 125 kHz interferer against the pilot | at most -18 dB | -23.2 dB | -22.9 dB | -23.1 dB |
+| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | 0.01% | 0.30% | 0.32% |
+| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -34.7 dB | -34.9 dB | -34.3 dB |
+| Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -43.9 dB | -42.6 dB | -43.4 dB |
+| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -34.8 dB | -34.9 dB | -34.3 dB |
+| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 340 uV | 305 uV | 373 uV |
+| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -48.0 dBc | -45.3 dBc | -49.1 dBc |
+| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.07 dB | -1.13 dB | -1.05 dB |
+| 125 kHz interferer against the pilot | at most -18 dB | -23.2 dB | -22.9 dB | -23.2 dB |
 | Supply power, IBIAS counted | at most 90 uW at typical | 86.1 uW | 75.8 uW | 93.1 uW |
 | Highest QFG high-pass corner | at most 2.5 kHz | 0.44 kHz | 0.35 kHz | 0.24 kHz |
-| Largest bulk-source forward bias | at most 200 mV | 56.3 mV | 65.6 mV | 43.9 mV |
+| Largest bulk-source forward bias | at most 200 mV | 56.2 mV | 65.6 mV | 43.9 mV |
 | Gate error at the operating point (R3) | at most 10 mV (goal) | 1.00 mV | 0.36 mV | 8.44 mV |
-| Gate error at INIT release (R1) | at most 5 mV (goal) | 0.78 mV | 0.30 mV | 0.96 mV |
-| f0 drift with the 27 C code held, to -20 C / to 100 C | at most 2% each way (goal) | -0.20% / 0.66% | -0.37% / 0.13% | -0.66% / 0.84% |
-| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | 1.16 mV | 1.19 mV | 0.97 mV |
+| Gate error at INIT release (R1) | at most 5 mV (goal) | 0.78 mV | 0.30 mV | 0.95 mV |
+| f0 drift with the 27 C code held, to -20 C / to 100 C | at most 2% each way (goal) | -0.21% / 0.67% | -0.38% / 0.14% | -0.67% / 0.83% |
+| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | 1.17 mV | 1.19 mV | 0.97 mV |
 | Gate error after a TRIM load, no INIT | the case the logic must prevent | 9.8 mV | 6.2 mV | 22.2 mV |
 
 Over mismatch, extracted core, each corner at its own trim code (the count of samples that
@@ -94,9 +94,9 @@ gave a figure is in brackets):
 
 | Figure over 20 mismatch samples | Limit or goal | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Centre frequency error, 1 MHz range | at most 12% | 0.02 to 4.86% (20) | 0.03 to 4.10% (20) | 0.12 to 2.80% (20) |
-| Centre frequency error, 250 kHz range | at most 12% | 0.07 to 4.83% (20) | 0.16 to 4.47% (20) | 0.10 to 3.07% (20) |
-| Q, 1 MHz range | 1.6 to 2.4 | 1.81 to 1.86 (20) | 1.80 to 1.86 (20) | 1.81 to 1.87 (20) |
+| Centre frequency error, 1 MHz range | at most 12% | 0.14 to 4.75% (20) | 0.11 to 4.23% (20) | 0.23 to 2.69% (20) |
+| Centre frequency error, 250 kHz range | at most 12% | 0.13 to 4.77% (20) | 0.17 to 4.55% (20) | 0.05 to 3.02% (20) |
+| Q, 1 MHz range | 1.6 to 2.4 | 1.82 to 1.86 (20) | 1.80 to 1.86 (20) | 1.82 to 1.88 (20) |
 | Q, 250 kHz range | 1.6 to 2.4 | 1.90 to 1.95 (20) | 1.90 to 1.95 (20) | 1.88 to 1.94 (20) |
 | sigma/mean of f0, 1 MHz range | at most 1.5% (goal) | 1.49% | 1.75% | 1.30% |
 
@@ -104,20 +104,20 @@ Block benches, schematic, trim code 4:
 
 | Figure | Limit or goal | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Bias settling after a 5 us ramp, codes 0 and 7 | at most 20 us | 2.74 us | 4.62 us | 6.02 us |
+| Bias settling after a 5 us ramp, codes 0 and 7 | at most 20 us | 2.80 us | 4.78 us | 6.02 us |
 | VG settling to 1 mV | at most 20 us (goal) | 9.8 us | 12.4 us | 13.2 us |
-| VCM settling to 1 mV | at most 20 us (goal) | 13.7 us | 17.2 us | 16.6 us |
+| VCM settling to 1 mV | at most 20 us (goal) | 13.7 us | 17.2 us | 16.5 us |
 | VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB (goal) | -47.9 dB | -48.7 dB | -42.7 dB |
-| Bias least cascode margin | at least 50 mV (goal) | 228.2 mV | 45.8 mV | 412.5 mV |
-| Bias largest copy VDS difference | at most 10 mV (goal) | 3.4 mV | 3.4 mV | 3.8 mV |
+| Bias least cascode margin | at least 50 mV (goal) | 233.3 mV | 53.3 mV | 415.3 mV |
+| Bias largest copy VDS difference | at most 10 mV (goal) | 74.8 mV | 186.9 mV | 6.9 mV |
 | OTA Gm |  | 19.3 uS | 17.3 uS | 21.8 uS |
 | OTA Gm/go | at least 100 (goal) | 137 | 139 | 116 |
 | OTA non-dominant pole | at least 40 MHz (goal) | 48.5 MHz | 45.3 MHz | 46.8 MHz |
 | OTA output HD3 estimate (R8) | -43 dBc budget (goal) | -43.1 dBc | -39.9 dBc | -45.9 dBc |
-| OTA least cascode margin at the V1 peak | at least 50 mV (goal) | 164.9 mV | 141.0 mV | 50.3 mV |
+| OTA least cascode margin at the V1 peak | at least 50 mV (goal) | 165.0 mV | 141.0 mV | 50.4 mV |
 | OTA mirror VDS difference | at most 10 mV (goal) | 1.9 mV | 7.4 mV | 8.2 mV |
 | Pseudo-resistor current ratio, 134 mV at 1 MHz (R2) | at most 1.5 (goal) | 1.10 | 1.21 | 1.68 |
-| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 1.25 mV | 4.16 mV | 12.39 mV |
+| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 1.25 mV | 4.16 mV | 12.38 mV |
 | Pair-half gate current (R3) | at most 10 pA (goal) | 1.47 pA | 0.47 pA | 4.74 pA |
 | C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm (goal) | 0.36 kOhm | 3.83 kOhm | 0.23 kOhm |
 | Buffer phase margin into 2 pF | at least 50 deg | 66.1 deg | 65.6 deg | 64.5 deg |
@@ -307,17 +307,17 @@ sign-off run to model/params/. The planted fault tests/faults/c1_unit_open.patch
 bottom plate of one fixed C1 unit, which the admittance bench sees as a smaller C1, and the
 model's Q of the 1 MHz range must then miss its row.
 
-Model bench of the CI run of commit 517d6e7, transistors on the extracted core:
+Model bench of the CI run of commit 863a389, transistors on the extracted core:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Trim code | 4 | 6 | 1 |
-| f0, 1 MHz range: transistors / model | 1021.58 / 1021.30 kHz | - / - kHz | 1003.17 / 1002.52 kHz |
-| f0, 250 kHz range: transistors / model | 255.29 / 255.52 kHz | - / - kHz | 251.44 / 251.68 kHz |
-| Worse f0 error of the model, Icarus (at most 3%) | 0.09% | -% | 0.09% |
-| The same, Verilator (at most 3%) | 0.09% | -% | 0.09% |
-| Q, 1 MHz range: transistors / model | 1.83 / 1.86 | - / - | 1.83 / 1.86 |
-| Q, 250 kHz range: transistors / model | 1.93 / 1.96 | - / - | 1.91 / 1.94 |
+| f0, 1 MHz range: transistors / model | 1020.42 / 1020.15 kHz | 989.07 / 988.73 kHz | 1002.09 / 1001.42 kHz |
+| f0, 250 kHz range: transistors / model | 255.14 / 255.37 kHz | 246.53 / 246.87 kHz | 251.33 / 251.56 kHz |
+| Worse f0 error of the model, Icarus (at most 3%) | 0.09% | 0.14% | 0.09% |
+| The same, Verilator (at most 3%) | 0.09% | 0.14% | 0.09% |
+| Q, 1 MHz range: transistors / model | 1.83 / 1.86 | 1.82 / 1.85 | 1.85 / 1.87 |
+| Q, 250 kHz range: transistors / model | 1.93 / 1.96 | 1.92 / 1.96 | 1.91 / 1.94 |
 
 Icarus and Verilator give the same step records to the printed digit. Verilator 5.046's life
 analysis miscompiled a counter in nested timed loops of a testbench (tests/test_hdl.py has the
@@ -325,15 +325,15 @@ case), so tools/hdl.py builds with -fno-life.
 
 ### Long records
 
-The three records ran on the model with model/params/tt.svh in Icarus at commit ae59898,
+The three records ran on the model with model/params/tt.svh in Icarus at commit 863a389,
 outside CI. Range switching under renpilot_ctrl (`make model-switch`), 50 mVpp pilot at the
 range's own frequency, times from the request (power-up from the end of the 5 us ramp):
 
 | Change | READY rose | Output within 1% of final | Settled at READY | Gain at the pilot |
 |---|---|---|---|---|
-| power-up, 1 MHz | 105.7 us | 83 us | yes | -0.15 dB |
-| 1 MHz to 250 kHz, three times | 25.9 us | 12 us | yes | 0.06 dB |
-| 250 kHz to 1 MHz, three times | 25.9 us | 3 us | yes | -0.15 dB |
+| power-up, 1 MHz | 105.7 us | 83 us | yes | -0.95 dB |
+| 1 MHz to 250 kHz, three times | 25.9 us | 12 us | yes | -0.33 dB |
+| 250 kHz to 1 MHz, three times | 25.9 us | 2 us | yes | -0.95 dB |
 
 No change failed. Settling is resolved to one pilot period.
 
@@ -344,19 +344,19 @@ through the model's supply path.
 
 | Figure | Value |
 |---|---|
-| Pilot gain, without / with the aggressor | -0.145 / -0.145 dB |
-| Largest output error, 0.5 to 2 MHz | 5.6 uV peak, 1.9 uV rms |
-| Largest error line | 0.88 uV at 1024 kHz |
-| Spur at the pilot | -153 dBc |
+| Pilot gain, without / with the aggressor | -0.954 / -0.954 dB |
+| Largest output error, 0.5 to 2 MHz | 5.2 uV peak, 1.8 uV rms |
+| Largest error line | 0.83 uV at 1024 kHz |
+| Spur at the pilot | -152 dBc |
 
 Dynamic range at f0 in the 1 MHz range, seeded noise on (`make model-range`):
 
 | Figure | Value |
 |---|---|
-| Input at SNR = 0 dB, 10 kHz to 5 MHz | 0.67 mVpp |
-| Input at THD = -32 dBc | 303 mVpp |
-| THD at 150 mVpp (transistors: -48.3 dBc) | -46.6 dBc |
-| Dynamic range | 53.1 dB |
+| Input at SNR = 0 dB, 10 kHz to 5 MHz | 0.81 mVpp |
+| Input at THD = -32 dBc | 318 mVpp |
+| THD at 150 mVpp (transistors: -48.0 dBc) | -47.3 dBc |
+| Dynamic range | 51.9 dB |
 
 The switching and dynamic-range records also ran with the slow_cold and fast_hot parameter
 files, at the same commit:
@@ -364,14 +364,14 @@ files, at the same commit:
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Changes settled at READY | 7 of 7 | 7 of 7 | 7 of 7 |
-| Longest settling after a RANGE change | 12 us | 8 us | 12 us |
-| Gain at the 1 MHz / 250 kHz pilot | -0.15 / 0.06 dB | -0.39 / -0.17 dB | -0.30 / -0.30 dB |
-| Input at THD = -32 dBc | 303 mVpp | 291 mVpp | 306 mVpp |
-| THD at 150 mVpp | -46.6 dBc | -45.6 dBc | -46.5 dBc |
-| Dynamic range | 53.1 dB | 53.3 dB | 50.5 dB |
+| Longest settling after a RANGE change | 12 us | 12 us | 12 us |
+| Gain at the 1 MHz / 250 kHz pilot | -0.95 / -0.33 dB | -0.97 / -0.36 dB | -0.93 / -0.44 dB |
+| Input at THD = -32 dBc | 318 mVpp | 293 mVpp | 330 mVpp |
+| THD at 150 mVpp | -47.3 dBc | -46.0 dBc | -48.1 dBc |
+| Dynamic range | 51.9 dB | 51.2 dB | 50.8 dB |
 
-The model's noise is white at the input density of f0, so its output noise (about 260 uV rms
-against 345 uV on the transistors) and its dynamic range are optimistic by about 2.5 dB.
+The model's noise is white at the input density of f0, so its output noise (about 275 uV rms
+against 340 uV on the transistors at tt) and its dynamic range are optimistic by about 1.8 dB.
 Below 2 mVpp the THD column of the record is noise, not distortion.
 
 ## Running it
@@ -400,11 +400,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make model-params` | the model's parameter files of the last sign-off run into model/params/ |
 | `make plots LABEL="..."` | the datasheet's curves in doc/plots/ from the last sign-off run and the dynamic-range record, with matplotlib in the virtual environment |
 
-`.ci/run` ran on a clean clone of commit 517d6e7 with an empty HOME and only ../shared beside
-it, on 8 cores (signoff runs eight ngspice processes at once). It took over 55 minutes, against
-the 30 minutes wanted, because every slow_cold run of tune, drift, thd and model needs DC
-records of one to two seconds for C2's open node; this is listed in `signoff/pending`. Its
-renpilot_core run ended SIGNOFF PASS.
+`.ci/run` ran on a clean clone of commit 863a389 with an empty HOME, only the system's bin
+folders on PATH and only ../shared beside it, on 8 cores (signoff runs eight ngspice processes
+at once, and the model bench four of its own). `make test` took 1,692 s (28.2 minutes), within
+the 30 minutes wanted, and the whole of `.ci/run` 1,696 s. Its renpilot_core run ended SIGNOFF
+PASS and its renpilotfilter run SIGNOFF OPEN, with every failed goal in `signoff/pending`.
 
 ## How the benches work
 

@@ -93,7 +93,7 @@ The dotted line is the end of the 5 us ramp and the dashed one the end of INIT.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, res and cap wcs) and
 fast_hot (ff, 1.32 V, 100 C, res and cap bcs). Every figure comes from run C, the CI run of
-commit 517d6e7 on a clean clone (`.ci/run`, which runs `signoff run` on both
+commit 863a389 on a clean clone (`.ci/run`, which runs `signoff run` on both
 configurations). The whole-circuit figures are simulated with the extracted renpilot_core and
 the other blocks from their schematics with estimated loads; the block figures are block
 benches on the schematics at trim code 4; the model figures are renpilot_model with the
@@ -106,25 +106,25 @@ Whole circuit, extracted core:
 | Figure | Limit or goal | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Trim code chosen at 27 C | 1 to 6 (goal) | 4 | 6 | 1 |
-| Centre frequency error, 1 MHz range | at most 12% | 2.16% | 0.96% | 0.32% |
-| Centre frequency error, 250 kHz range | at most 12% | 2.12% | 1.30% | 0.58% |
-| Q, 1 MHz range | 1.6 to 2.4 | 1.83 | 1.82 | 1.83 |
+| Centre frequency error, 1 MHz range | at most 12% | 2.04% | 1.09% | 0.21% |
+| Centre frequency error, 250 kHz range | at most 12% | 2.06% | 1.39% | 0.53% |
+| Q, 1 MHz range | 1.6 to 2.4 | 1.83 | 1.82 | 1.85 |
 | Q, 250 kHz range | 1.6 to 2.4 | 1.93 | 1.92 | 1.91 |
-| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | 0.04% | 0.35% | 0.26% |
-| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -34.7 dB | -34.9 dB | -34.4 dB |
-| Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -43.9 dB | -42.5 dB | -43.4 dB |
-| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -34.8 dB | -34.9 dB | -34.4 dB |
-| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 340 uV | 305 uV | 372 uV |
-| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -48.1 dBc | -45.3 dBc | -48.8 dBc |
-| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.07 dB | -1.12 dB | -1.10 dB |
-| 125 kHz interferer against the pilot | at most -18 dB | -23.2 dB | -22.9 dB | -23.1 dB |
+| f0_high / (4 f0_low) error (R5) | at most 1% (goal) | 0.01% | 0.30% | 0.32% |
+| Largest VDD-to-output gain, 1 MHz range | at most -25 dB | -34.7 dB | -34.9 dB | -34.3 dB |
+| Largest VDD-to-output gain, 250 kHz range | at most -25 dB | -43.9 dB | -42.6 dB | -43.4 dB |
+| VDD-to-output gain at 1 MHz | at most -35 dB (stretch) | -34.8 dB | -34.9 dB | -34.3 dB |
+| Output noise, 10 kHz to 5 MHz, 1 MHz range | at most 400 uV rms | 340 uV | 305 uV | 373 uV |
+| THD, 150 mVpp at f0, 1 MHz range | at most -32 dBc (-40 stretch) | -48.0 dBc | -45.3 dBc | -49.1 dBc |
+| Pilot gain at 1 MHz, from power-up | -3 to 1 dB | -1.07 dB | -1.13 dB | -1.05 dB |
+| 125 kHz interferer against the pilot | at most -18 dB | -23.2 dB | -22.9 dB | -23.2 dB |
 | Supply power, IBIAS counted | at most 90 uW at typical | 86.1 uW | 75.8 uW | 93.1 uW |
 | Highest QFG high-pass corner | at most 2.5 kHz | 0.44 kHz | 0.35 kHz | 0.24 kHz |
-| Largest bulk-source forward bias | at most 200 mV | 56.3 mV | 65.6 mV | 43.9 mV |
+| Largest bulk-source forward bias | at most 200 mV | 56.2 mV | 65.6 mV | 43.9 mV |
 | Gate error at the operating point (R3) | at most 10 mV (goal) | 1.00 mV | 0.36 mV | 8.44 mV |
-| Gate error at INIT release (R1) | at most 5 mV (goal) | 0.78 mV | 0.30 mV | 0.96 mV |
-| f0 drift with the 27 C code held, to -20 C / to 100 C | at most 2% each way (goal) | -0.20% / 0.66% | -0.37% / 0.13% | -0.66% / 0.84% |
-| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | 1.16 mV | 1.19 mV | 0.97 mV |
+| Gate error at INIT release (R1) | at most 5 mV (goal) | 0.78 mV | 0.30 mV | 0.95 mV |
+| f0 drift with the 27 C code held, to -20 C / to 100 C | at most 2% each way (goal) | -0.21% / 0.67% | -0.38% / 0.14% | -0.67% / 0.83% |
+| Gate error after a TRIM load, INIT again | at most 5 mV (goal) | 1.17 mV | 1.19 mV | 0.97 mV |
 | Gate error after a TRIM load, no INIT | the case the logic must prevent | 9.8 mV | 6.2 mV | 22.2 mV |
 
 Over 20 mismatch samples, extracted core (the count of samples that gave a figure is in
@@ -132,9 +132,9 @@ brackets):
 
 | Figure over 20 mismatch samples | Limit or goal | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Centre frequency error, 1 MHz range | at most 12% | 0.02 to 4.86% (20) | 0.03 to 4.10% (20) | 0.12 to 2.80% (20) |
-| Centre frequency error, 250 kHz range | at most 12% | 0.07 to 4.83% (20) | 0.16 to 4.47% (20) | 0.10 to 3.07% (20) |
-| Q, 1 MHz range | 1.6 to 2.4 | 1.81 to 1.86 (20) | 1.80 to 1.86 (20) | 1.81 to 1.87 (20) |
+| Centre frequency error, 1 MHz range | at most 12% | 0.14 to 4.75% (20) | 0.11 to 4.23% (20) | 0.23 to 2.69% (20) |
+| Centre frequency error, 250 kHz range | at most 12% | 0.13 to 4.77% (20) | 0.17 to 4.55% (20) | 0.05 to 3.02% (20) |
+| Q, 1 MHz range | 1.6 to 2.4 | 1.82 to 1.86 (20) | 1.80 to 1.86 (20) | 1.82 to 1.88 (20) |
 | Q, 250 kHz range | 1.6 to 2.4 | 1.90 to 1.95 (20) | 1.90 to 1.95 (20) | 1.88 to 1.94 (20) |
 | sigma/mean of f0, 1 MHz range | at most 1.5% (goal) | 1.49% | 1.75% | 1.30% |
 
@@ -142,20 +142,20 @@ Blocks, schematic, trim code 4:
 
 | Figure | Limit or goal | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Bias settling after a 5 us ramp, codes 0 and 7 | at most 20 us | 2.74 us | 4.62 us | 6.02 us |
+| Bias settling after a 5 us ramp, codes 0 and 7 | at most 20 us | 2.80 us | 4.78 us | 6.02 us |
 | VG settling to 1 mV | at most 20 us (goal) | 9.8 us | 12.4 us | 13.2 us |
-| VCM settling to 1 mV | at most 20 us (goal) | 13.7 us | 17.2 us | 16.6 us |
+| VCM settling to 1 mV | at most 20 us (goal) | 13.7 us | 17.2 us | 16.5 us |
 | VDD to VCM, 10 kHz to 2 MHz (R6) | at most -40 dB (goal) | -47.9 dB | -48.7 dB | -42.7 dB |
-| Bias least cascode margin | at least 50 mV (goal) | 228.2 mV | 45.8 mV | 412.5 mV |
-| Bias largest copy VDS difference | at most 10 mV (goal) | 3.4 mV | 3.4 mV | 3.8 mV |
+| Bias least cascode margin | at least 50 mV (goal) | 233.3 mV | 53.3 mV | 415.3 mV |
+| Bias largest copy VDS difference | at most 10 mV (goal) | 74.8 mV | 186.9 mV | 6.9 mV |
 | OTA Gm |  | 19.3 uS | 17.3 uS | 21.8 uS |
 | OTA Gm/go | at least 100 (goal) | 137 | 139 | 116 |
 | OTA non-dominant pole | at least 40 MHz (goal) | 48.5 MHz | 45.3 MHz | 46.8 MHz |
 | OTA output HD3 estimate (R8) | -43 dBc budget (goal) | -43.1 dBc | -39.9 dBc | -45.9 dBc |
-| OTA least cascode margin at the V1 peak | at least 50 mV (goal) | 164.9 mV | 141.0 mV | 50.3 mV |
+| OTA least cascode margin at the V1 peak | at least 50 mV (goal) | 165.0 mV | 141.0 mV | 50.4 mV |
 | OTA mirror VDS difference | at most 10 mV (goal) | 1.9 mV | 7.4 mV | 8.2 mV |
 | Pseudo-resistor current ratio, 134 mV at 1 MHz (R2) | at most 1.5 (goal) | 1.10 | 1.21 | 1.68 |
-| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 1.25 mV | 4.16 mV | 12.39 mV |
+| Cycle-averaged gate shift at full scale | at most 5 mV (goal) | 1.25 mV | 4.16 mV | 12.38 mV |
 | Pair-half gate current (R3) | at most 10 pA (goal) | 1.47 pA | 0.47 pA | 4.74 pA |
 | C1 switch Ron, VIN 0.5 to 0.7 V (R4) | at most 5 kOhm (goal) | 0.36 kOhm | 3.83 kOhm | 0.23 kOhm |
 | Buffer phase margin into 2 pF | at least 50 deg | 66.1 deg | 65.6 deg | 64.5 deg |
@@ -165,9 +165,9 @@ Model and control logic:
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Model f0 against the transistors, both ranges, Icarus | at most 3% | 0.09% | -% | 0.09% |
-| The same in Verilator | at most 3% | 0.09% | -% | 0.09% |
-| Model Q, 1 MHz / 250 kHz range | 1.6 to 2.4 | 1.86 / 1.96 | - / - | 1.86 / 1.94 |
+| Model f0 against the transistors, both ranges, Icarus | at most 3% | 0.09% | 0.14% | 0.09% |
+| The same in Verilator | at most 3% | 0.09% | 0.14% | 0.09% |
+| Model Q, 1 MHz / 250 kHz range | 1.6 to 2.4 | 1.86 / 1.96 | 1.85 / 1.96 | 1.87 / 1.94 |
 | Control logic, failed checks / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | Control logic, worst setup / hold slack | at least 0 ns | 68.66 / 0.13 ns | | |
 | Control logic, route violations | 0 | 0 | | |
@@ -185,23 +185,23 @@ circuit, so no sampled noise adds to it.
 
 ![THD and SNR against input amplitude at f0, model at tt](plots/dynamic_range.png)
 
-The response, noise and start-up curves are from run S on the extracted core, and the THD
-and SNR curve from the model's dynamic-range record. tools/plots.py draws them (`make plots`).
+The response, noise and start-up curves are from run C on the extracted core, and the THD
+and SNR curve from the model's dynamic-range record of the same commit. tools/plots.py draws them (`make plots`).
 
 ## Model records
 
-Three long records ran on renpilot_model at tt in Icarus at commit ae59898 (`make
+Three long records ran on renpilot_model at tt in Icarus at commit 863a389 (`make
 model-switch`, `make model-aggressor`, `make model-range` with PARAMS=model/params/tt.svh,
-the parameters of run S), outside CI. Their figures come from the model alone.
+the parameters of run C), outside CI. Their figures come from the model alone.
 
 Range switching under renpilot_ctrl, 50 mVpp pilot at the range's own frequency. Times count
 from the request. The power-up row counts from the end of the 5 us ramp.
 
 | Change | READY rose | Output within 1% of final | Settled at READY | Gain at the pilot |
 |---|---|---|---|---|
-| power-up, 1 MHz | 105.7 us | 83 us | yes | -0.15 dB |
-| 1 MHz to 250 kHz (three times) | 25.9 us | 12 us | yes | 0.06 dB |
-| 250 kHz to 1 MHz (three times) | 25.9 us | 3 us | yes | -0.15 dB |
+| power-up, 1 MHz | 105.7 us | 83 us | yes | -0.95 dB |
+| 1 MHz to 250 kHz (three times) | 25.9 us | 12 us | yes | -0.33 dB |
+| 250 kHz to 1 MHz (three times) | 25.9 us | 2 us | yes | -0.95 dB |
 
 Pilot under a digital supply aggressor. VDD droops 20 mV at every edge of a 10 MHz clock and
 10 mV more at every change of a PRBS7 data stream, each decaying with 5 ns. This waveform is
@@ -210,23 +210,23 @@ of the model, which is taken from the transistors at the filter's nodes.
 
 | Figure | Value |
 |---|---|
-| Pilot gain, without / with the aggressor | -0.145 / -0.145 dB |
-| Largest output error line, 0.5 to 2 MHz | 0.88 uV at 1024 kHz |
-| Output error, 0.5 to 2 MHz | 1.9 uV rms |
-| Spur at the pilot | -153 dBc |
+| Pilot gain, without / with the aggressor | -0.954 / -0.954 dB |
+| Largest output error line, 0.5 to 2 MHz | 0.83 uV at 1024 kHz |
+| Output error, 0.5 to 2 MHz | 1.8 uV rms |
+| Spur at the pilot | -152 dBc |
 
 Dynamic range, 1 MHz range, input at the model's f0, seeded input noise on.
 
 | Figure | Value |
 |---|---|
-| Input at SNR = 0 dB (10 kHz to 5 MHz) | 0.67 mVpp |
-| Input at THD = -32 dBc | 303 mVpp |
-| THD at 150 mVpp | -46.6 dBc |
-| Dynamic range | 53.1 dB |
+| Input at SNR = 0 dB (10 kHz to 5 MHz) | 0.81 mVpp |
+| Input at THD = -32 dBc | 318 mVpp |
+| THD at 150 mVpp | -47.3 dBc |
+| Dynamic range | 51.9 dB |
 
 The model's input noise is white, at the density that .noise gives at f0, so its output
-noise (about 260 uV rms) is below the transistors' 345 uV and its dynamic range is an upper
-estimate by about 2.5 dB.
+noise (about 275 uV rms) is below the transistors' 340 uV at tt and its dynamic range is an
+upper estimate by about 1.8 dB.
 
 ## Layout
 
@@ -235,7 +235,7 @@ estimate by about 2.5 dB.
 ![renpilot_ctrl after the stock OpenROAD flow](ctrl_layout.png)
 
 The core is 60.65 um x 129.27 um, 7,805 um2 as signoff measures it (CI run of commit
-517d6e7), against a goal of 8,000 um2. Each transconductor takes three rows. The pMOS mirror lies beside the
+863a389), against a goal of 8,000 um2. Each transconductor takes three rows. The pMOS mirror lies beside the
 stacked degeneration resistors, the nMOS mirrors above it have each cascode beside its
 mirror device, and the input pair sits between the two halves' pseudo-resistors and
 switches, with the gate caps over it and the couplers over the nMOS row. The tails and the
@@ -244,7 +244,7 @@ gate and INIT track has a VSS track on each side, the nets that follow VDD lie b
 tracks, and no VDD-side or INIT vertical runs under a cap on a gate or pseudo-resistor node.
 
 The coupling ratios of the pair halves, each input driven alone with the others held (core
-qfg bench, extracted core, CI run of commit 517d6e7):
+qfg bench, extracted core, CI run of commit 863a389):
 
 | Corner | OTA1 x1 | OTA1 x2 | OTA2 x1 | OTA2 x2 | Spread |
 |---|---|---|---|---|---|
@@ -252,9 +252,9 @@ qfg bench, extracted core, CI run of commit 517d6e7):
 | slow_cold | 0.2636 | 0.2637 | 0.2649 | 0.2647 | 0.51% |
 | fast_hot | 0.2608 | 0.2608 | 0.2623 | 0.2620 | 0.59% |
 
-In design runs of the psr bench on this layout (extracted core, commit 7bb9dc5) the
-VDD-to-output gain at 1 MHz is -36.30 dB at tt, -36.30 dB at slow_cold and -36.36 dB at
-fast_hot.
+The VDD-to-output gain at 1 MHz on this layout is in the Specification (psr bench,
+extracted core). In design runs before the OTA's output cascode was widened (commit
+7bb9dc5) it was -36.3 dB at every corner.
 
 renpilot_ctrl is 104.6 um x 104.6 um with 139 cells.
 
@@ -263,10 +263,13 @@ renpilot_ctrl is 104.6 um x 104.6 um with 139 cells.
 - The spread of f0 over mismatch is 1.75% at slow_cold against a 1.5% design goal (1.49% at
   tt, 1.30% at fast_hot). The worst of 20 samples stays under 5% at every corner and in both
   ranges, against the 12% limit.
-- The VDD-to-output gain at 1 MHz is -34.4 to -34.9 dB, just short of the -35 dB stretch row.
+- The VDD-to-output gain at 1 MHz is -34.3 to -34.9 dB, just short of the -35 dB stretch row.
 - The OTA's HD3 estimate misses its -43 dBc budget at slow_cold (-39.9 dBc), while the
   filter's THD is met with margin.
 - At fast_hot the pseudo-resistor's current ratio (1.68) and cycle-averaged gate shift
   (12.4 mV) miss their goals of 1.5 and 5 mV in the block bench with the drawn well's
-  junction.
-- One bias cascode keeps 45.8 mV of margin at slow_cold against the 50 mV of the cascode rule.
+  junction. No coupler size serves both slow_cold and fast_hot, because the MIM corner moves
+  the couplers' difference against the junction and the hot well leaks.
+- Two copies of vn in the bias cell, the sink of the core cascode bias vcq and VG's copy, sit
+  75 to 216 mV and up to 180 mV below the diode's VDS, against the 10 mV of the cascode rule.
+  They have no room for a cascode.

@@ -91,15 +91,15 @@ The drift-cause bench was not run on the new cell.
 
 ## Drift of the design at the end of this issue
 
-The drift bench of the CI run of commit 517d6e7 (extracted core, each corner at its own code,
+The drift bench of the CI run of commit 863a389 (extracted core, each corner at its own code,
 held from 27 C), with the loop at K = 8 and the trim string centred between fast_hot and
 slow_cold:
 
 | Corner | Code | f0 at -20 C, kHz | f0 at 27 C, kHz | f0 at 100 C, kHz | to -20 C, % | to 100 C, % |
 |---|---|---|---|---|---|---|
-| tt | 4 | 1019.6 | 1021.6 | 1028.3 | -0.20 | 0.66 |
-| slow_cold | 6 | 990.4 | 994.0 | 995.3 | -0.37 | 0.13 |
-| fast_hot | 1 | 988.2 | 994.8 | 1003.2 | -0.66 | 0.84 |
+| tt | 4 | 1018.3 | 1020.4 | 1027.2 | -0.21 | 0.67 |
+| slow_cold | 6 | 989.1 | 992.8 | 994.2 | -0.38 | 0.14 |
+| fast_hot | 1 | 987.1 | 993.8 | 1002.1 | -0.67 | 0.83 |
 
 The search's target stays at the nominal f0, because the drift is well inside the 2% goal
 each way at every corner and its temperature span is a fraction of a trim step.
