@@ -77,15 +77,18 @@ def netlist_forced(text, name, state):
     return text
 
 
-def centre(env, folder, netlist, temp, code):
+def run_env(env, folder, netlist, temp):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(temperature.header_at(Path(env["SIGNOFF_HEADER"]).read_text(), temp))
     cells = folder / "cells.spice"
     cells.write_text(netlist)
-    run_env = dict(env, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells))
-    freq, mag = bench.ac_response(run_env, folder, code, 0)
+    return dict(env, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells))
+
+
+def centre(env, folder, netlist, temp, code):
+    freq, mag = bench.ac_response(run_env(env, folder, netlist, temp), folder, code, 0)
     return measure.peak(freq, mag)[0]
 
 
@@ -103,7 +106,10 @@ def main():
         extracted = spice.extracted_core(text)
 
         f0 = {"none_27": centre(env, folder / "none_27", text, REFERENCE, args.code)}
-        state = spice.last_point(folder / "none_27" / "settle" / "op.raw")
+        # the settled 27 C state that the reference run's AC started from (stored, so not settled twice)
+        reference = folder / "none_27"
+        state = spice.state_of(bench.settle(run_env(env, reference, text, REFERENCE), reference / "settle",
+                                            args.code, 0))
         cases = {"none_hot": (text, HOT)}
         for name in HELD:
             if name in wanted:

@@ -291,3 +291,12 @@ def test_drift_leaves_out_the_nets_it_is_told_to_skip(tmp_path):
     raw.write_text(RECORD)
     assert spice.drift(raw, skip=["xdut.xcore.xota1.x1.g"]) == (pytest.approx(0.01), "v(xdut.vcm)")
     assert spice.drift(raw, skip=["xdut.vcm"]) == (pytest.approx(0.3), "v(xdut.xcore.xota1.x1.g)")
+
+
+def test_state_of_reads_back_what_nodeset_writes():
+    state = {"v(xdut.vcm)": 0.6, "v(xdut.xbias.vg)": 0.281, "v(vdd)": 1.2}
+    assert spice.state_of(spice.nodeset(state)) == state
+    for line in ("v(xdut.vcm)=0.6", ".nodeset", ".nodeset v(xdut.vcm)=", ".nodeset v(a)=0.6 b=1",
+                 ".nodeset v(a)0.6"):
+        with pytest.raises(spice.SpiceError):
+            spice.state_of(line)

@@ -108,21 +108,29 @@ def settled_state(env, folder, ramp, steady, title, trim=False, record=True):
 def state_key(env, ramp, steady, trim):
     """What a settled state depends on: the corner's header with its seed, the netlist with
     the drawn wells, the unlisted top level, both harnesses and the bench code."""
-    digest = hashlib.sha256()
-    for text in (spice.header(env["SIGNOFF_HEADER"], trim), Path(env["SIGNOFF_NETLIST"]).read_text(),
-                 spice.netlist(env), (spice.ROOT / "cells" / "renpilot_analog.spice").read_text(),
-                 ramp, steady, Path(__file__).read_text(), Path(spice.__file__).read_text()):
-        digest.update(text.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:20]
+    return digest(spice.header(env["SIGNOFF_HEADER"], trim), *circuit_texts(env), ramp, steady)
 
 
-def cached_state(folder, key, run_folder, compute):
-    """compute() once for `key` among the runs that share `folder`; the others read its state.
+def circuit_texts(env):
+    """The netlist, with the drawn wells as the decks take it, the unlisted top level and the
+    bench code, which every stored result depends on."""
+    return (Path(env["SIGNOFF_NETLIST"]).read_text(), spice.netlist(env),
+            (spice.ROOT / "cells" / "renpilot_analog.spice").read_text(), Path(__file__).read_text(),
+            Path(measure.__file__).read_text(), Path(spice.__file__).read_text())
 
-    A run that finds the lock taken waits for it. A run that reads the state names the run
-    folder that computed it, in its own run folder and on the bench's log.
-    """
+
+def digest(*texts):
+    value = hashlib.sha256()
+    for text in texts:
+        value.update(text.encode())
+        value.update(b"\0")
+    return value.hexdigest()[:20]
+
+
+def shared_result(folder, key, compute, encode, decode):
+    """compute() once for `key` among the runs that share `folder`; the others decode what it
+    stored. A run that finds the lock taken waits for it, so the work never runs twice at once.
+    decode(data) raises KeyError, TypeError, ValueError or AttributeError on a garbled store."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{key}.json"
@@ -130,20 +138,30 @@ def cached_state(folder, key, run_folder, compute):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if path.exists():
             try:
-                data = json.loads(path.read_text())
-                state, source = data["nodeset"], data["folder"]
-            except (ValueError, KeyError, TypeError) as error:
-                raise spice.SpiceError(f"{path}: garbled settled state ({error})")
-            if not isinstance(state, str) or not state.startswith(".nodeset "):
-                raise spice.SpiceError(f"{path}: garbled settled state (no .nodeset line)")
-            run_folder = Path(run_folder)
-            run_folder.mkdir(parents=True, exist_ok=True)
-            (run_folder / "shared.txt").write_text(f"settled state of {source}, whose decks are the same\n")
-            print(f"note: settled state of {source} taken, whose decks are the same", file=sys.stderr)
-            return state
-        state = compute()
-        path.write_text(json.dumps({"nodeset": state, "folder": str(run_folder)}))
+                return decode(json.loads(path.read_text()))
+            except (ValueError, KeyError, TypeError, AttributeError) as error:
+                raise spice.SpiceError(f"{path}: garbled stored result ({error})")
+        result = compute()
+        path.write_text(json.dumps(encode(result)))
+        return result
+
+
+def cached_state(folder, key, run_folder, compute):
+    """compute() once for `key` among the runs that share `folder`; the others read its state
+    and name the run folder that computed it, in their own run folder and on the bench's log."""
+    run_folder = Path(run_folder)
+
+    def decode(data):
+        state, source = data["nodeset"], data["folder"]
+        if not isinstance(state, str) or not state.startswith(".nodeset "):
+            raise ValueError("no .nodeset line")
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "shared.txt").write_text(f"settled state of {source}, whose decks are the same\n")
+        print(f"note: settled state of {source} taken, whose decks are the same", file=sys.stderr)
         return state
+
+    return shared_result(folder, key, compute, lambda state: {"nodeset": state, "folder": str(run_folder)},
+                         decode)
 
 
 def stepped_run(name, title, body, steps, env, trim, folder):
@@ -288,36 +306,21 @@ def search_key(env):
     header = "\n".join(re.sub(r"\bseed=\S+", "", line)
                        for line in spice.header(env["SIGNOFF_HEADER"], trim=True).splitlines()
                        if not line.startswith("*"))
-    digest = hashlib.sha256()
-    for text in (header, Path(env["SIGNOFF_NETLIST"]).read_text(), spice.netlist(env), (spice.ROOT / "cells" / "renpilot_analog.spice").read_text(),
-                 Path(__file__).read_text(), Path(measure.__file__).read_text(),
-                 Path(spice.__file__).read_text()):
-        digest.update(text.encode())
-    return digest.hexdigest()[:20]
+    return digest(header, *circuit_texts(env))
 
 
 def cached_search(folder, key, search):
-    """search() once for `key` among the runs that share `folder`; the others read its result.
+    """search() once for `key` among the runs that share `folder`; the others read its result."""
+    def encode(result):
+        code, high_error, low_error, high, low = result
+        return {"code": code, "high_error": high_error, "low_error": low_error, "high": high, "low": low}
 
-    A run that finds the lock taken waits for it, so the search is never run twice at once.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{key}.json"
-    with open(folder / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            try:
-                data = json.loads(path.read_text())
-                return (int(data["code"]), float(data["high_error"]), float(data["low_error"]),
-                        {int(c): float(f) for c, f in data["high"].items()},
-                        {int(c): float(f) for c, f in data["low"].items()})
-            except (ValueError, KeyError, TypeError, AttributeError) as error:
-                raise spice.SpiceError(f"{path}: garbled trim search result ({error})")
-        code, high_error, low_error, high, low = search()
-        path.write_text(json.dumps({"code": code, "high_error": high_error, "low_error": low_error,
-                                    "high": high, "low": low}))
-        return code, high_error, low_error, high, low
+    def decode(data):
+        return (int(data["code"]), float(data["high_error"]), float(data["low_error"]),
+                {int(c): float(f) for c, f in data["high"].items()},
+                {int(c): float(f) for c, f in data["low"].items()})
+
+    return shared_result(folder, key, search, encode, decode)
 
 
 def ac_response(env, folder, code, rng, rs="1k", supply="{vdd}", source="dc 0.6 ac 1", trim=False,
@@ -345,7 +348,7 @@ def power_up():
     """Supply ramp and INIT driver for a run from power-up.
 
     INIT is a logic high from VDD until 40 us after the ramp, twice the worst settling of
-    VG and VCM to 1 mV (18.4 us at ss, 1.08 V, 100 C), because the gates take the VG present
+    VG and VCM to 1 mV (18.3 us at ff, 1.08 V, 100 C), because the gates take the VG present
     at release.
     """
     supply = f"pwl(0 0 {RAMP} {{vdd}})"

@@ -350,6 +350,23 @@ def nodeset(state):
     return ".nodeset " + " ".join(nodes)
 
 
+def state_of(line):
+    """Node voltages by name from a .nodeset line, as nodeset writes it."""
+    words = line.split()
+    if words[:1] != [".nodeset"] or len(words) < 2:
+        raise SpiceError(f"not a .nodeset line: {line[:60]!r}")
+    state = {}
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        try:
+            state[name] = float(value)
+        except ValueError as error:
+            raise SpiceError(f"unreadable .nodeset entry {word!r}") from error
+        if not equals or not name.startswith("v("):
+            raise SpiceError(f"unreadable .nodeset entry {word!r}")
+    return state
+
+
 def core_block(text):
     """The lines of the renpilot_core subcircuit in a netlist."""
     block, inside = [], False

@@ -220,8 +220,8 @@ synchroniser.
 | INIT | 1 | 1 | high for INIT_CYCLES after reset and after every TRIM change |
 | READY | 1 | 0 | high once INIT and settling have ended with no request waiting |
 
-INIT lasts twice the worst settling of VG and VCM to 1 mV after the supply ramp (18.4 us at
-ss, 1.08 V, 100 C), because the gates take the VG present at release. It is asserted again
+INIT lasts twice the worst settling of VG and VCM to 1 mV after the supply ramp (18.3 us at
+ff, 1.08 V, 100 C), because the gates take the VG present at release. It is asserted again
 after every TRIM load, since VG follows the trim code while the released gates keep the old
 value for milliseconds (retrim bench). SETTLE_CYCLES covers ten time constants 2Q/w0 of the
 250 kHz range. The rules for requests are these:

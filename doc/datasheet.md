@@ -77,10 +77,10 @@ quasi-floating gate at VG while the bias starts and VG and VCM settle.
 | A TRIM load reaches TRIM | 3 cycles after TRIM_LOAD rises, then INIT for 400 cycles and settling for 256 |
 | A RANGE_REQ change reaches RANGE | 3 cycles, then settling for 256 cycles, INIT stays low |
 
-INIT lasts twice the worst settling of VG and VCM to 1 mV after the supply ramp (18.4 us at
-ss, 1.08 V, 100 C), and it is asserted again after every TRIM load, because VG moves with the
+INIT lasts twice the worst settling of VG and VCM to 1 mV after the supply ramp (18.3 us at
+ff, 1.08 V, 100 C, crossings run of commit d5b17c8), and it is asserted again after every TRIM load, because VG moves with the
 code while the released gates keep the old value for milliseconds. A load without INIT leaves
-the gates 9.6 to 45.9 mV from VG (retrim bench), against 0.7 to 1.5 mV with it. Settling
+the gates 6.2 to 22.2 mV from VG (retrim bench), against 1.0 to 1.2 mV with it. Settling
 covers ten time constants 2Q/w0 of the 250 kHz range. A request that arrives during INIT or
 settling waits until that interval ends and is never lost. TRIM_CODE must be held for 4 CLK
 periods from the rise of TRIM_LOAD, and TRIM_LOAD must stay high for at least 2 periods.
