@@ -400,11 +400,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make model-params` | the model's parameter files of the last sign-off run into model/params/ |
 | `make plots LABEL="..."` | the datasheet's curves in doc/plots/ from the last sign-off run and the dynamic-range record, with matplotlib in the virtual environment |
 
-`.ci/run` ran on a clean clone of commit 863a389 with an empty HOME, only the system's bin
+`.ci/run` ran on a clean clone of commit 2d31727 with an empty HOME, only the system's bin
 folders on PATH and only ../shared beside it, on 8 cores (signoff runs eight ngspice processes
-at once, and the model bench four of its own). `make test` took 1,692 s (28.2 minutes), within
-the 30 minutes wanted, and the whole of `.ci/run` 1,696 s. Its renpilot_core run ended SIGNOFF
-PASS and its renpilotfilter run SIGNOFF OPEN, with every failed goal in `signoff/pending`.
+at once, and the model bench four of its own). `make test` took 1,597 s (26.6 minutes), within
+the 30 minutes wanted. Its renpilot_core run ended SIGNOFF PASS and its renpilotfilter run
+SIGNOFF OPEN, with every failed goal in `signoff/pending`. It gave the same figures for every
+failed goal as the CI run of commit 863a389, from which the results above are taken.
 
 ## How the benches work
 
